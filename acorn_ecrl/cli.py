@@ -1,0 +1,50 @@
+"""The `acorn-ecrl` command."""
+
+import argparse
+import sys
+from pathlib import Path
+
+from . import project_root
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(prog="acorn-ecrl", description="ECRL cells for IHP SG13G2")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    from . import rules
+    rules.add_parser(commands)
+
+    build = commands.add_parser("build", help="draw cells and write their views")
+    build.add_argument("cells", nargs="*", help="cell names")
+    build.add_argument("--all", action="store_true", help="every cell under cells/")
+    build.add_argument("--out", type=Path, default=Path("build"), help="output folder (default build)")
+    build.add_argument("--rules", type=Path, help="rule table (default rules/sg13g2.toml)")
+    build.set_defaults(handler=run_build)
+
+    arguments = parser.parse_args(argv)
+    try:
+        return arguments.handler(arguments) or 0
+    except Exception as error:
+        from .build import BuildError
+        from .layout.canvas import LayoutError
+        from .rules import RuleError
+        from .template import TemplateError
+        if isinstance(error, (BuildError, LayoutError, RuleError, TemplateError, FileNotFoundError)):
+            print(f"acorn-ecrl: {error}", file=sys.stderr)
+            return 1
+        raise
+
+
+def run_build(arguments) -> int:
+    from .build import BuildError, build, cell_names
+    root = project_root()
+    names = cell_names(root) if arguments.all else arguments.cells
+    if not names:
+        raise BuildError("name the cells to build, or give --all")
+    for path in build(root, names, arguments.out, arguments.rules):
+        print(path)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
