@@ -13,7 +13,8 @@ from .views.verilog import cell_verilog
 LEF_PORTS = {
     "input": ("INPUT", "SIGNAL"),
     "output": ("OUTPUT", "SIGNAL"),
-    "clock": ("INPUT", "SIGNAL"),
+    # a power clock feeds the cell's PMOS sources, and Liberty times the outputs from it
+    "clock": ("INPUT", "CLOCK"),
     "power": ("INOUT", "POWER"),
     "ground": ("INOUT", "GROUND"),
 }

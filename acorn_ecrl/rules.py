@@ -119,9 +119,9 @@ def output_at(lines: list[str], index: int, relative: str):
     raise RuleError(f"{relative}:{index + 1}: cannot read this output line")
 
 
-def load_values(folder: Path, kit: str) -> dict:
+def load_values(folder: Path, files: list[str]) -> dict:
     values = {}
-    for relative in KITS[kit]["values"]:
+    for relative in files:
         path = (folder / relative).resolve()
         try:
             data = json.loads(path.read_text(encoding="utf-8"))["drc_rules"]
@@ -290,12 +290,16 @@ def merge(main: list[Rule], extra: list[Rule]) -> list[Rule]:
     return [merged[name] for name in sorted(merged)]
 
 
-def read_deck(folder: Path, kit="ihp-sg13g2") -> list[Rule]:
+def read_deck(folder: Path, kit="ihp-sg13g2", deck: dict | None = None) -> list[Rule]:
+    """Every rule of the deck; `deck` names its files where they are not the kit's own."""
     folder = Path(folder)
-    deck = KITS[kit]
+    if deck is None:
+        if kit not in KITS:
+            raise RuleError(f"unknown kit {kit}; known: {', '.join(sorted(KITS))}")
+        deck = KITS[kit]
     if not (folder / deck["main"]).is_file():
-        raise RuleError(f"no DRC deck of {kit} in {folder}")
-    values = load_values(folder, kit)
+        raise RuleError(f"no DRC deck {deck['main']} in {folder}")
+    values = load_values(folder, deck["values"])
     main = []
     for relative in included_files(folder, deck["main"]):
         main += read_main_file(folder, relative, values)
@@ -327,9 +331,9 @@ def format_table(rules: list[Rule], kit: str) -> str:
 
 
 def dump(deck_dir=None, kit="ihp-sg13g2") -> str:
-    folder = Path(deck_dir) if deck_dir else deck_folder(kit)
     if kit not in KITS:
         raise RuleError(f"unknown kit {kit}; known: {', '.join(sorted(KITS))}")
+    folder = Path(deck_dir) if deck_dir else deck_folder(kit)
     return format_table(read_deck(folder, kit), kit)
 
 

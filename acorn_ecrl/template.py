@@ -25,7 +25,7 @@ class Template:
         except tomllib.TOMLDecodeError as error:
             raise TemplateError(f"{path}: {error}") from None
         template = cls(data, path)
-        for key in ("grid", "site", "rails", "well", "ties", "devices", "pins", "routing", "layers"):
+        for key in ("grid", "site", "rails", "well", "ties", "devices", "pins", "bands", "layers"):
             if key not in data:
                 raise TemplateError(f"{path}: no [{key}]")
         return template

@@ -3,18 +3,21 @@
 `timescale 1ns/1ps
 module ecrl_buf_1 (A, A_N, Y, Y_N, VCLK);
   input A, A_N, VCLK;
-  output reg Y, Y_N;
+  output Y, Y_N;
+  reg IQ;
 
-  // Y: pulled low by its own tree at any clock level, charged only while VCLK is high
-  // after the tree on the other rail conducts, and below 50% of the peak once recovered
+  // IQ follows its trees while VCLK is high and holds when neither conducts,
+  // as when the stage before recovers; P1 is the wider PMOS, so power-up gives 0
+  initial IQ = 1'b0;
   always @(*)
-    if (!VCLK || (A_N)) Y = 1'b0;
-    else if (A) Y = 1'b1;
-
-  // Y_N: as Y, and also charged when neither tree conducts and Y is low,
-  // because its PMOS is the wider one
-  always @(*)
-    if (!VCLK || (A)) Y_N = 1'b0;
-    else if ((A_N) || !Y) Y_N = 1'b1;
+    if (VCLK)
+      case ({A, A_N})
+        2'b10: IQ = 1'b1;
+        2'b01: IQ = 1'b0;
+        2'b11: IQ = 1'bx;
+        default: ;
+      endcase
+  assign Y = IQ & VCLK;
+  assign Y_N = !IQ & VCLK;
 
 endmodule

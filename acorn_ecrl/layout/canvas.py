@@ -5,7 +5,6 @@ from dataclasses import dataclass, field
 
 import gdstk
 
-
 from ..template import Template
 
 
@@ -49,6 +48,7 @@ class Canvas:
     rects: list = field(default_factory=list)
     labels: list = field(default_factory=list)
     mirrored_y: bool = False
+    mirrored_x: bool = False
 
     @property
     def height(self) -> float:
@@ -70,16 +70,44 @@ class Canvas:
         finally:
             self.mirrored_y = previous
 
+    @contextmanager
+    def turn(self):
+        """Draw the upper half turned by 180 degrees about the cell centre: x becomes width - x as well."""
+        previous = self.mirrored_x, self.mirrored_y
+        self.mirrored_x, self.mirrored_y = not previous[0], not previous[1]
+        try:
+            yield
+        finally:
+            self.mirrored_x, self.mirrored_y = previous
+
     def _y(self, y0, y1):
         if self.mirrored_y:
             return self.height - y1, self.height - y0
         return y0, y1
+
+    def _x(self, x0, x1):
+        if self.mirrored_x:
+            return self.width - x1, self.width - x0
+        return x0, x1
+
+    def check_bands(self, layer, y0, y1):
+        """Refuse a shape on a routing layer within a rail band."""
+        bands = self.template["bands"]
+        if layer not in bands["layers"]:
+            return
+        rails = self.template["rails"]
+        for centre in rails["vss"] + rails["vdd"]:
+            low, high = centre - bands["half_width"], centre + bands["half_width"]
+            if y0 < high - 1e-9 and y1 > low + 1e-9:
+                raise LayoutError(f"{self.name}: {layer} shape from y = {y0:.3f} to {y1:.3f} enters the rail band "
+                                  f"{low:.3f} to {high:.3f}")
 
     def rect(self, layer, x0, y0, x1, y1, net=None, pin=False) -> Rect:
         if x1 < x0:
             x0, x1 = x1, x0
         if y1 < y0:
             y0, y1 = y1, y0
+        x0, x1 = self._x(x0, x1)
         y0, y1 = self._y(y0, y1)
         coordinates = [self.snap(value) for value in (x0, y0, x1, y1)]
         for raw, snapped in zip((x0, y0, x1, y1), coordinates):
@@ -87,11 +115,14 @@ class Canvas:
                 raise LayoutError(f"{self.name}: {layer} edge {raw:.6f} is off the {self.template.grid} um grid")
         if coordinates[2] <= coordinates[0] or coordinates[3] <= coordinates[1]:
             raise LayoutError(f"{self.name}: empty {layer} rectangle {coordinates}")
+        self.check_bands(layer, coordinates[1], coordinates[3])
         shape = Rect(layer, *coordinates, net=net, pin=pin)
         self.rects.append(shape)
         return shape
 
     def label(self, layer, text, x, y):
+        if self.mirrored_x:
+            x = self.width - x
         if self.mirrored_y:
             y = self.height - y
         self.labels.append(Label(layer, text, self.snap(x), self.snap(y)))

@@ -27,6 +27,12 @@ def largest(*values: float) -> float:
     return max(values)
 
 
+def smallest(*values: float) -> float:
+    if not values:
+        raise LayoutError("no values to compare")
+    return min(values)
+
+
 def metal_width(canvas: Canvas, layer: str) -> float:
     return canvas.rule(METAL_RULES[layer]["width"])
 
@@ -42,6 +48,15 @@ def gate_length(canvas: Canvas, kind: str) -> float:
 def contact_to_gate(canvas: Canvas, kind: str) -> float:
     """Centre distance from a diffusion contact column to the next gate."""
     return canvas.template.snap_up(canvas.rule("Cnt.a") / 2 + canvas.rule("Cnt.f") + gate_length(canvas, kind) / 2)
+
+
+def diffusion_half(canvas: Canvas) -> float:
+    """Half width of the Activ around a contact column."""
+    return largest(canvas.rule("Cnt.a") / 2 + canvas.rule("Cnt.c"), canvas.rule("Act.a") / 2)
+
+
+def poly_pad_half(canvas: Canvas) -> float:
+    return canvas.rule("Cnt.a") / 2 + canvas.rule("Cnt.d")
 
 
 def cut_centres(low: float, high: float, size: float, space: float, grid) -> list[float]:
@@ -104,17 +119,19 @@ def via_half_width(canvas: Canvas, cut: str, layer: str) -> float:
     return canvas.template.snap_up(largest(canvas.rule(size_rule) / 2 + canvas.rule(side), metal_width(canvas, layer) / 2))
 
 
-def poly_contact(canvas: Canvas, x, y, net, pad_width=None) -> dict:
-    """Gate contact: a Cont on a GatPoly pad, with a Metal1 pad wide enough for a Via1 and long enough for M1.d."""
+def poly_contact(canvas: Canvas, x, y, net, metal: bool = True, pad_width=None):
+    """Gate contact: a Cont on a GatPoly pad. With `metal`, a Metal1 pad that meets M1.d (or `pad_width` square)."""
     size = canvas.rule("Cnt.a")
     half = size / 2
     canvas.rect("Cont", x - half, y - half, x + half, y + half, net)
-    poly_half = half + canvas.rule("Cnt.d")
+    poly_half = poly_pad_half(canvas)
     poly = canvas.rect("GatPoly", x - poly_half, y - poly_half, x + poly_half, y + poly_half, net)
-    across = canvas.template.snap_up(largest(half + canvas.rule("M1.c"), canvas.rule("V1.a") / 2 + canvas.rule("V1.c")))
+    if not metal:
+        return {"GatPoly": poly}
+    across = canvas.template.snap_up(half + canvas.rule("M1.c"))
+    along = half + canvas.rule("M1.c1")
     if pad_width is not None:
-        across = largest(across, pad_width / 2)
-    along = largest(half + canvas.rule("M1.c1"), canvas.rule("V1.a") / 2 + canvas.rule("V1.c1"))
+        across, along = largest(across, pad_width / 2), largest(along, pad_width / 2)
     along = canvas.template.snap_up(largest(along, canvas.rule("M1.d") / (4 * across)))
     metal = canvas.rect("Metal1", x - across, y - along, x + across, y + along, net)
     return {"GatPoly": poly, "Metal1": metal}
@@ -138,95 +155,133 @@ class MosRow:
         return self.columns[2 * index + 1]
 
 
+def row_limits(canvas: Canvas, kind: str) -> tuple[float, float]:
+    """Lowest bottom and highest top of a row's Activ in the lower half, from the wells, pSD and ties."""
+    template = canvas.template
+    rule = canvas.rule
+    well = template["well"]["bottom"]
+    psd_low, psd_high = template["devices"]["pmos_psd"]
+    tie_psd = template["ties"]["psd_half_height"]
+    tie_activ = template["rails"]["vdd"][0] - template["ties"]["activ_half_height"]
+    if kind == "n":
+        # the gate spans the whole Activ height, so pSD.j bounds the Activ as well as the gate
+        return (tie_psd + largest(rule("pSD.j"), rule("pSD.d")),
+                smallest(well - rule("NW.d"), psd_low - rule("pSD.j")))
+    return (largest(well + rule("NW.c"), psd_low + rule("pSD.i"), psd_low + rule("pSD.c")),
+            smallest(psd_high - rule("pSD.i"), psd_high - rule("pSD.c"), tie_activ - rule("Act.b")))
+
+
+def check_rails(canvas: Canvas, net: str, y0: float, y1: float):
+    """A Metal1 strip of another net keeps M1.b from every rail (lower-half coordinates)."""
+    rails = canvas.template["rails"]
+    half = rails["width"] / 2
+    for centre, rail_net in [(y, "VSS") for y in rails["vss"]] + [(y, "VDD") for y in rails["vdd"]]:
+        if net == rail_net:
+            continue
+        if y0 < centre + half + canvas.rule("M1.b") - 1e-9 and y1 > centre - half - canvas.rule("M1.b") + 1e-9:
+            raise LayoutError(f"{canvas.name}: Metal1 of {net} from y = {y0:.3f} to {y1:.3f} comes within M1.b "
+                              f"of the {rail_net} rail")
+
+
 def mos_row(canvas: Canvas, kind: str, x_first: float, y_bottom: float, width: float,
-            terminals: list, gates: list, contact_spans: dict | None = None, grow: str = "both") -> MosRow:
+            terminals: list, gates: list, contact_spans: dict | None = None, grow: dict | None = None,
+            contacted: set | None = None, pitches: list | None = None) -> MosRow:
     """Transistors in a row with shared diffusion: terminal 0, gate 0, terminal 1, gate 1, ...
 
-    Gates run vertically, so `width` is the device width along y. `contact_spans` limits the contacts of a
-    diffusion column (by index) to (low, high), to leave room for a pad beside it. A Metal1 strip too small
-    for M1.d is lengthened `up`, `down` or on `both` ends. Coordinates are those of the half being drawn.
+    Gates run vertically, so `width` is the device width along y, in lower-half coordinates.
+    `contact_spans` limits the contacts of a diffusion column (by index) to (low, high), to leave room for a pad
+    beside it; a Metal1 strip too small for M1.d is then lengthened in the direction that `grow` gives the column
+    ("up", "down" or "both", the default), and never past its span limit less M1.b. Only the columns in
+    `contacted` get contacts (default every column). `pitches` gives each column-to-gate distance where it
+    must be wider than the least.
     """
     if len(terminals) != len(gates) + 1 or not gates:
         raise LayoutError(f"{canvas.name}: a row needs one more diffusion column than gates")
     grid = canvas.template
+    rule = canvas.rule
+    low, high = row_limits(canvas, kind)
+    if y_bottom < low - 1e-9 or y_bottom + width > high + 1e-9:
+        raise LayoutError(f"{canvas.name}: {kind}MOS row of {[device for device, _ in gates]}, {width:.3f} um wide "
+                          f"from y = {y_bottom:.3f}, leaves {low:.3f} to {high:.3f} (NW.c, NW.d, pSD.c, pSD.i, pSD.j)")
     length = gate_length(canvas, kind)
-    pitch = contact_to_gate(canvas, kind)
-    columns = [round(x_first + pitch * index, 6) for index in range(2 * len(gates) + 1)]
+    least = contact_to_gate(canvas, kind)
+    steps = pitches or [least] * (2 * len(gates))
+    if len(steps) != 2 * len(gates) or min(steps) < least - 1e-9:
+        raise LayoutError(f"{canvas.name}: row pitches {steps} do not fit the row or are below {least}")
+    columns = [x_first]
+    for step in steps:
+        columns.append(round(columns[-1] + step, 6))
 
-    contact = canvas.rule("Cnt.a")
-    activ_x0 = min(columns[0] - contact / 2 - canvas.rule("Cnt.c"), columns[1] - length / 2 - canvas.rule("Act.c"))
-    activ_x1 = max(columns[-1] + contact / 2 + canvas.rule("Cnt.c"), columns[-2] + length / 2 + canvas.rule("Act.c"))
+    half = diffusion_half(canvas)
+    activ_x0 = min(columns[0] - half, columns[1] - length / 2 - rule("Act.c"))
+    activ_x1 = max(columns[-1] + half, columns[-2] + length / 2 + rule("Act.c"))
     activ = (grid.snap_down(activ_x0), y_bottom, grid.snap_up(activ_x1), round(y_bottom + width, 6))
     canvas.rect("Activ", *activ)
-    if (activ[2] - activ[0]) * width < canvas.rule("Act.d") - 1e-9:
+    if (activ[2] - activ[0]) * width < rule("Act.d") - 1e-9:
         raise LayoutError(f"{canvas.name}: Activ of {gates} is below Act.d")
 
     # diffusion contacts and their Metal1
     spans = contact_spans or {}
-    enclosure = canvas.rule("Cnt.c")
+    growth = grow or {}
+    contact = rule("Cnt.a")
+    enclosure = rule("Cnt.c")
     contacts, strips = {}, {}
     for index, net in enumerate(terminals):
-        low, high = y_bottom + enclosure, y_bottom + width - enclosure
+        if contacted is not None and index not in contacted:
+            continue
+        bottom, top = y_bottom + enclosure, y_bottom + width - enclosure
         if index in spans:
-            low, high = max(low, spans[index][0]), min(high, spans[index][1])
-        centres = cut_centres(low, high, contact, canvas.rule("Cnt.b"), grid)
+            bottom, top = max(bottom, spans[index][0]), min(top, spans[index][1])
+        centres = cut_centres(bottom, top, contact, rule("Cnt.b"), grid)
         if not centres:
             raise LayoutError(f"{canvas.name}: no contact fits on {net} of {gates}")
         x = columns[2 * index]
         for y in centres:
             canvas.rect("Cont", x - contact / 2, y - contact / 2, x + contact / 2, y + contact / 2, net)
-        side = contact / 2 + canvas.rule("M1.c")
-        end = contact / 2 + canvas.rule("M1.c1")
+        side = contact / 2 + rule("M1.c")
+        end = contact / 2 + rule("M1.c1")
         y0, y1 = centres[0] - end, centres[-1] + end
-        short = canvas.rule("M1.d") / (2 * side) - (y1 - y0)
+        short = rule("M1.d") / (2 * side) - (y1 - y0)
         if short > 0:
-            if grow == "up":
+            direction = growth.get(index, "both")
+            if direction == "up":
                 y1 += short
-            elif grow == "down":
+            elif direction == "down":
                 y0 -= short
             else:
                 y0, y1 = y0 - short / 2, y1 + short / 2
         y0, y1 = grid.snap_down(y0), grid.snap_up(y1)
+        check_rails(canvas, net, y0, y1)
+        if index in spans:
+            limit_low = spans[index][0] - rule("M1.c1")
+            limit_high = spans[index][1] + rule("M1.c1")
+            if y0 < limit_low - 1e-9 or y1 > limit_high + 1e-9:
+                raise LayoutError(f"{canvas.name}: Metal1 of {net} grows to {y0:.3f}..{y1:.3f} for M1.d, past its "
+                                  f"span {limit_low:.3f}..{limit_high:.3f}, which keeps M1.b to the pad beside it")
         canvas.rect("Metal1", x - side, y0, x + side, y1, net)
         contacts[index] = centres
         strips[index] = (y0, y1)
 
     # gates with their end caps
-    cap = canvas.rule("Gat.c")
+    cap = rule("Gat.c")
     for index, (device, net) in enumerate(gates):
         x = columns[2 * index + 1]
         canvas.rect("GatPoly", x - length / 2, y_bottom - cap, x + length / 2, y_bottom + width + cap, net)
     return MosRow(kind, columns, list(terminals), list(gates), activ, length, contacts, strips)
 
 
-def gate_strap(canvas: Canvas, row: MosRow, index: int, pad_x: float, pad_y: float, net: str,
-               pad_width=None) -> dict:
-    """Joins gate `index` to a contact pad at (pad_x, pad_y) beyond the row's Activ, with an L of GatPoly."""
-    x = row.gate_x(index)
-    half = row.length / 2
-    pad = poly_contact(canvas, pad_x, pad_y, net, pad_width=pad_width)
-    top = row.activ[3]
-    bottom = row.activ[1]
-    poly_half = canvas.rule("Cnt.a") / 2 + canvas.rule("Cnt.d")
-    poly_y0, poly_y1 = pad_y - poly_half, pad_y + poly_half
-    if pad_y > top:
-        canvas.rect("GatPoly", x - half, top, x + half, poly_y1, net)
-    elif pad_y < bottom:
-        canvas.rect("GatPoly", x - half, poly_y0, x + half, bottom, net)
-    else:
-        raise LayoutError(f"{canvas.name}: the pad of {net} lies beside its Activ")
-    canvas.rect("GatPoly", min(x - half, pad_x), poly_y0, max(x + half, pad_x), poly_y1, net)
-    return pad
+def frame(canvas: Canvas, tie_gaps: list | None = None):
+    """Rails, ties, the NWell band and the PMOS pSD of both halves.
 
-
-def frame(canvas: Canvas):
-    """Rails, ties, the NWell band and the PMOS pSD of both halves."""
+    `tie_gaps` are x intervals where the well tie under VDD is cut, so that GatPoly or Activ can pass under the rail.
+    """
     template = canvas.template
     width = canvas.width
     rails = template["rails"]
     ties = template["ties"]
     half_rail = rails["width"] / 2
     contact = canvas.rule("Cnt.a")
+    enclosure = canvas.rule("Cnt.c")
 
     for y in rails["vss"]:
         canvas.rect("Metal1", 0, y - half_rail, width, y + half_rail, "VSS", pin=True)
@@ -241,13 +296,32 @@ def frame(canvas: Canvas):
     while x + contact / 2 <= width:
         tie_x.append(round(x, 6))
         x += ties["contact_pitch"]
+    gaps = sorted(tie_gaps or [])
     for y, net in [(y, "VSS") for y in rails["vss"]] + [(y, "VDD") for y in rails["vdd"]]:
-        canvas.rect("Activ", 0, y - ties["activ_half_height"], width, y + ties["activ_half_height"])
+        pieces = [(0.0, width)]
+        if net == "VDD":
+            pieces = []
+            start = 0.0
+            for gap_low, gap_high in gaps:
+                if gap_low > start:
+                    pieces.append((start, gap_low))
+                start = gap_high
+            if start < width:
+                pieces.append((start, width))
+        for low, high in pieces:
+            inner = 0 < low and high < width
+            if inner and high - low < canvas.rule("Act.a") - 1e-9:
+                raise LayoutError(f"{canvas.name}: well tie piece {low:.3f}..{high:.3f} is below Act.a")
+            canvas.rect("Activ", low, y - ties["activ_half_height"], high, y + ties["activ_half_height"])
+            for x in tie_x:
+                # a contact keeps Cnt.c inside its piece, except across a cell side, where the neighbour goes on
+                inside_low = low == 0 or x - contact / 2 >= low + enclosure - 1e-9
+                inside_high = high == width or x + contact / 2 <= high - enclosure + 1e-9
+                if low <= x - contact / 2 and x + contact / 2 <= high and inside_low and inside_high:
+                    canvas.rect("Cont", x - contact / 2, y - contact / 2, x + contact / 2, y + contact / 2, net)
         if net == "VSS":
             canvas.rect("pSD", -ties["psd_overhang"], y - ties["psd_half_height"],
                         width + ties["psd_overhang"], y + ties["psd_half_height"])
-        for x in tie_x:
-            canvas.rect("Cont", x - contact / 2, y - contact / 2, x + contact / 2, y + contact / 2, net)
 
     well = template["well"]
     canvas.rect("NWell", -well["overhang"], well["bottom"], width + well["overhang"], well["top"], "VDD")
@@ -266,9 +340,66 @@ def pin(canvas: Canvas, shape_layer: str, x0, y0, x1, y1, net, label_at=None):
     return shape
 
 
+def signal_tracks(canvas: Canvas) -> list[float]:
+    """x of every vertical routing track strictly inside the cell."""
+    pins = canvas.template["pins"]
+    tracks, x = [], pins["signal_offset"]
+    while x < canvas.width - 1e-9:
+        if x > 1e-9:
+            tracks.append(round(x, 6))
+        x += pins["signal_pitch"]
+    return tracks
+
+
+def nearest_track(canvas: Canvas, x: float) -> float:
+    tracks = signal_tracks(canvas)
+    if not tracks:
+        raise LayoutError(f"{canvas.name}: no signal track inside the cell")
+    return min(tracks, key=lambda track: (abs(track - x), track))
+
+
+def track_span(canvas: Canvas, x0: float, x1: float) -> tuple[float, float]:
+    """x0..x1 widened to hold a Via1 landing on the nearest signal track."""
+    track = nearest_track(canvas, (x0 + x1) / 2)
+    half = via_half_width(canvas, "Via1", "Metal1")
+    return min(x0, track - half), max(x1, track + half)
+
+
 def clock_pin(canvas: Canvas, phase: int, net: str):
     """A power-clock pin across the cell on its Metal3 track, short of both sides by half the Metal3 space."""
     y = canvas.template.clock_track_y(phase)
+    if canvas.mirrored_y:
+        y = canvas.height - y
     inset = canvas.template.snap_up(metal_space(canvas, "Metal3") / 2)
     half = metal_width(canvas, "Metal3") / 2
     return pin(canvas, "Metal3", inset, y - half, canvas.width - inset, y + half, net)
+
+
+def clock_tap(canvas: Canvas, x: float, y_metal1: float, phase: int, net: str):
+    """Via1 at (x, y_metal1) on a Metal1 strip, Via2 on the power-clock track, and the Metal2 between them.
+
+    The Metal2 is lengthened for M2.d away from the nearest rail, and the canvas refuses it in a rail band.
+    """
+    y_track = canvas.template.clock_track_y(phase)
+    if canvas.mirrored_y:
+        y_track = canvas.height - y_track
+    grid = canvas.template
+    half = via_half_width(canvas, "Via1", "Metal2")
+    cut = canvas.rule("V1.a") / 2
+    canvas.rect("Via1", x - cut, y_metal1 - cut, x + cut, y_metal1 + cut, net)
+    cut2 = canvas.rule("V2.a") / 2
+    canvas.rect("Via2", x - cut2, y_track - cut2, x + cut2, y_track + cut2, net)
+    low = min(y_metal1, y_track) - largest(via_half_length(canvas, "Via1", "Metal2"),
+                                           via_half_length(canvas, "Via2", "Metal2"))
+    high = max(y_metal1, y_track) + largest(via_half_length(canvas, "Via1", "Metal2"),
+                                            via_half_length(canvas, "Via2", "Metal2"))
+    short = canvas.rule("M2.d") / (2 * half) - (high - low)
+    if short > 0:
+        rails = canvas.template["rails"]
+        centres = rails["vss"] + rails["vdd"]
+        nearest = min(centres, key=lambda centre: abs(centre - (low + high) / 2))
+        if nearest > (low + high) / 2:
+            low -= short
+        else:
+            high += short
+    canvas.rect("Metal2", x - half, grid.snap_down(low), x + half, grid.snap_up(high), net)

@@ -14,8 +14,46 @@ def number(value: float) -> str:
     return "0" if text in ("-0", "") else text
 
 
-def rect_line(shape) -> str:
-    return f"        RECT {number(shape.x0)} {number(shape.y0)} {number(shape.x1)} {number(shape.y1)} ;"
+def key(shape) -> tuple:
+    return (round(shape[0], 6), round(shape[1], 6), round(shape[2], 6), round(shape[3], 6))
+
+
+def inside(inner, outer) -> bool:
+    return (outer[0] <= inner[0] + 1e-9 and outer[1] <= inner[1] + 1e-9
+            and inner[2] <= outer[2] + 1e-9 and inner[3] <= outer[3] + 1e-9)
+
+
+def minimal(boxes) -> list:
+    """Boxes without repeats and without any that lies inside another, in first-seen order."""
+    unique = list(dict.fromkeys(key(box) for box in boxes))
+    kept = []
+    for index, box in enumerate(unique):
+        if not any(inside(box, other) for number, other in enumerate(unique) if number != index):
+            kept.append(box)
+    return kept
+
+
+def subtract(box, cutter) -> list:
+    """The parts of `box` outside `cutter`, as at most four boxes."""
+    x0, y0, x1, y1 = box
+    c0, d0, c1, d1 = cutter
+    if c0 >= x1 or c1 <= x0 or d0 >= y1 or d1 <= y0:
+        return [box]
+    parts = []
+    if d0 > y0:
+        parts.append((x0, y0, x1, d0))
+    if d1 < y1:
+        parts.append((x0, d1, x1, y1))
+    low, high = max(y0, d0), min(y1, d1)
+    if c0 > x0:
+        parts.append((x0, low, c0, high))
+    if c1 < x1:
+        parts.append((c1, low, x1, high))
+    return [part for part in parts if part[2] - part[0] > 1e-9 and part[3] - part[1] > 1e-9]
+
+
+def rect_line(box) -> str:
+    return f"        RECT {number(box[0])} {number(box[1])} {number(box[2])} {number(box[3])} ;"
 
 
 def site_lef(template) -> str:
@@ -32,24 +70,31 @@ def site_lef(template) -> str:
     return "\n".join(lines)
 
 
-def touches(first, second) -> bool:
-    return (first.layer == second.layer and first.x0 <= second.x1 and second.x0 <= first.x1
-            and first.y0 <= second.y1 and second.y0 <= first.y1)
+def port_boxes(canvas, port) -> dict:
+    """Layer: the port's pin shapes as boxes, with no repeat and none inside another."""
+    boxes = {}
+    for layer in METALS:
+        shapes = [(s.x0, s.y0, s.x1, s.y1) for s in canvas.rects if s.pin and s.net == port and s.layer == layer]
+        if shapes:
+            boxes[layer] = minimal(shapes)
+    return boxes
 
 
-def pin_shapes(canvas, port) -> list:
-    """The port's pin shapes and every shape of its net joined to them on the same metal."""
-    found = [shape for shape in canvas.rects if shape.pin and shape.net == port]
-    candidates = [shape for shape in canvas.rects if shape.net == port and shape.layer in METALS and not shape.pin]
-    grown = True
-    while grown:
-        grown = False
-        for shape in list(candidates):
-            if any(touches(shape, member) for member in found):
-                found.append(shape)
-                candidates.remove(shape)
-                grown = True
-    return found
+def obstruction_boxes(canvas, pins: dict) -> dict:
+    """Layer: every metal box less the pin shapes of its own net."""
+    boxes = {}
+    for layer in METALS:
+        found = []
+        for shape in canvas.rects:
+            if shape.layer != layer or shape.pin:
+                continue
+            parts = [(shape.x0, shape.y0, shape.x1, shape.y1)]
+            for cutter in pins.get(shape.net, {}).get(layer, []):
+                parts = [piece for part in parts for piece in subtract(part, cutter)]
+            found += parts
+        if found:
+            boxes[layer] = minimal(found)
+    return boxes
 
 
 def cell_lef(canvas, ports: dict, source: str) -> str:
@@ -63,29 +108,24 @@ def cell_lef(canvas, ports: dict, source: str) -> str:
              f"  SIZE {number(canvas.width)} BY {number(canvas.height)} ;",
              "  SYMMETRY X Y ;",
              f"  SITE {template['site']['name']} ;"]
-    in_pins = set()
+    pins = {}
     for port, (direction, use) in ports.items():
-        shapes = pin_shapes(canvas, port)
-        in_pins.update(id(shape) for shape in shapes)
-        if not shapes:
+        boxes = port_boxes(canvas, port)
+        if not boxes:
             raise ValueError(f"{canvas.name}: port {port} has no pin shape")
+        pins[port] = boxes
         lines += [f"  PIN {port}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
         if use in ("POWER", "GROUND"):
             lines.append("    SHAPE ABUTMENT ;")
         lines.append("    PORT")
-        for layer in METALS:
-            on_layer = [shape for shape in shapes if shape.layer == layer]
-            if on_layer:
-                lines.append(f"      LAYER {layer} ;")
-                lines += [rect_line(shape) for shape in on_layer]
+        for layer, on_layer in boxes.items():
+            lines.append(f"      LAYER {layer} ;")
+            lines += [rect_line(box) for box in on_layer]
         lines += ["    END", f"  END {port}"]
 
-    # every other metal shape is an obstruction
     lines.append("  OBS")
-    for layer in METALS:
-        on_layer = [shape for shape in canvas.rects if shape.layer == layer and id(shape) not in in_pins]
-        if on_layer:
-            lines.append(f"    LAYER {layer} ;")
-            lines += [rect_line(shape) for shape in on_layer]
+    for layer, on_layer in obstruction_boxes(canvas, pins).items():
+        lines.append(f"    LAYER {layer} ;")
+        lines += [rect_line(box) for box in on_layer]
     lines += ["  END", f"END {canvas.name}", "", "END LIBRARY", ""]
     return "\n".join(lines)

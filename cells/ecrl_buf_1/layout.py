@@ -1,111 +1,127 @@
-"""ecrl_buf_1 layout: the Y_N side (N1, P1) in the lower half, the Y side (N2, P2) mirrored above it."""
+"""ecrl_buf_1 layout: N1 and P1 (the Y_N side) in the lower half, N2 and P2 turned by 180 degrees above them.
+
+The PMOS sources share one diffusion column that passes under the VDD rail, and each PMOS gate runs
+under the rail in GatPoly to its drive in the other half, so no metal above Metal1 crosses a rail band.
+"""
 
 import math
 
-from acorn_ecrl.layout.canvas import Canvas
-from acorn_ecrl.layout.primitives import (clock_pin, contact_to_gate, frame, gate_strap, largest, mos_row,
-                                          pin, via, via_half_length, via_half_width, wire)
+from acorn_ecrl.layout.canvas import Canvas, LayoutError
+from acorn_ecrl.layout.primitives import (clock_pin, clock_tap, contact_to_gate, diffusion_half, frame,
+                                          gate_length, largest, mos_row, pin, poly_contact, poly_pad_half,
+                                          row_limits, smallest, track_span, via_half_length, via_half_width)
 
 # device widths in um; P1 is wider than P2 so that a stage with both inputs low powers up to Y = 0
 WIDTHS = {"P1": 0.50, "P2": 0.40, "N1": 0.90, "N2": 0.90}
 
-# gate contact pads are square and meet M1.d
-PAD = 0.30
+LOWER = {"nmos": "N1", "pmos": "P1", "data": "A", "output": "Y_N", "cross": "Y", "tap": True}
+UPPER = {"nmos": "N2", "pmos": "P2", "data": "A_N", "output": "Y", "cross": "Y_N", "tap": False}
 
 
-def draw(rules, template) -> Canvas:
+def draw(rules, template, widths=None) -> Canvas:
+    sizes = dict(WIDTHS, **(widths or {}))
     canvas = Canvas("ecrl_buf_1", 0.0, rules, template)
     rule = canvas.rule
     snap_up = template.snap_up
+    length = gate_length(canvas, "p")
+    half = diffusion_half(canvas)
 
-    # columns: source and data pad, NMOS gate, drain, PMOS gate, PMOS source and cross-coupled pad
-    x_source = snap_up(largest(
-        rule("Act.b") / 2 + rule("Cnt.a") / 2 + rule("Cnt.c"),
-        rule("M1.b") / 2 + PAD / 2,
-        rule("Gat.b") / 2 + rule("Cnt.a") / 2 + rule("Cnt.d"),
-    ))
+    # columns: drain, gate, shared source on the cell centre, and the other half's gate beside the source
     pitch = largest(contact_to_gate(canvas, "n"), contact_to_gate(canvas, "p"))
-    x_drain = round(x_source + 2 * pitch, 6)
-    x_clock = round(x_source + 4 * pitch, 6)
-
-    # Y returns on Metal2 down the right side, one M2 space past the VCLK strap
-    strap_half = via_half_width(canvas, "Via1", "Metal2")
-    x_return = snap_up(x_clock + strap_half + rule("M2.b") + rule("M2.a") / 2)
-    right = x_return + rule("M2.a") / 2 + rule("M2.b") / 2
+    beside = largest(pitch, snap_up(length / 2 + rule("Gat.d") + half))
+    centre_least = rule("Act.b") / 2 + half + pitch + beside
     site = template.site_width
-    canvas.width = round(math.ceil(round(right / site, 6)) * site, 6)
-    frame(canvas)
+    canvas.width = round(math.ceil(round(2 * centre_least / site, 6)) * site, 6)
+    centre = round(canvas.width / 2, 6)
+    columns = (round(centre - beside - pitch, 6), round(centre - beside, 6), centre, round(centre + beside, 6))
 
-    # rows: NMOS above the VSS tie, PMOS against the pSD edge under the VDD rail
-    y_nmos = snap_up(template["ties"]["psd_half_height"] + largest(rule("pSD.j"), rule("pSD.d")))
-    y_pmos_top = template["devices"]["pmos_psd"][1] - largest(rule("pSD.i"), rule("pSD.c"))
-    columns = (x_source, x_drain, x_clock)
-    lower = draw_half(canvas, columns, y_nmos, y_pmos_top, "N1", "P1", "A", "Y_N", "Y")
-    with canvas.mirror():
-        upper = draw_half(canvas, columns, y_nmos, y_pmos_top, "N2", "P2", "A_N", "Y", "Y_N")
-    height = canvas.height
+    # well tie cut where both gates and the source diffusion pass under VDD
+    bridge_psd = half + rule("pSD.c")
+    gap_low = smallest(columns[1] - length / 2 - rule("Gat.d"), centre - half - rule("Act.b"),
+                       centre - bridge_psd - rule("pSD.d1"))
+    gap = (template.snap_down(gap_low), snap_up(canvas.width - gap_low))
+    frame(canvas, tie_gaps=[gap])
 
-    # VCLK: both PMOS sources on one Metal2 strap, which lands on the first clock track
-    wire(canvas, "Metal2", x_clock, lower["clock_via"], x_clock, height - upper["clock_via"], "VCLK",
-         width=2 * strap_half)
-    via(canvas, "Via2", x_clock, template.clock_track_y(1), "VCLK", alone=False)
+    draw_half(canvas, columns, sizes, LOWER)
+    with canvas.turn():
+        draw_half(canvas, columns, sizes, UPPER)
     clock_pin(canvas, 1, "VCLK")
-
-    # Y_N up its drain column to the gate of P2
-    upper_gate = height - upper["gate_pad"]
-    wire(canvas, "Metal2", x_drain, lower["drain_via"], x_drain, upper_gate, "Y_N")
-    wire(canvas, "Metal2", x_drain, upper_gate, x_clock, upper_gate, "Y_N")
-    via(canvas, "Via1", x_clock, upper_gate, "Y_N", alone=False)
-
-    # Y from its drain column, one M2 space above the Y_N jog, down the right side to the gate of P1
-    y_tap = snap_up(upper_gate + rule("M2.a") / 2 + rule("M2.b") + via_half_length(canvas, "Via1", "Metal2"))
-    via(canvas, "Via1", x_drain, y_tap, "Y", alone=False)
-    lower_gate = lower["gate_pad"]
-    wire(canvas, "Metal2", x_drain, y_tap, x_return, y_tap, "Y")
-    wire(canvas, "Metal2", x_return, y_tap, x_return, lower_gate, "Y")
-    wire(canvas, "Metal2", x_return, lower_gate, x_clock, lower_gate, "Y")
-    via(canvas, "Via1", x_clock, lower_gate, "Y", alone=False)
     return canvas
 
 
-def draw_half(canvas, columns, y_nmos, y_pmos_top, nmos, pmos, data, output, cross) -> dict:
-    """One half in lower-half coordinates: `nmos` and `pmos` share the drain `output`."""
+def draw_half(canvas, columns, sizes, names) -> None:
+    """One half in lower-half coordinates: N and P share the drain `output`; the other half's gate ends here."""
     rule = canvas.rule
-    snap_up, snap_down = canvas.template.snap_up, canvas.template.snap_down
-    x_source, x_drain, x_clock = columns
+    template = canvas.template
+    snap_up = template.snap_up
+    drain, gate, source, other_gate = columns
     contact = rule("Cnt.a")
-    strip = contact + 2 * rule("M1.c")
+    pad = poly_pad_half(canvas)
+    strip = contact / 2 + rule("M1.c")
+    wire_half = rule("M1.a") / 2
+    rail = template["rails"]["vdd"][0]
+    pitch = round(gate - drain, 6)
+    beside = round(source - gate, 6)
+    output = names["output"]
 
-    # NMOS row, its VSS contacts kept one M1 space below the data pad
-    n_top = round(y_nmos + WIDTHS[nmos], 6)
-    y_data = snap_up(largest(n_top + rule("Cnt.e") + contact / 2,
-                             n_top + rule("Gat.d") + contact / 2 + rule("Cnt.d")))
-    source_top = y_data - PAD / 2 - rule("M1.b") - rule("M1.c1")
-    row_n = mos_row(canvas, "n", x_source, y_nmos, WIDTHS[nmos], ["VSS", output], [(nmos, data)],
-                    contact_spans={0: (0, source_top)}, grow="up")
-    wire(canvas, "Metal1", x_source, 0, x_source, row_n.strips[0][0] + strip / 2, "VSS", width=strip)
-    gate_strap(canvas, row_n, 0, x_source, y_data, data, pad_width=PAD)
-    pin(canvas, "Metal1", x_source - PAD / 2, y_data - PAD / 2, x_source + PAD / 2, y_data + PAD / 2, data)
+    # data pad over the NMOS row, on the track nearest the source column
+    n_bottom, _ = row_limits(canvas, "n")
+    n_top = round(n_bottom + sizes[names["nmos"]], 6)
+    pad_metal = snap_up(largest(math.sqrt(rule("M1.d")), contact + 2 * rule("M1.c1")))
+    # high enough above a narrow NMOS to leave one VSS contact under it
+    y_data = snap_up(largest(n_top + rule("Cnt.e") + contact / 2, n_top + rule("Gat.d") + pad,
+                             n_bottom + rule("Cnt.c") + contact + rule("M1.c1") + rule("M1.b") + pad_metal / 2))
+    source_top = y_data - pad_metal / 2 - rule("M1.b") - rule("M1.c1")
+    row_n = mos_row(canvas, "n", drain, n_bottom, sizes[names["nmos"]], [output, "VSS"],
+                    [(names["nmos"], names["data"])], pitches=[pitch, beside],
+                    contact_spans={1: (0, source_top)}, grow={0: "up", 1: "down"})
+    canvas.rect("Metal1", source - strip, 0, source + strip, row_n.strips[1][1], "VSS")
+    data_x = source
+    poly_contact(canvas, data_x, y_data, names["data"], metal=False)
+    canvas.rect("GatPoly", gate - row_n.length / 2, y_data - pad, data_x, y_data + pad, names["data"])
+    x0, x1 = track_span(canvas, data_x - pad_metal / 2, data_x + pad_metal / 2)
+    pin(canvas, "Metal1", x0, y_data - pad_metal / 2, x1, y_data + pad_metal / 2, names["data"])
 
-    # PMOS row, drain on the shared column, source on the clock column
-    y_pmos = round(y_pmos_top - WIDTHS[pmos], 6)
-    row_p = mos_row(canvas, "p", x_drain, y_pmos, WIDTHS[pmos], [output, "VCLK"], [(pmos, cross)], grow="down")
-    clock_via = row_p.contacts[1][-1]
-    via(canvas, "Via1", x_clock, clock_via, "VCLK", alone=False)
+    # PMOS row against the pSD edge under VDD; its gate runs on under the rail to the other half
+    _, p_top = row_limits(canvas, "p")
+    p_bottom = round(p_top - sizes[names["pmos"]], 6)
+    row_p = mos_row(canvas, "p", drain, p_bottom, sizes[names["pmos"]], [output, "VCLK"],
+                    [(names["pmos"], names["cross"])], pitches=[pitch, beside],
+                    contacted={0, 1} if names["tap"] else {0}, grow={0: "down", 1: "down"})
+    canvas.rect("GatPoly", gate - row_p.length / 2, p_top, gate + row_p.length / 2, rail, names["cross"])
 
-    # cross-coupled gate pad under the PMOS row, one M1 space below the VCLK strip
-    y_gate = snap_down(min(y_pmos - rule("Cnt.e") - contact / 2,
-                           y_pmos - rule("Gat.d") - contact / 2 - rule("Cnt.d"),
-                           row_p.strips[1][0] - rule("M1.b") - PAD / 2))
-    gate_strap(canvas, row_p, 0, x_clock, y_gate, cross, pad_width=PAD)
+    # source diffusion on to the rail centre, where the other half's bridge meets it
+    half = diffusion_half(canvas)
+    canvas.rect("Activ", source - half, p_top, source + half, rail)
+    psd_high = template["devices"]["pmos_psd"][1]
+    bridge_psd = half + rule("pSD.c")
+    canvas.rect("pSD", source - bridge_psd, psd_high, source + bridge_psd, rail)
 
-    # drain column from the NMOS drain to the PMOS drain, which is the output pin
-    n_drain = row_n.contacts[1]
-    p_drain = row_p.contacts[0]
-    wire(canvas, "Metal1", x_drain, n_drain[-1], x_drain, p_drain[0], output, width=strip)
-    pin(canvas, "Metal1", x_drain - strip / 2, row_n.strips[1][0], x_drain + strip / 2, row_p.strips[0][1], output)
-    drain_via = None
-    if output == "Y_N":
-        drain_via = p_drain[-1]
-        via(canvas, "Via1", x_drain, drain_via, output, alone=False)
-    return {"clock_via": clock_via, "gate_pad": y_gate, "drain_via": drain_via}
+    # the other half's gate, contacted below the PMOS row by the output wire
+    y_cross = snap_up(largest(y_data + pad_metal / 2 + rule("M1.b") + wire_half,
+                              y_data + pad + rule("Gat.b") + pad))
+    clock_bottom = p_bottom
+    if names["tap"]:
+        y_via = row_p.contacts[1][-1]
+        clock_bottom = min(row_p.strips[1][0], y_via - via_half_length(canvas, "Via1", "Metal1"))
+    room = smallest(p_bottom - rule("Gat.d") - pad, p_bottom - rule("Cnt.e") - contact / 2,
+                    clock_bottom - rule("M1.b") - wire_half)
+    if y_cross > room + 1e-9:
+        raise LayoutError(f"{canvas.name}: no room between {names['nmos']} ({sizes[names['nmos']]:.3f} um) and "
+                          f"{names['pmos']} ({sizes[names['pmos']]:.3f} um) for the gate contact of {output}")
+    poly_contact(canvas, other_gate, y_cross, output, metal=False)
+    canvas.rect("GatPoly", other_gate - row_p.length / 2, y_cross, other_gate + row_p.length / 2, rail, output)
+    canvas.rect("Metal1", drain - strip, y_cross - wire_half, other_gate + contact / 2 + rule("M1.c1"),
+                y_cross + wire_half, output)
+
+    # drain column from the NMOS drain to the PMOS drain, widened onto a track as the output pin
+    x0, x1 = track_span(canvas, drain - strip, drain + strip)
+    pin(canvas, "Metal1", x0, row_n.strips[0][0], x1, row_p.strips[0][1], output)
+
+    # power-clock tap on the PMOS source
+    if names["tap"]:
+        across = via_half_width(canvas, "Via1", "Metal1")
+        along = via_half_length(canvas, "Via1", "Metal1")
+        canvas.rect("Metal1", source - across, y_via - along, source + across,
+                    max(y_via + along, row_p.strips[1][1]), "VCLK")
+        clock_tap(canvas, source, y_via, 1, "VCLK")

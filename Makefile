@@ -1,0 +1,51 @@
+# acorn-ecrl: `make` builds and signs off everything, `make test` runs the tests and signoff
+PYTHON ?= python3
+PYTHON_EXE ?= python3
+VENV ?= .venv
+BIN = $(VENV)/bin
+SIGNOFF = signoff run signoff/ecrl.toml
+# signoff copies the project for its faults, so the copy's own sources must be the ones that run
+ACORN = PYTHONPATH=$(CURDIR) $(BIN)/python -m acorn_ecrl.cli
+# the shell's default kit is another one
+export PDK := ihp-sg13g2
+
+.PHONY: all install cells views rules drc lvs pex pictures test
+
+all: install cells
+	$(SIGNOFF)
+
+install: $(BIN)/pytest
+
+$(BIN)/pytest: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(BIN)/pip install -q -e ".[test]"
+	touch $@
+
+cells: install
+	$(ACORN) build --all --out build
+	mkdir -p build/rules
+	$(ACORN) rules dump > build/rules/sg13g2.toml
+
+# copy freshly built views over the committed ones
+views: cells
+	cp build/lef/*.lef lef/
+	cp build/verilog/*.v verilog/
+
+rules: install
+	$(ACORN) rules dump > rules/sg13g2.toml
+
+drc: cells
+	$(SIGNOFF) --only drc,abutment
+
+lvs: cells
+	$(SIGNOFF) --only lvs
+
+pex: cells
+	$(SIGNOFF) --only pex
+
+pictures: cells
+	$(PYTHON_EXE) tools/picture.py build/gds build/pictures
+
+test: install cells
+	PYTHONPATH=$(CURDIR) $(BIN)/pytest -q
+	$(SIGNOFF)

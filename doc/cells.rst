@@ -1,0 +1,156 @@
+Cells and their template
+========================
+
+Every acorn-ecrl cell is two sg13g2_stdcell rows tall, so that it sits in a row of kit
+cells and abuts them on both halves. The numbers that two cells, the LEF writer and the
+block flow must agree on live in ``tech/template.toml``. The layout scripts read them from
+there and take every rule value from ``rules/sg13g2.toml`` by its name.
+
+Template
+--------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - Height
+     - 7.56 um, two kit rows of 3.78 um
+   * - Site
+     - EcrlSite, 0.48 x 7.56 um, SYMMETRY X, CLASS CORE (``lef/acorn_ecrl_site.lef``)
+   * - Width
+     - a multiple of 0.48 um
+   * - Rails
+     - Metal1, 0.44 um: VSS centred on y = 0 and y = 7.56, VDD on y = 3.78
+   * - NWell
+     - one band from y = 1.75 to 5.81, 0.24 um past both cell sides
+   * - pSD over the PMOS rows
+     - y = 1.76 to 3.60, and mirrored, 3.96 to 5.80
+   * - Ties
+     - substrate tie (Activ in pSD, 0.30 um tall) under both VSS rails, well tie (Activ in
+       NWell, 0.30 um tall) under VDD, contacts every 0.48 um from x = 0.24
+   * - Signal pins
+     - Metal1, each covering a vertical track at x = n x 0.48 um inside the cell
+   * - Power-clock pins
+     - Metal3 on tracks 7, 11, 6 and 12 of the 0.42 um grid (VCLK1 to VCLK4), the first
+       for a single-phase cell, stopping half the Metal3 space (0.105 um) short of both sides
+   * - Rail bands
+     - no Via1 to Metal5 within 0.46 um of a rail's centre line, across the whole width
+
+The lower half is a kit row in R0: its VSS rail, substrate tie, NWell edge and pSD edges are
+where sg13g2_inv_1 has them. The upper half is the same row in MX. A cell must therefore stand
+on a row whose bottom rail is VSS. Placed on a row with VDD at the bottom, its NWell band
+would face the kit cells' substrate, and its rails would short VDD to VSS. The OpenROAD
+floorplan starts every EcrlSite row on a VSS rail and alternates R0 and MX, so every cell
+must also be right in MX, which the symmetric rails allow.
+
+Tracks
+------
+
+Signal pins are on Metal1 and each one covers an x track at n x 0.48 um, where the kit
+platform's vertical Metal2 tracks lie, so the router can drop a Via1 on the track.
+
+The power clocks are on Metal3 on the 0.42 um grid, which the block flow makes for itself
+because the kit platform's Metal3 tracks are on 0.48 um. Tracks 7 and 6 (y = 2.94 and 2.52)
+are in the lower half and tracks 11 and 12 (y = 4.62 and 5.04) in the upper half. 7.56 um is
+18 tracks, so a cell in MX keeps its pins on the grid, but tracks 7 and 11 swap, and so do 6
+and 12. A cell in MX therefore has VCLK on the track that a cell in R0 uses for another
+phase. This is allowed because the block connects power-clock pins by name, and the flow
+must never assume a phase from a track.
+
+VCLK is the cell's supply as much as its clock: in the schematic it is bidirectional,
+because the PMOS pair returns the output charge to it when it falls. The LEF gives it
+``DIRECTION INPUT`` and ``USE CLOCK``. Liberty will time every output from it, so it is an
+input there too. The block flow routes it as an ordinary net on Metal2 to Metal5, which a
+POWER pin would not allow.
+
+Rail bands
+----------
+
+A power grid drops via stacks from its straps onto the rails wherever a strap crosses them.
+The kit platform's grid goes from the Metal1 rails straight up to TopMetal1 stripes 2.2 um
+wide, and a Metal4 strap lands a Via1 pad 0.29 um tall on the rail. Such a stack can land at
+any x. The kit cells use only Metal1, so they never meet it, but in a routed probe with
+eight ecrl_buf_1 under Metal4 straps, a stack's Metal2 pad shorted VDD onto the cell's own
+Metal2, where Y and VCLK crossed the VDD rail, and its Metal3 pad came 0.175 um from the VCLK
+bar (M3.b is 0.21 um). Neither the router nor the kit's DRC deck reported it.
+
+Every cell therefore keeps Via1 to Metal5 out of three bands, y = -0.46 to 0.46, 3.32 to
+4.24 and 7.10 to 8.02, across its whole width. The canvas refuses such a shape when it is
+drawn, so a cell script that breaks the rule does not build, and a test checks every built
+cell. A connection between the halves passes under the VDD rail below Metal1, through a gap
+in the well-tie Activ: a gate in GatPoly, or a PMOS source in its own P+ diffusion.
+
+ecrl_buf_1
+----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Layer
+     - Where
+   * - A
+     - input
+     - Metal1
+     - lower half, x = 0.96 track
+   * - A_N
+     - input
+     - Metal1
+     - upper half, x = 0.96 track
+   * - Y_N
+     - output
+     - Metal1
+     - lower half, x = 0.48 track
+   * - Y
+     - output
+     - Metal1
+     - upper half, x = 1.44 track
+   * - VCLK
+     - input, USE CLOCK
+     - Metal3
+     - track 7 (y = 2.94)
+   * - VDD, VSS
+     - power, ground
+     - Metal1
+     - rails
+
+The Y_N side (N1 and P1) is in the lower half. The Y side (N2 and P2) is the same drawing
+turned by 180 degrees about the cell centre, so the cell is 1.92 um wide (14.52 um2) and has
+no metal above Metal1 near a rail. Three things cross under the VDD rail, through one gap
+in the well tie from x = 0.54 to 1.38:
+
+- the PMOS source column, as a P+ Activ strip 0.30 um wide on the cell centre, covered by
+  pSD, which carries VCLK from P1's source contact to P2's source, which has none;
+- P1's gate in GatPoly, contacted in the upper half by Y;
+- P2's gate in GatPoly, contacted in the lower half by Y_N.
+
+Each gate passes the source diffusion at exactly Gat.d (0.07 um), which sets the 0.285 um
+pitch between the gate and source columns. VCLK reaches its Metal3 pin through one stack of
+Via1, Metal2 and Via2 on P1's source contact, below the VDD band.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Net (D G S B)
+     - W / L (um)
+   * - P1
+     - Y_N Y VCLK VDD
+     - 0.50 / 0.13
+   * - P2
+     - Y Y_N VCLK VDD
+     - 0.40 / 0.13
+   * - N1
+     - Y_N A VSS VSS
+     - 0.90 / 0.13
+   * - N2
+     - Y A_N VSS VSS
+     - 0.90 / 0.13
+
+P1 is wider than P2, so that a stage whose nodes all start at 0 V with both inputs low
+settles to Y = 0, Y_N = 1. The NMOS widths start from about twice the PMOS widths, and the
+characteriser's sizing at the slow corner with 40 fF will set them. The generator builds the
+cell for NMOS widths from 0.30 to 0.96 um. Above 0.96 um the NMOS Activ would come within
+NW.d of the NWell, and the generator stops with an error that names the rule.

@@ -1,0 +1,13 @@
+# Small deck in the kit's extra style, for the rule dump tests.
+-> do
+    Wire.ext_enclosed(Cut, 0.05.um)
+end.().output("Wire.c1", "Min. Wire endcap enclosure of Cut = 0.05")
+-> do
+    Wire.ext_area(0.09)
+end.().output("Wire.d", "Min. Wire area (µm²) = 0.09")
+-> do
+    Wire_b_layer.dup
+end.().output("Wire.b", "Min. Wire space or notch = 0.18")
+-> do
+    Cut.ext_outside(Wire)
+end.().output("Cut.h", "Cut must be covered with Wire")
