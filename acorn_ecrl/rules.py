@@ -5,7 +5,7 @@ import os
 import re
 import sys
 import tomllib
-from dataclasses import dataclass, replace
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 
@@ -27,15 +27,19 @@ KITS = {
 KINDS = ("width", "space", "enclosure", "extension", "area")
 
 
+CONDITION_KEYS = {"w": "width", "cr": "parallel_run", "nr": "array"}
+
+
 @dataclass(frozen=True)
 class Rule:
     name: str
     kind: str
-    bound: str
+    bound: str          # min, max, or exact for a size that the deck checks both ways
     value: float
     text: str
     file: str
     line: int
+    conditions: dict = field(default_factory=dict)   # width, parallel_run (um) or array (count) where it applies
 
 
 class RuleTable:
@@ -55,7 +59,8 @@ class RuleTable:
         rules = []
         for number, entry in enumerate(data.get("rule", []), 1):
             try:
-                rules.append(Rule(**{key: entry[key] for key in Rule.__dataclass_fields__}))
+                fields = {key: entry[key] for key in Rule.__dataclass_fields__ if key != "conditions"}
+                rules.append(Rule(**fields, conditions=dict(entry.get("conditions", {}))))
             except (KeyError, TypeError) as error:
                 raise RuleError(f"{path}: rule {number} lacks {error}") from None
         if not rules:
@@ -70,6 +75,13 @@ class RuleTable:
 
     def value(self, name) -> float:
         return self.rule(name).value
+
+    def applies(self, name, width: float, run: float) -> bool:
+        """Whether a conditional spacing rule holds beside a line `width` wide over a parallel run `run`."""
+        conditions = self.rule(name).conditions
+        if not conditions:
+            raise RuleError(f"rule {name} has no conditions")
+        return width > conditions.get("width", 0) + 1e-9 and run > conditions.get("parallel_run", 0) + 1e-9
 
     def names(self) -> list[str]:
         return sorted(self._rules)
@@ -95,6 +107,10 @@ def deck_folder(kit="ihp-sg13g2", pdk_root=None) -> Path:
 # reading the deck
 
 RULE_COMMENT = re.compile(r"^\s*#\s*Rule\s+(\S+?)\s*:\s*(.*)$")
+CONTINUED = re.compile(r"^\s*#\s*(.*\S)\s*$")
+INTERPOLATED = re.compile(r"#\{(\w+_value)\}")
+CONDITION = re.compile(r"drc_rules\[\s*'(\w+?)_(w|cr|nr)'\s*\]")
+LITERAL_VALUE = re.compile(r"=\s*(-?\d+(?:\.\d+)?)\s*(?:um|µm)?\s*\.?\s*$")
 OUTPUT = re.compile(r"""\.output\(\s*(['"])(.+?)\1\s*,\s*(['"])(.*?)\3\s*\)?\s*(?:\}\s*)?$""")
 VALUE = re.compile(r"""^\s*(\w+)\s*=\s*drc_rules\[\s*'(\w+)'\s*\]\.to_[fi]\s*$""")
 LIST = re.compile(r"^\s*(\w+)\s*=\s*\[([^\]]*)\]\s*$")
@@ -135,8 +151,12 @@ def load_values(folder: Path, files: list[str]) -> dict:
 
 
 def text_kind(text: str) -> str | None:
-    lowered = text.lower()
-    if "area" in lowered:
+    # remarks in parentheses name other rules, so the kind comes from the rest, the area unit aside
+    full = text.lower()
+    lowered = re.sub(r"\([^)]*\)", "", full)
+    # "area" also names a region ("GatPoly on Activ area"), so an area rule needs its unit, "=" or "is"
+    if re.search(r"\barea\b", lowered) and (re.search(r"µm²|um²|um2", full)
+                                             or re.search(r"\barea\s*(=|is\b)", lowered)):
         return "area"
     if "extension" in lowered:
         return "extension"
@@ -166,7 +186,39 @@ def call_kind(lines: list[str], variable: str, text: str) -> str | None:
 
 
 def bound_of(text: str) -> str:
+    if re.search(r"\bMin\. and max\.", text, flags=re.IGNORECASE):
+        return "exact"
     return "max" if re.search(r"\bMax\.", text) else "min"
+
+
+def text_conditions(text: str) -> dict:
+    """Conditions stated in a rule's text, as the extra deck writes them."""
+    found = {}
+    width = re.search(r"wider than (\d+(?:\.\d+)?)\s*(?:um|µm)", text)
+    run = re.search(r"parallel run is more than (\d+(?:\.\d+)?)\s*(?:um|µm)", text)
+    array = re.search(r"array of more than (\d+) rows", text)
+    if width:
+        found["width"] = float(width.group(1))
+    if run:
+        found["parallel_run"] = float(run.group(1))
+    if array:
+        found["array"] = int(array.group(1))
+    return found
+
+
+def list_items(lines: list[str], name: str) -> list[list[str]]:
+    """Items of a list literal `name = [[a, 'x'], ...]` that may run over several lines."""
+    for index, line in enumerate(lines):
+        if re.match(rf"^\s*{name}\s*=\s*\[", line):
+            text, depth = "", 0
+            for following in lines[index:]:
+                text += following
+                depth += following.count("[") - following.count("]")
+                if depth <= 0:
+                    break
+            return [[item.strip().strip("'\"") for item in inner.split(",")]
+                    for inner in re.findall(r"\[([^\[\]]*)\]", text.split("=", 1)[1])]
+    return []
 
 
 def expand_name(name: str, lines: list[str], file: str, line: int) -> list[str]:
@@ -175,14 +227,33 @@ def expand_name(name: str, lines: list[str], file: str, line: int) -> list[str]:
     if not match:
         return [name]
     counter = match.group(1)
+    expand = lambda words: [name.replace(match.group(0), word) for word in words]
     for text in lines:
+        # names.each do |counter| over a %w list
         loop = re.search(rf"(\w+)(?:\.zip\(\w+\))?\.each\s+do\s+\|\s*{counter}\b", text)
         if loop:
             words = [re.match(rf"^\s*{loop.group(1)}\s*=\s*%w\[([^\]]*)\]", other) for other in lines]
             words = [found.group(1).split() for found in words if found]
             if not words:
                 raise RuleError(f"{file}:{line}: cannot expand the loop of {name}")
-            return [name.replace(match.group(0), word) for word in words[0]]
+            return expand(words[0])
+        # pairs.each do |layer, counter| over a list of pairs
+        loop = re.search(r"(\w+)\.each\s+do\s+\|([^|]*)\|", text)
+        if loop and counter in [word.strip() for word in loop.group(2).split(",")]:
+            position = [word.strip() for word in loop.group(2).split(",")].index(counter)
+            items = list_items(lines, loop.group(1))
+            if not items or any(len(item) <= position for item in items):
+                raise RuleError(f"{file}:{line}: cannot expand the loop of {name}")
+            return expand([item[position] for item in items])
+        # counter = names[index], with names a %w list
+        picked = re.match(rf"^\s*{counter}\s*=\s*(\w+)\[\s*index\s*\]\s*$", text)
+        if picked:
+            words = [re.match(rf"^\s*{picked.group(1)}\s*=\s*%w\[([^\]]*)\]", other) for other in lines]
+            words = [found.group(1).split() for found in words if found]
+            if not words:
+                raise RuleError(f"{file}:{line}: cannot expand the loop of {name}")
+            return expand(words[0])
+    # counter = index + start over a list
     lists = {m.group(1): len([item for item in m.group(2).split(",") if item.strip()])
              for m in map(LIST.match, lines) if m}
     numbers = {m.group(1): int(m.group(2)) for m in map(START.match, lines) if m}
@@ -194,7 +265,31 @@ def expand_name(name: str, lines: list[str], file: str, line: int) -> list[str]:
     loops = [m.group(1) for m in loops if m]
     if start is None or not loops or loops[0] not in lists:
         raise RuleError(f"{file}:{line}: cannot expand the loop of {name}")
-    return [name.replace(match.group(0), str(start + index)) for index in range(lists[loops[0]])]
+    return expand([str(start + index) for index in range(lists[loops[0]])])
+
+
+def value_assignments(lines: list[str], relative: str) -> dict:
+    """Every `name_value = drc_rules['KEY'].to_f` of a file: variable to (key, line)."""
+    found = {}
+    for number, text in enumerate(lines, 1):
+        if "drc_rules[" not in text:
+            continue
+        assignment = VALUE.match(text)
+        if assignment:
+            found.setdefault(assignment.group(1), []).append((assignment.group(2), number))
+        elif re.search(r"\w+\s*=\s*drc_rules\[", text) and "_value" in text.split("=")[0]:
+            raise RuleError(f"{relative}:{number}: cannot read this rule value")
+    return found
+
+
+def rule_comment(lines: list[str], index: int) -> str:
+    """The text of a `# Rule NAME:` comment, with the comment lines that continue it."""
+    text = RULE_COMMENT.match(lines[index]).group(2).strip()
+    for following in lines[index + 1:]:
+        if RULE_COMMENT.match(following) or not CONTINUED.match(following):
+            break
+        text = f"{text} {CONTINUED.match(following).group(1)}"
+    return text
 
 
 def read_main_file(folder: Path, relative: str, values: dict) -> list[Rule]:
@@ -203,42 +298,64 @@ def read_main_file(folder: Path, relative: str, values: dict) -> list[Rule]:
         lines = path.read_text(encoding="utf-8").splitlines()
     except FileNotFoundError:
         raise RuleError(f"{relative}: no such deck file") from None
+    assignments = value_assignments(lines, relative)
     rules = []
     block_start, comment = 0, None
     for index, line in enumerate(lines):
-        rule_comment = RULE_COMMENT.match(line)
-        if rule_comment:
-            block_start, comment = index, rule_comment.group(2).strip()
+        if RULE_COMMENT.match(line):
+            block_start, comment = index, rule_comment(lines, index)
             continue
         if ".output(" not in line:
             continue
         output = output_at(lines, index, relative)
-        if comment is None:
-            comment = output.group(4)
+        message = output.group(4)
+        text = comment if comment is not None else message
         block = lines[block_start:index + 1]
-        kind, value = None, None
-        for number, text in enumerate(block, block_start + 1):
-            if "drc_rules[" not in text:
-                continue
-            assignment = VALUE.match(text)
-            if not assignment:
-                if re.search(r"\w+\s*=\s*drc_rules\[", text) and "_value" in text.split("=")[0]:
-                    raise RuleError(f"{relative}:{number}: cannot read this rule value")
-                continue
-            variable, key = assignment.groups()
-            if not variable.endswith("_value"):
-                continue
-            found = call_kind(block, variable, comment)
-            if found is None:
-                continue
-            if key not in values:
-                raise RuleError(f"{relative}:{number}: no value for {key} in the deck's value files")
-            kind, value = found, float(values[key])
-            break
+        kind, key = None, None
+
+        # the value assigned in the block, of a call that tells the kind
+        for text_line in block:
+            assignment = VALUE.match(text_line)
+            if assignment and assignment.group(1).endswith("_value"):
+                found = call_kind(block, assignment.group(1), text)
+                if found:
+                    kind, key = found, assignment.group(2)
+                    break
+
+        # else the value that the message prints, assigned anywhere before it
         if kind is None:
+            kind = text_kind(text)
+            printed = INTERPOLATED.findall(message)
+            earlier = [(key_name, number) for variable in printed for key_name, number in assignments.get(variable, [])
+                       if number <= index + 1]
+            if earlier:
+                key = max(earlier, key=lambda pair: pair[1])[0]
+                kind = call_kind(lines, printed[0], text) or kind
+        # the next output's block starts after this one
+        block_start = index + 1
+        if kind is None:
+            comment = None
             continue
+        if key is not None:
+            if key not in values:
+                raise RuleError(f"{relative}:{index + 1}: no value for {key} in the deck's value files")
+            value = float(values[key])
+        else:
+            literal = LITERAL_VALUE.search(message)
+            if not literal:
+                raise RuleError(f"{relative}:{index + 1}: rule {output.group(2)} ({kind}) has a value that "
+                                f"cannot be read")
+            value = float(literal.group(1))
+
+        conditions = {}
+        for text_line in block:
+            for base, suffix in CONDITION.findall(text_line):
+                if f"{base}_{suffix}" not in values:
+                    raise RuleError(f"{relative}:{index + 1}: no value for {base}_{suffix} in the deck's value files")
+                conditions[CONDITION_KEYS[suffix]] = values[f"{base}_{suffix}"]
+        conditions = conditions or text_conditions(text)
         for name in expand_name(output.group(2), lines, relative, index + 1):
-            rules.append(Rule(name, kind, bound_of(comment), value, comment, relative, index + 1))
+            rules.append(Rule(name, kind, bound_of(text), value, text, relative, index + 1, conditions))
         comment = None
     return rules
 
@@ -265,15 +382,14 @@ def read_extra_file(folder: Path, relative: str) -> list[Rule]:
             continue
         output = output_at(lines, index, relative)
         name, text = output.group(2), output.group(4)
-        kind = text_kind(text.split("(")[0])
+        kind = text_kind(text)
         if kind is None:
             continue
         value = TRAILING_VALUE.search(text)
         if not value:
-            if re.search(r"\b(Min|Max)\.", text):
-                raise RuleError(f"{relative}:{index + 1}: rule {name} states no value")
-            continue
-        rules.append(Rule(name, kind, bound_of(text), float(value.group(1)), text, relative, index + 1))
+            raise RuleError(f"{relative}:{index + 1}: rule {name} ({kind}) states no value")
+        rules.append(Rule(name, kind, bound_of(text), float(value.group(1)), text, relative, index + 1,
+                          text_conditions(text)))
     return rules
 
 
@@ -325,8 +441,11 @@ def format_table(rules: list[Rule], kit: str) -> str:
                   f"value = {rule.value!r}",
                   f"text = {toml_string(rule.text)}",
                   f"file = {toml_string(rule.file)}",
-                  f"line = {rule.line}",
-                  ""]
+                  f"line = {rule.line}"]
+        if rule.conditions:
+            pairs = ", ".join(f"{key} = {value!r}" for key, value in sorted(rule.conditions.items()))
+            lines.append(f"conditions = {{{pairs}}}")
+        lines.append("")
     return "\n".join(lines)
 
 

@@ -6,6 +6,19 @@ cells and abuts them on both halves. The numbers that two cells, the LEF writer 
 block flow must agree on live in ``tech/template.toml``. The layout scripts read them from
 there and take every rule value from ``rules/sg13g2.toml`` by its name.
 
+Rule table
+----------
+
+``rules/sg13g2.toml`` is written by ``acorn-ecrl rules dump`` from the kit's KLayout deck and
+holds every width, space, enclosure, extension and area rule: its name, value, bound, text and
+the deck file and line of its output. A bound is ``min``, ``max``, or ``exact`` for a size that
+the deck checks both ways (Cnt.a, V1.a, V2.a, CntB.a). A rule that holds only beside wide lines
+or in large arrays carries its ``conditions`` (``width`` and ``parallel_run`` in um, ``array``
+in rows), read from the deck's ``_w``, ``_cr`` and ``_nr`` values or from the rule's text. The
+0.44 um rails meet M1.e's width, so Metal1 that runs beside a rail for more than 1 um keeps
+0.22 um from it, and shorter pieces keep M1.b. The dump stops on a rule of these kinds whose
+value it cannot read; rules of other kinds (angles, counts, forbidden layers) are left out.
+
 Template
 --------
 
@@ -79,7 +92,10 @@ Every cell therefore keeps Via1 to Metal5 out of three bands, y = -0.46 to 0.46,
 4.24 and 7.10 to 8.02, across its whole width. The canvas refuses such a shape when it is
 drawn, so a cell script that breaks the rule does not build, and a test checks every built
 cell. A connection between the halves passes under the VDD rail below Metal1, through a gap
-in the well-tie Activ: a gate in GatPoly, or a PMOS source in its own P+ diffusion.
+in the well-tie Activ. Any net may cross in GatPoly. Only a power clock that feeds PMOS sources
+may cross in P+ Activ, covered by pSD by pSD.c and inside the NWell, because any part of it
+left without pSD would be N+ and its silicide would short the clock to the well. A test checks
+every cell for both.
 
 ecrl_buf_1
 ----------
@@ -94,11 +110,11 @@ ecrl_buf_1
    * - A
      - input
      - Metal1
-     - lower half, x = 0.96 track
+     - lower half, x = 0.96 and 1.44 tracks
    * - A_N
      - input
      - Metal1
-     - upper half, x = 0.96 track
+     - upper half, x = 0.96 and 0.48 tracks
    * - Y_N
      - output
      - Metal1
@@ -128,7 +144,15 @@ in the well tie from x = 0.54 to 1.38:
 
 Each gate passes the source diffusion at exactly Gat.d (0.07 um), which sets the 0.285 um
 pitch between the gate and source columns. VCLK reaches its Metal3 pin through one stack of
-Via1, Metal2 and Via2 on P1's source contact, below the VDD band.
+Via1, Metal2 and Via2 on P1's source contact, below the VDD band. A VCLK crossing in GatPoly
+would need a poly contact of its own beside the PMOS rows, which Cnt.e and M1.b keep out of the
+0.33 um between the PMOS row and the well tie. We estimated one more site (2.40 um, 25% more
+area) for it, and did not draw it.
+
+The P+ crossing adds about 0.3 fF of junction to VCLK, and its diode to the NWell conducts
+if VCLK rises above VDD. The cell therefore needs VDD up before any power clock leaves 0 V,
+and a clock peak no higher than VDD. The data pads reach a second track each (A to 1.44, A_N
+to 0.48), because the VCLK Metal2 keeps Metal2 from leaving A upward on the 0.96 track.
 
 .. list-table::
    :header-rows: 1

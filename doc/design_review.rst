@@ -92,3 +92,81 @@ Review of the plan
      - C from an AC run at mid-swing, V from the residue of the same transient, DC VTP
        printed beside it.
      - step 7, ``plan:energy:command``
+
+Review of the rail-band redraw
+------------------------------
+
+The redrawn ecrl_buf_1 passes VCLK under the VDD rail in P+ Activ, where the plan names
+GatPoly. One reader with the plan and the requirements tried to break it. The reader worked
+cases by hand and ran ngspice on the extracted cell at typ (a crossed ring of four at 100 MHz,
+0 and 40 fF, and slow at 40 fF), plus the kit's main and maximal DRC decks with kit cells beside
+it. OpenROAD and the slow corner of the junction runs were not run. Cases that held are listed
+too.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - B1
+     - VCLK crosses in P+ Activ, which the plan's sentence does not allow. Any part of the
+       crossing left without pSD would be N+, and its silicide would short VCLK to the well.
+     - medium
+     - Only a power clock on PMOS sources may cross in Activ, under pSD by pSD.c and inside
+       the NWell; every other net crosses in GatPoly (doc/cells.rst).
+     - ``test_only_a_power_clock_crosses_vdd_in_activ``; fault buffer_bridge_cut, caught by lvs
+   * - B2
+     - The crossing adds junction on VCLK: 0.621 um2 of VCLK P+ in all, 0.22 to 0.29 fF from
+       the bridge. Crossed-ring energy with ideal clocks was unchanged (5.465 fJ per stage,
+       47.21 fJ at 40 fF).
+     - low
+     - None now. A real clock generator loses part of the charge that moves, which the
+       generator study will count.
+     - the energy bench, ``plan:energy:command`` and ``plan:next:sine_clock_generator``
+   * - B3
+     - The junction to the NWell conducts when VCLK is above VDD: at 125 C, 59 nA at +0.5 V
+       and 12 uA at +0.7 V for the cell's VCLK diffusion, 1.8 times as much as without the
+       crossing.
+     - low
+     - VDD is up before any clock leaves 0 V, and the clock peak stays at VDD (doc/cells.rst).
+     - a power-up bench with VDD after VCLK, ``plan:bench:power_up_order``
+   * - B4
+     - The well tie keeps two of four contacts. The farthest P+ is 0.88 um from a tie contact.
+     - holds
+     - LU.a allows 20 um.
+     - the reader's maximal-deck run; signoff drc
+   * - B5
+     - A grid's via stack on the VDD rail above the crossings. Only the Metal1 rail lies over
+       them, and the nearest Metal2 is 0.44 um from a 0.29 um Via1 pad.
+     - holds
+     - none needed
+     - ``test_no_routing_layer_in_a_rail_band``; the block at two densities, step 6
+   * - B6
+     - The extraction has no resistance in the crossing (about 4 squares, 4 to 30 ohm). 1 kohm
+       in series with P2's source still held 0.9989 of the peak at slow with 40 fF.
+     - holds
+     - none needed
+     - the chain rows, step 2
+   * - B7
+     - A and A_N could be reached on one track only (19 Via1 places each), and Metal2 could not
+       leave A upward on the 0.96 track because of the VCLK Metal2.
+     - low
+     - The data pads reach a second track each (A to 1.44, A_N to 0.48).
+     - ``test_signal_pins_cover_a_track``; routing of the block, step 6
+   * - B8
+     - VCLK couples 115 aF to Y_N and 18 aF to Y, since the only tap is in the lower half. A
+       floating low Y_N is kicked up by about 40 mV.
+     - low
+     - Characterise Y and Y_N separately.
+     - the characteriser, step 2
+   * - B9
+     - In ecrl_jkff_1, VCLK2 and VCLK4 lie in the upper half, and passing Y (upper) to the
+       next stage's A (lower) takes two GatPoly crossings unless alternate stages are turned.
+       About 14 crossings in all, far inside LU.a.
+     - medium
+     - The tap's half becomes a parameter of the stage, and alternate stages are turned.
+     - ecrl_jkff_1, step 5, ``plan:cell:ecrl_jkff_1``

@@ -64,7 +64,7 @@ def test_band_edge_allowed_and_just_inside_refused(rules, template):
         canvas.rect("Metal2", 0.3, 2.9, 0.5, 3.325, "X")
     with pytest.raises(LayoutError, match="rail band"):
         canvas.rect("Via1", 0.3, 0.455, 0.5, 0.6, "X")
-    canvas.rect("Metal1", 0.3, 2.9, 0.5, 4.5, "X")
+    canvas.rect("Metal1", 0.3, 2.9, 0.5, 4.5, "VDD")
 
 
 def test_turned_half(rules, template):
@@ -172,3 +172,34 @@ def test_rows_outside_their_limits_fail(rules, template):
     with pytest.raises(LayoutError, match="NW.c"):
         mos_row(canvas, "p", 0.42, 2.0, 0.5, ["Y", "VCLK"], [("P1", "A")])
     wire(canvas, "Metal1", 0.2, 1.0, 0.2, 2.0, "X")
+
+
+def test_long_run_beside_a_rail_keeps_m1e(rules, template):
+    canvas = Canvas("case", 2.4, rules, template)
+    # 0.22 um below the VDD rail is enough for a short stub and for a long wire
+    canvas.rect("Metal1", 0.2, 3.1, 0.4, 3.34, "X")
+    canvas.rect("Metal1", 0.2, 3.1, 1.5, 3.34, "X")
+    # 0.2 um is enough for the stub (M1.b) but not for a run over 1 um (M1.e)
+    canvas.rect("Metal1", 0.2, 3.1, 0.4, 3.36, "X")
+    with pytest.raises(LayoutError, match="within M1.e of the VDD rail"):
+        canvas.rect("Metal1", 0.2, 3.1, 1.5, 3.36, "X")
+    with pytest.raises(LayoutError, match="within M1.b of the VSS rail"):
+        canvas.rect("Metal1", 0.2, 0.3, 0.4, 0.395, "X")
+    canvas.rect("Metal1", 0.2, 0.1, 0.4, 0.5, "VSS")
+
+
+def test_only_a_power_clock_crosses_vdd_in_activ(cells, rules, template):
+    enclosure, well_enclosure = rules.value("pSD.c"), rules.value("NW.c")
+    low, high = 3.78 - 0.22, 3.78 + 0.22
+    for name, module in cells.items():
+        canvas = module.draw(rules, template)
+        crossing = [s for s in canvas.on("Activ") if s.y0 < high and s.y1 > low and s.net != "VDD"]
+        for activ in crossing:
+            assert activ.net and activ.net.startswith("VCLK"), (name, activ)
+            for step in range(int(round((activ.y1 - activ.y0) / 0.01)) + 1):
+                y = activ.y0 + 0.01 * step
+                assert any(p.x0 <= activ.x0 - enclosure + 1e-9 and activ.x1 + enclosure <= p.x1 + 1e-9
+                           and p.y0 <= y <= p.y1 for p in canvas.on("pSD")), (name, activ, y)
+            assert any(w.x0 <= activ.x0 - well_enclosure and activ.x1 + well_enclosure <= w.x1
+                       and w.y0 <= activ.y0 - well_enclosure and activ.y1 + well_enclosure <= w.y1
+                       for w in canvas.on("NWell")), (name, activ)

@@ -54,7 +54,7 @@ def test_missing_value(tmp_path):
 
 
 def test_extra_rule_without_value(tmp_path):
-    with pytest.raises(RuleError, match="Wire.d states no value"):
+    with pytest.raises(RuleError, match=r"Wire.d \(area\) states no value"):
         case_deck(tmp_path, ("rule_decks/maximal.drc", "area (µm²) = 0.09", "area (µm²)"))
 
 
@@ -111,3 +111,60 @@ def test_rule_points_at_its_output():
         rule = table.rule(name)
         line = (folder / rule.file).read_text().splitlines()[rule.line - 1]
         assert ".output(" in line
+
+
+def test_exact_size_cut(tmp_path):
+    rules = case_deck(tmp_path)
+    assert rules["Cut.a"].bound == "exact" and rules["Cut.a"].value == 0.19
+    assert rules["Wire.a"].bound == "min" and rules["Tie.b"].bound == "max"
+
+
+def test_conditional_spacing_over_two_comment_lines(tmp_path):
+    rule = case_deck(tmp_path)["Wire.e"]
+    assert rule.value == 0.22 and rule.kind == "space"
+    assert rule.conditions == {"width": 0.3, "parallel_run": 1.0}
+    assert rule.text.endswith("wider than 0.3 µm and the parallel run is more than 1.0 µm is 0.22 um")
+    assert case_deck(tmp_path / "again")["Cut.b1"].conditions == {"array": 3}
+
+
+def test_condition_key_missing(tmp_path):
+    with pytest.raises(RuleError, match="no value for Wire_e_cr"):
+        case_deck(tmp_path, ("rule_decks/values.json", ', "Wire_e_cr": 1.0', ""))
+
+
+def test_value_read_before_its_comment(tmp_path):
+    rule = case_deck(tmp_path)["Tie.b"]
+    assert (rule.kind, rule.value) == ("space", 20.0)
+
+
+def test_value_that_cannot_be_read_fails(tmp_path):
+    with pytest.raises(RuleError, match=r"Tie.b \(space\) has a value that cannot be read"):
+        case_deck(tmp_path, ("rule_decks/beol/metal.drc", "is #{tie_b_value} um", "is #{tie_b_limit} um"))
+    with pytest.raises(RuleError, match=r"Wire.d \(area\) states no value"):
+        case_deck(tmp_path / "extra", ("rule_decks/maximal.drc", "area (µm²) = 0.09", "area (µm²) is set"))
+
+
+def test_loops_over_pairs_and_picked_names(tmp_path):
+    rules = case_deck(tmp_path)
+    assert rules["Exit.a_W1"].value == rules["Exit.a_W2"].value == 7.0
+    assert (rules["Pin.a"].kind, rules["Pin.a"].value) == ("enclosure", 0.0) and "Pin.b" in rules
+
+
+def test_region_named_area_is_no_area_rule(tmp_path):
+    assert "Gate.f" not in case_deck(tmp_path)
+
+
+def test_conditions_apply():
+    table = RuleTable.load(ROOT / "rules" / "sg13g2.toml")
+    assert table.rule("M1.e").conditions == {"width": 0.3, "parallel_run": 1.0}
+    assert table.applies("M1.e", 0.44, 1.5) and not table.applies("M1.e", 0.44, 1.0)
+    assert not table.applies("M1.e", 0.3, 1.5) and table.applies("M1.e", 0.305, 1.005)
+    with pytest.raises(RuleError, match="M1.b has no conditions"):
+        table.applies("M1.b", 1, 1)
+
+
+def test_kit_cut_sizes_are_exact():
+    table = RuleTable.load(ROOT / "rules" / "sg13g2.toml")
+    for name in ("Cnt.a", "V1.a", "V2.a", "CntB.a"):
+        assert table.rule(name).bound == "exact", name
+    assert table.value("LU.b") == 20.0

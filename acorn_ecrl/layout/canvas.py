@@ -102,6 +102,22 @@ class Canvas:
                 raise LayoutError(f"{self.name}: {layer} shape from y = {y0:.3f} to {y1:.3f} enters the rail band "
                                   f"{low:.3f} to {high:.3f}")
 
+    def check_rails(self, layer, net, x0, y0, x1, y1):
+        """A shape of another net on the rail layer keeps M1.b from each rail, or M1.e beside a long run."""
+        rails = self.template["rails"]
+        if layer != rails["layer"] or not net:
+            return
+        half = rails["width"] / 2
+        for centre, rail_net in [(y, "VSS") for y in rails["vss"]] + [(y, "VDD") for y in rails["vdd"]]:
+            if net == rail_net:
+                continue
+            run = min(x1, self.width) - max(x0, 0)
+            name = "M1.e" if self.rules.applies("M1.e", rails["width"], run) else "M1.b"
+            space = self.rule(name)
+            if y0 < centre + half + space - 1e-9 and y1 > centre - half - space + 1e-9:
+                raise LayoutError(f"{self.name}: {layer} of {net} from y = {y0:.3f} to {y1:.3f} comes within "
+                                  f"{name} of the {rail_net} rail")
+
     def rect(self, layer, x0, y0, x1, y1, net=None, pin=False) -> Rect:
         if x1 < x0:
             x0, x1 = x1, x0
@@ -116,6 +132,7 @@ class Canvas:
         if coordinates[2] <= coordinates[0] or coordinates[3] <= coordinates[1]:
             raise LayoutError(f"{self.name}: empty {layer} rectangle {coordinates}")
         self.check_bands(layer, coordinates[1], coordinates[3])
+        self.check_rails(layer, net, *coordinates)
         shape = Rect(layer, *coordinates, net=net, pin=pin)
         self.rects.append(shape)
         return shape

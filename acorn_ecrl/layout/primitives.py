@@ -171,18 +171,6 @@ def row_limits(canvas: Canvas, kind: str) -> tuple[float, float]:
             smallest(psd_high - rule("pSD.i"), psd_high - rule("pSD.c"), tie_activ - rule("Act.b")))
 
 
-def check_rails(canvas: Canvas, net: str, y0: float, y1: float):
-    """A Metal1 strip of another net keeps M1.b from every rail (lower-half coordinates)."""
-    rails = canvas.template["rails"]
-    half = rails["width"] / 2
-    for centre, rail_net in [(y, "VSS") for y in rails["vss"]] + [(y, "VDD") for y in rails["vdd"]]:
-        if net == rail_net:
-            continue
-        if y0 < centre + half + canvas.rule("M1.b") - 1e-9 and y1 > centre - half - canvas.rule("M1.b") + 1e-9:
-            raise LayoutError(f"{canvas.name}: Metal1 of {net} from y = {y0:.3f} to {y1:.3f} comes within M1.b "
-                              f"of the {rail_net} rail")
-
-
 def mos_row(canvas: Canvas, kind: str, x_first: float, y_bottom: float, width: float,
             terminals: list, gates: list, contact_spans: dict | None = None, grow: dict | None = None,
             contacted: set | None = None, pitches: list | None = None) -> MosRow:
@@ -251,7 +239,6 @@ def mos_row(canvas: Canvas, kind: str, x_first: float, y_bottom: float, width: f
             else:
                 y0, y1 = y0 - short / 2, y1 + short / 2
         y0, y1 = grid.snap_down(y0), grid.snap_up(y1)
-        check_rails(canvas, net, y0, y1)
         if index in spans:
             limit_low = spans[index][0] - rule("M1.c1")
             limit_high = spans[index][1] + rule("M1.c1")
@@ -312,7 +299,7 @@ def frame(canvas: Canvas, tie_gaps: list | None = None):
             inner = 0 < low and high < width
             if inner and high - low < canvas.rule("Act.a") - 1e-9:
                 raise LayoutError(f"{canvas.name}: well tie piece {low:.3f}..{high:.3f} is below Act.a")
-            canvas.rect("Activ", low, y - ties["activ_half_height"], high, y + ties["activ_half_height"])
+            canvas.rect("Activ", low, y - ties["activ_half_height"], high, y + ties["activ_half_height"], net)
             for x in tie_x:
                 # a contact keeps Cnt.c inside its piece, except across a cell side, where the neighbour goes on
                 inside_low = low == 0 or x - contact / 2 >= low + enclosure - 1e-9
@@ -356,6 +343,14 @@ def nearest_track(canvas: Canvas, x: float) -> float:
     if not tracks:
         raise LayoutError(f"{canvas.name}: no signal track inside the cell")
     return min(tracks, key=lambda track: (abs(track - x), track))
+
+
+def track_after(canvas: Canvas, x: float) -> float:
+    """The first signal track right of x."""
+    later = [track for track in signal_tracks(canvas) if track > x + 1e-9]
+    if not later:
+        raise LayoutError(f"{canvas.name}: no signal track right of x = {x:.3f}")
+    return later[0]
 
 
 def track_span(canvas: Canvas, x0: float, x1: float) -> tuple[float, float]:

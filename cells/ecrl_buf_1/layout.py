@@ -9,7 +9,7 @@ import math
 from acorn_ecrl.layout.canvas import Canvas, LayoutError
 from acorn_ecrl.layout.primitives import (clock_pin, clock_tap, contact_to_gate, diffusion_half, frame,
                                           gate_length, largest, mos_row, pin, poly_contact, poly_pad_half,
-                                          row_limits, smallest, track_span, via_half_length, via_half_width)
+                                          row_limits, smallest, track_after, track_span, via_half_length, via_half_width)
 
 # device widths in um; P1 is wider than P2 so that a stage with both inputs low powers up to Y = 0
 WIDTHS = {"P1": 0.50, "P2": 0.40, "N1": 0.90, "N2": 0.90}
@@ -79,7 +79,9 @@ def draw_half(canvas, columns, sizes, names) -> None:
     data_x = source
     poly_contact(canvas, data_x, y_data, names["data"], metal=False)
     canvas.rect("GatPoly", gate - row_n.length / 2, y_data - pad, data_x, y_data + pad, names["data"])
+    # the pad reaches the next track away from the drain too, where Metal2 can leave upward
     x0, x1 = track_span(canvas, data_x - pad_metal / 2, data_x + pad_metal / 2)
+    x1 = max(x1, track_after(canvas, data_x) + via_half_width(canvas, "Via1", "Metal1"))
     pin(canvas, "Metal1", x0, y_data - pad_metal / 2, x1, y_data + pad_metal / 2, names["data"])
 
     # PMOS row against the pSD edge under VDD; its gate runs on under the rail to the other half
@@ -92,7 +94,7 @@ def draw_half(canvas, columns, sizes, names) -> None:
 
     # source diffusion on to the rail centre, where the other half's bridge meets it
     half = diffusion_half(canvas)
-    canvas.rect("Activ", source - half, p_top, source + half, rail)
+    canvas.rect("Activ", source - half, p_top, source + half, rail, "VCLK")
     psd_high = template["devices"]["pmos_psd"][1]
     bridge_psd = half + rule("pSD.c")
     canvas.rect("pSD", source - bridge_psd, psd_high, source + bridge_psd, rail)
