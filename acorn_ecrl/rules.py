@@ -228,15 +228,19 @@ def expand_name(name: str, lines: list[str], file: str, line: int) -> list[str]:
         return [name]
     counter = match.group(1)
     expand = lambda words: [name.replace(match.group(0), word) for word in words]
+
+    def words_of(variable):
+        """The words of `variable = %w[...]`."""
+        for other in lines:
+            found = re.match(rf"^\s*{variable}\s*=\s*%w\[([^\]]*)\]", other)
+            if found:
+                return found.group(1).split()
+        raise RuleError(f"{file}:{line}: cannot expand the loop of {name}")
     for text in lines:
         # names.each do |counter| over a %w list
         loop = re.search(rf"(\w+)(?:\.zip\(\w+\))?\.each\s+do\s+\|\s*{counter}\b", text)
         if loop:
-            words = [re.match(rf"^\s*{loop.group(1)}\s*=\s*%w\[([^\]]*)\]", other) for other in lines]
-            words = [found.group(1).split() for found in words if found]
-            if not words:
-                raise RuleError(f"{file}:{line}: cannot expand the loop of {name}")
-            return expand(words[0])
+            return expand(words_of(loop.group(1)))
         # pairs.each do |layer, counter| over a list of pairs
         loop = re.search(r"(\w+)\.each\s+do\s+\|([^|]*)\|", text)
         if loop and counter in [word.strip() for word in loop.group(2).split(",")]:
@@ -248,11 +252,7 @@ def expand_name(name: str, lines: list[str], file: str, line: int) -> list[str]:
         # counter = names[index], with names a %w list
         picked = re.match(rf"^\s*{counter}\s*=\s*(\w+)\[\s*index\s*\]\s*$", text)
         if picked:
-            words = [re.match(rf"^\s*{picked.group(1)}\s*=\s*%w\[([^\]]*)\]", other) for other in lines]
-            words = [found.group(1).split() for found in words if found]
-            if not words:
-                raise RuleError(f"{file}:{line}: cannot expand the loop of {name}")
-            return expand(words[0])
+            return expand(words_of(picked.group(1)))
     # counter = index + start over a list
     lists = {m.group(1): len([item for item in m.group(2).split(",") if item.strip()])
              for m in map(LIST.match, lines) if m}
