@@ -119,22 +119,12 @@ def via_half_width(canvas: Canvas, cut: str, layer: str) -> float:
     return canvas.template.snap_up(largest(canvas.rule(size_rule) / 2 + canvas.rule(side), metal_width(canvas, layer) / 2))
 
 
-def poly_contact(canvas: Canvas, x, y, net, metal: bool = True, pad_width=None):
-    """Gate contact: a Cont on a GatPoly pad. With `metal`, a Metal1 pad that meets M1.d (or `pad_width` square)."""
-    size = canvas.rule("Cnt.a")
-    half = size / 2
+def poly_contact(canvas: Canvas, x, y, net):
+    """Gate contact: a Cont on a GatPoly pad; the caller's Metal1 covers the Cont."""
+    half = canvas.rule("Cnt.a") / 2
     canvas.rect("Cont", x - half, y - half, x + half, y + half, net)
     poly_half = poly_pad_half(canvas)
-    poly = canvas.rect("GatPoly", x - poly_half, y - poly_half, x + poly_half, y + poly_half, net)
-    if not metal:
-        return {"GatPoly": poly}
-    across = canvas.template.snap_up(half + canvas.rule("M1.c"))
-    along = half + canvas.rule("M1.c1")
-    if pad_width is not None:
-        across, along = largest(across, pad_width / 2), largest(along, pad_width / 2)
-    along = canvas.template.snap_up(largest(along, canvas.rule("M1.d") / (4 * across)))
-    metal = canvas.rect("Metal1", x - across, y - along, x + across, y + along, net)
-    return {"GatPoly": poly, "Metal1": metal}
+    return canvas.rect("GatPoly", x - poly_half, y - poly_half, x + poly_half, y + poly_half, net)
 
 
 @dataclass
@@ -147,12 +137,6 @@ class MosRow:
     length: float
     contacts: dict         # diffusion column index: contact centres in y
     strips: dict           # diffusion column index: (y0, y1) of its Metal1
-
-    def diffusion_x(self, index) -> float:
-        return self.columns[2 * index]
-
-    def gate_x(self, index) -> float:
-        return self.columns[2 * index + 1]
 
 
 def row_limits(canvas: Canvas, kind: str) -> tuple[float, float]:
@@ -179,7 +163,7 @@ def mos_row(canvas: Canvas, kind: str, x_first: float, y_bottom: float, width: f
     Gates run vertically, so `width` is the device width along y, in lower-half coordinates.
     `contact_spans` limits the contacts of a diffusion column (by index) to (low, high), to leave room for a pad
     beside it; a Metal1 strip too small for M1.d is then lengthened in the direction that `grow` gives the column
-    ("up", "down" or "both", the default), and never past its span limit less M1.b. Only the columns in
+    ("up", "down" or "both", the default), and never more than M1.c1 past its span. Only the columns in
     `contacted` get contacts (default every column). `pitches` gives each column-to-gate distance where it
     must be wider than the least.
     """
@@ -380,10 +364,8 @@ def clock_tap(canvas: Canvas, x: float, y_metal1: float, phase: int, net: str):
         y_track = canvas.height - y_track
     grid = canvas.template
     half = via_half_width(canvas, "Via1", "Metal2")
-    cut = canvas.rule("V1.a") / 2
-    canvas.rect("Via1", x - cut, y_metal1 - cut, x + cut, y_metal1 + cut, net)
-    cut2 = canvas.rule("V2.a") / 2
-    canvas.rect("Via2", x - cut2, y_track - cut2, x + cut2, y_track + cut2, net)
+    via(canvas, "Via1", x, y_metal1, net, alone=False)
+    via(canvas, "Via2", x, y_track, net, endcap="x", alone=False)
     low = min(y_metal1, y_track) - largest(via_half_length(canvas, "Via1", "Metal2"),
                                            via_half_length(canvas, "Via2", "Metal2"))
     high = max(y_metal1, y_track) + largest(via_half_length(canvas, "Via1", "Metal2"),

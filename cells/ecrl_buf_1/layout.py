@@ -77,7 +77,7 @@ def draw_half(canvas, columns, sizes, names) -> None:
                     contact_spans={1: (0, source_top)}, grow={0: "up", 1: "down"})
     canvas.rect("Metal1", source - strip, 0, source + strip, row_n.strips[1][1], "VSS")
     data_x = source
-    poly_contact(canvas, data_x, y_data, names["data"], metal=False)
+    poly_contact(canvas, data_x, y_data, names["data"])
     canvas.rect("GatPoly", gate - row_n.length / 2, y_data - pad, data_x, y_data + pad, names["data"])
     # the pad reaches the next track away from the drain too, where Metal2 can leave upward
     x0, x1 = track_span(canvas, data_x - pad_metal / 2, data_x + pad_metal / 2)
@@ -111,7 +111,7 @@ def draw_half(canvas, columns, sizes, names) -> None:
     if y_cross > room + 1e-9:
         raise LayoutError(f"{canvas.name}: no room between {names['nmos']} ({sizes[names['nmos']]:.3f} um) and "
                           f"{names['pmos']} ({sizes[names['pmos']]:.3f} um) for the gate contact of {output}")
-    poly_contact(canvas, other_gate, y_cross, output, metal=False)
+    poly_contact(canvas, other_gate, y_cross, output)
     canvas.rect("GatPoly", other_gate - row_p.length / 2, y_cross, other_gate + row_p.length / 2, rail, output)
     canvas.rect("Metal1", drain - strip, y_cross - wire_half, other_gate + contact / 2 + rule("M1.c1"),
                 y_cross + wire_half, output)
@@ -122,8 +122,4 @@ def draw_half(canvas, columns, sizes, names) -> None:
 
     # power-clock tap on the PMOS source
     if names["tap"]:
-        across = via_half_width(canvas, "Via1", "Metal1")
-        along = via_half_length(canvas, "Via1", "Metal1")
-        canvas.rect("Metal1", source - across, y_via - along, source + across,
-                    max(y_via + along, row_p.strips[1][1]), "VCLK")
         clock_tap(canvas, source, y_via, 1, "VCLK")
