@@ -6,12 +6,14 @@ BIN = $(VENV)/bin
 SIGNOFF = signoff run signoff/ecrl.toml
 # signoff copies the project for its faults, so the copy's own sources must be the ones that run
 ACORN = PYTHONPATH=$(CURDIR) $(BIN)/python -m acorn_ecrl.cli
+CELLS := $(notdir $(patsubst %/layout.py,%,$(wildcard cells/*/layout.py)))
+TYPICAL = build/lib/acorn_ecrl_typ_1p20V_25C.lib
 # the shell's default kit is another one
 export PDK := ihp-sg13g2
 
-.PHONY: all install cells views rules drc lvs pex pictures test
+.PHONY: all install cells extracted lib verilog views rules drc lvs pex pictures test
 
-all: install cells
+all: install verilog
 	$(SIGNOFF)
 
 install: $(BIN)/pytest
@@ -26,9 +28,20 @@ cells: install
 	mkdir -p build/rules
 	$(ACORN) rules dump > build/rules/sg13g2.toml
 
+# the netlists that signoff simulates are the ones we characterise
+extracted: cells
+	for cell in $(CELLS); do signoff extract signoff/ecrl.toml $$cell || exit 1; done
+
+lib: extracted
+	$(ACORN) char --all --out build
+
+verilog: lib
+	$(ACORN) verilog --all --liberty $(TYPICAL) --out build
+
 # copy freshly built views over the committed ones
-views: cells
+views: verilog
 	cp build/lef/*.lef lef/
+	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
 
 rules: install
@@ -46,6 +59,6 @@ pex: cells
 pictures: cells
 	$(PYTHON_EXE) tools/picture.py build/gds build/pictures
 
-test: install cells
+test: install verilog
 	PYTHONPATH=$(CURDIR) $(BIN)/pytest -q
 	$(SIGNOFF)

@@ -8,7 +8,6 @@ from pathlib import Path
 from .rules import RuleTable
 from .template import Template
 from .views.lef import cell_lef, site_lef
-from .views.verilog import cell_verilog
 
 LEF_PORTS = {
     "input": ("INPUT", "SIGNAL"),
@@ -59,7 +58,7 @@ def build(root: Path, names: list[str], out: Path, rules_path: Path | None = Non
     canvases = [draw(root, name, rules, template) for name in names]
 
     written = []
-    for folder in ("gds", "lef", "verilog", "cdl"):
+    for folder in ("gds", "lef", "cdl"):
         (out / folder).mkdir(parents=True, exist_ok=True)
     site = out / "lef" / "acorn_ecrl_site.lef"
     site.write_text(site_lef(template))
@@ -75,12 +74,10 @@ def build(root: Path, names: list[str], out: Path, rules_path: Path | None = Non
         targets = {
             "gds": out / "gds" / f"{name}.gds",
             "lef": out / "lef" / f"{name}.lef",
-            "verilog": out / "verilog" / f"{name}.v",
             "cdl": out / "cdl" / f"{name}.cdl",
         }
         canvas.write_gds(targets["gds"])
         targets["lef"].write_text(cell_lef(canvas, ports, f"cells/{name}/layout.py"))
-        targets["verilog"].write_text(cell_verilog(name, description, f"cells/{name}/cell.toml"))
         shutil.copyfile(cell / f"{name}.cdl", targets["cdl"])
         written += list(targets.values())
     return written

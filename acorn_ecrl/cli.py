@@ -21,15 +21,31 @@ def main(argv=None) -> int:
     build.add_argument("--rules", type=Path, help="rule table (default rules/sg13g2.toml)")
     build.set_defaults(handler=run_build)
 
+    char = commands.add_parser("char", help="characterise cells and write their Liberty")
+    char.add_argument("cells", nargs="*", help="cell names")
+    char.add_argument("--all", action="store_true", help="every cell under cells/")
+    char.add_argument("--corners", nargs="*", help="corner names (default every corner of the specification)")
+    char.add_argument("--out", type=Path, default=Path("build"), help="output folder (default build)")
+    char.add_argument("--workers", type=int, help="ngspice runs at once (default the number of cores)")
+    char.set_defaults(handler=run_char)
+
+    verilog = commands.add_parser("verilog", help="write Verilog models with delays from a Liberty file")
+    verilog.add_argument("cells", nargs="*", help="cell names")
+    verilog.add_argument("--all", action="store_true", help="every cell under cells/")
+    verilog.add_argument("--liberty", type=Path, required=True, help="the typical Liberty")
+    verilog.add_argument("--out", type=Path, default=Path("build"), help="output folder (default build)")
+    verilog.set_defaults(handler=run_verilog)
+
     arguments = parser.parse_args(argv)
     try:
         return arguments.handler(arguments) or 0
     except Exception as error:
         from .build import BuildError
+        from .char import CharError
         from .layout.canvas import LayoutError
         from .rules import RuleError
         from .template import TemplateError
-        if isinstance(error, (BuildError, LayoutError, RuleError, TemplateError, FileNotFoundError)):
+        if isinstance(error, (BuildError, CharError, LayoutError, RuleError, TemplateError, FileNotFoundError)):
             print(f"acorn-ecrl: {error}", file=sys.stderr)
             return 1
         raise
@@ -42,6 +58,30 @@ def run_build(arguments) -> int:
     if not names:
         raise BuildError("name the cells to build, or give --all")
     for path in build(root, names, arguments.out, arguments.rules):
+        print(path)
+    return 0
+
+
+def run_char(arguments) -> int:
+    from .build import BuildError, cell_names
+    from .char.run import characterise_library
+    root = project_root()
+    names = cell_names(root) if arguments.all else arguments.cells
+    if not names:
+        raise BuildError("name the cells to characterise, or give --all")
+    for line in characterise_library(root, names, arguments.corners, arguments.out, arguments.workers):
+        print(line)
+    return 0
+
+
+def run_verilog(arguments) -> int:
+    from .build import BuildError, cell_names
+    from .views.verilog import write_models
+    root = project_root()
+    names = cell_names(root) if arguments.all else arguments.cells
+    if not names:
+        raise BuildError("name the cells, or give --all")
+    for path in write_models(root, names, arguments.liberty, arguments.out):
         print(path)
     return 0
 

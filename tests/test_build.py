@@ -29,8 +29,7 @@ def test_build_writes_every_view(tmp_path):
     result = subprocess.run([sys.executable, "-m", "acorn_ecrl.cli", "build", "ecrl_buf_1", "--out", str(out)],
                             cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
-    for path in ("gds/ecrl_buf_1.gds", "lef/ecrl_buf_1.lef", "lef/acorn_ecrl_site.lef",
-                 "verilog/ecrl_buf_1.v", "cdl/ecrl_buf_1.cdl"):
+    for path in ("gds/ecrl_buf_1.gds", "lef/ecrl_buf_1.lef", "lef/acorn_ecrl_site.lef", "cdl/ecrl_buf_1.cdl"):
         assert (out / path).is_file(), path
     assert (out / "cdl/ecrl_buf_1.cdl").read_text() == (ROOT / "cells/ecrl_buf_1/ecrl_buf_1.cdl").read_text()
 
@@ -38,3 +37,15 @@ def test_build_writes_every_view(tmp_path):
 def test_missing_rule_table_fails(tmp_path, capsys):
     assert main(["build", "ecrl_buf_1", "--out", str(tmp_path / "out"), "--rules", str(tmp_path / "none.toml")]) == 1
     assert "no rule table" in capsys.readouterr().err
+
+
+def test_verilog_takes_delays_from_the_liberty(tmp_path):
+    out = tmp_path / "out"
+    liberty = ROOT / "lib" / "acorn_ecrl_typ_1p20V_25C.lib"
+    assert main(["verilog", "ecrl_buf_1", "--liberty", str(liberty), "--out", str(out)]) == 0
+    assert (out / "verilog/ecrl_buf_1.v").read_text() == (ROOT / "verilog/ecrl_buf_1.v").read_text()
+
+
+def test_verilog_without_liberty_fails(tmp_path, capsys):
+    assert main(["verilog", "ecrl_buf_1", "--liberty", str(tmp_path / "none.lib"), "--out", str(tmp_path)]) == 1
+    assert "none.lib" in capsys.readouterr().err

@@ -1,0 +1,210 @@
+"""`acorn-ecrl char`: decks for every arc family, run in a pool, gathered into tables."""
+
+import math
+import os
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy
+
+from . import CharError
+from .decks import FREQUENCY, Deck, Measure, clock_deck, data_deck, pin_deck
+from .ngspice import run_deck
+from .settings import Corner, Settings
+
+TABLES = {("delay", "rise"): "cell_rise", ("slew", "rise"): "rise_transition",
+          ("delay", "fall"): "cell_fall", ("slew", "fall"): "fall_transition"}
+
+
+@dataclass
+class Arc:
+    output: str
+    related: str
+    sense: str
+    tables: dict[str, numpy.ndarray] = field(default_factory=dict)
+
+
+@dataclass
+class CellResult:
+    name: str
+    corner: Corner
+    area: float
+    description: dict
+    arcs: list[Arc]
+    capacitance: dict[str, dict[str, float]]
+    report: list[str]
+
+
+def description(root: Path, cell: str) -> dict:
+    path = root / "cells" / cell / "cell.toml"
+    data = tomllib.loads(path.read_text())
+    if not data.get("stage") or "char" not in data:
+        raise CharError(f"{path}: needs [[stage]] and [char]")
+    return data
+
+
+def decks(root: Path, cell: str, corner: Corner, settings: Settings) -> list[Deck]:
+    data = description(root, cell)
+    netlist = root / "build" / "extracted" / f"{cell}.spice"
+    if not netlist.is_file():
+        raise CharError(f"no {netlist}: run `signoff extract signoff/ecrl.toml {cell}` first")
+    ports = list(data["ports"])
+    inputs = [port for port, kind in data["ports"].items() if kind == "input"]
+    outputs = [port for port, kind in data["ports"].items() if kind == "output"]
+    stage, char = data["stage"][0], data["char"]
+    made = []
+    for output in (stage["true"], stage["false"]):
+        made.append(clock_deck(cell, ports, stage, char, output, corner, settings, netlist))
+        made.append(data_deck(cell, ports, stage, char, output, corner, settings, netlist))
+    made.append(pin_deck(cell, ports, stage, char, inputs, outputs, corner, settings, netlist))
+    return made
+
+
+def slowest(values: list[float]) -> float:
+    """The entry for a point measured in several side states."""
+    if not values:
+        raise CharError("no side state measured")
+    return max(values)
+
+
+def gather(deck: Deck, values: dict[str, float], settings: Settings) -> dict:
+    """Tables of the delay and slew measures of one deck, keyed by (output, related, table)."""
+    shape = (len(settings.segments), len(settings.loads))
+    grouped: dict = {}
+    for measure in deck.measures:
+        if measure.kind not in ("delay", "slew"):
+            continue
+        grouped.setdefault((measure.output, measure.related, measure.kind, measure.edge, measure.point),
+                           []).append(values[measure.name])
+    tables: dict = {}
+    for (output, related, kind, edge, point), found in grouped.items():
+        table = tables.setdefault((output, related, TABLES[kind, edge]), numpy.full(shape, math.nan))
+        table[point] = slowest(found)
+    return tables
+
+
+def check_levels(deck: Deck, values: dict[str, float], settings: Settings) -> list[str]:
+    """Every point reaches the high level by the end of its hold, and every residue stays
+    below the lower fall threshold, so the falling event exists."""
+    vdd = deck.corner.vdd
+    floor = settings.high * vdd
+    ceiling = min(settings.thresholds.slew("fall")) * vdd
+    problems = []
+    for measure in deck.measures:
+        value = values[measure.name]
+        where = (f"{deck.folder} {measure.output} at {settings.segments[measure.point[0]] * 1e9:g} ns,"
+                 f" {settings.loads[measure.point[1]] * 1e15:g} fF")
+        if measure.kind == "level" and value < floor:
+            problems.append(f"{where}: high level {value / vdd:.3f} of the peak, below {settings.high:g}")
+        if measure.kind == "residue" and value >= ceiling:
+            problems.append(f"{where}: residue {value / vdd:.3f} of the peak, not below the lower fall threshold")
+    return problems
+
+
+def capacitances(deck: Deck, values: dict[str, float], clock: str) -> dict[str, dict[str, float]]:
+    vdd = deck.corner.vdd
+    charges: dict = {}
+    for measure in deck.measures:
+        if measure.kind == "charge":
+            # ngspice counts a source's current positive into its + node
+            charge = -values[measure.name] if measure.edge == "rise" else values[measure.name]
+            charges.setdefault(measure.related, {}).setdefault(measure.edge, []).append(charge / vdd)
+    result = {}
+    for pin, edges in charges.items():
+        rise, fall = edges["rise"], edges["fall"]
+        if min(rise + fall) <= 0:
+            raise CharError(f"{deck.folder}: {pin} draws no charge")
+        # the clock's load is the charge it delivers as it rises; what comes back is less
+        if pin == clock:
+            result[pin] = {"capacitance": max(rise), "rise_capacitance": max(rise), "fall_capacitance": max(fall)}
+        else:
+            result[pin] = {"capacitance": sum(rise + fall) / len(rise + fall),
+                           "rise_capacitance": max(rise), "fall_capacitance": max(fall)}
+    for measure in deck.measures:
+        if measure.kind == "admittance":
+            capacitance = values[measure.name] / (2 * math.pi * FREQUENCY)
+            if capacitance <= 0:
+                raise CharError(f"{deck.folder}: {measure.output} reads no capacitance")
+            result[measure.output] = {"capacitance": capacitance}
+    return result
+
+
+def arcs_of(tables: dict, senses: dict) -> list[Arc]:
+    arcs: dict = {}
+    for (output, related, name), table in sorted(tables.items()):
+        if numpy.isnan(table).any():
+            raise CharError(f"{related} to {output}: {name} has empty points")
+        arc = arcs.setdefault((output, related), Arc(output, related, senses[output, related]))
+        arc.tables[name] = table
+    for arc in arcs.values():
+        missing = set(TABLES.values()) - set(arc.tables)
+        if missing:
+            raise CharError(f"{arc.related} to {arc.output}: no {', '.join(sorted(missing))}")
+    return list(arcs.values())
+
+
+def senses(data: dict) -> dict:
+    """Unateness of every arc of the stage: the clock raises both outputs, a set input the true one."""
+    stage, char = data["stage"][0], data["char"]
+    result = {(stage["true"], stage["clock"]): "positive_unate", (stage["false"], stage["clock"]): "positive_unate"}
+    for reset, state in [(reset, state) for reset in char["reset"] for state in char["set"]]:
+        for pin in state:
+            if state[pin] != reset[pin]:
+                rising = "positive_unate" if state[pin] else "negative_unate"
+                falling = "negative_unate" if state[pin] else "positive_unate"
+                result[stage["true"], pin] = rising
+                result[stage["false"], pin] = falling
+    return result
+
+
+def characterise(root: Path, cells: list[str], corners: list[Corner], settings: Settings,
+                 areas: dict[str, float], workers: int | None = None) -> tuple[list[CellResult], dict]:
+    jobs = [(cell, corner, deck) for cell in cells for corner in corners
+            for deck in decks(root, cell, corner, settings)]
+    folder = root / "build" / "char"
+
+    def run(job):
+        cell, corner, deck = job
+        return run_deck(deck.text, folder / deck.folder, sorted({measure.name for measure in deck.measures}))
+
+    with ThreadPoolExecutor(max_workers=workers or os.cpu_count()) as pool:
+        outcomes = list(pool.map(run, jobs))
+
+    results = []
+    problems = []
+    for cell in cells:
+        data = description(root, cell)
+        for corner in corners:
+            tables: dict = {}
+            capacitance: dict = {}
+            report = []
+            for (job_cell, job_corner, deck), (values, _) in zip(jobs, outcomes):
+                if job_cell != cell or job_corner != corner:
+                    continue
+                tables.update(gather(deck, values, settings))
+                problems += check_levels(deck, values, settings)
+                if deck.family == "pins":
+                    capacitance = capacitances(deck, values, data["stage"][0]["clock"])
+                    clock = capacitance[data["stage"][0]["clock"]]
+                    report.append(f"{deck.folder}: the clock delivers {clock['rise_capacitance'] * 1e15:.2f} fF"
+                                  f" of charge over swing and takes back {clock['fall_capacitance'] * 1e15:.2f} fF")
+                report += summary(deck, values)
+            results.append(CellResult(cell, corner, areas[cell], data, arcs_of(tables, senses(data)),
+                                      capacitance, report))
+    if problems:
+        raise CharError("\n".join(problems))
+    usage = {"decks": len(jobs), "cpu_seconds": sum(seconds for _, seconds in outcomes)}
+    return results, usage
+
+
+def summary(deck: Deck, values: dict[str, float]) -> list[str]:
+    """Extremes of the levels a deck saw, as shares of the peak."""
+    vdd = deck.corner.vdd
+    lines = []
+    for kind, pick in (("level", min), ("residue", max), ("start", max)):
+        found = [values[measure.name] / vdd for measure in deck.measures if measure.kind == kind]
+        if found:
+            lines.append(f"{deck.folder}: {kind} {pick.__name__} {pick(found):.3f} of the peak")
+    return lines

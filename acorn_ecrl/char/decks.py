@@ -1,0 +1,327 @@
+"""ngspice decks of one arc family of one cell at one corner, and the measures each prints."""
+
+import os
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .settings import Corner, Settings
+
+# settling time around a data event, and a data edge between clock periods
+SETTLE = 3e-9
+DATA_EDGE = 100e-12
+MAX_STEP = 5e-12
+FREQUENCY = 1e6
+
+
+@dataclass(frozen=True)
+class Measure:
+    """One .measure of a deck: the table cell it fills, or a check it feeds."""
+    name: str
+    kind: str                   # delay, slew, level, residue, start, charge, admittance
+    output: str = ""
+    related: str = ""
+    edge: str = ""              # the output's edge for delay and slew, the input's for charge
+    point: tuple[int, int] = (0, 0)
+    state: int = 0
+
+
+@dataclass
+class Deck:
+    cell: str
+    family: str
+    corner: Corner
+    text: str
+    measures: list[Measure] = field(default_factory=list)
+
+    @property
+    def folder(self) -> str:
+        return f"{self.cell}/{self.corner.name}/{self.family}"
+
+
+def header(cell: str, family: str, corner: Corner, netlist: Path, parameters: dict) -> list[str]:
+    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    values = " ".join(f"{name}={value:.6g}" for name, value in parameters.items())
+    return [
+        f"* {cell} {family} at {corner.name} ({corner.process}, {corner.vdd:g} V, {corner.temp:g} C)",
+        f".lib {models}/cornerMOSlv.lib mos_{corner.process}",
+        f".lib {models}/cornerMOShv.lib mos_{corner.process}",
+        f".temp {corner.temp:g}",
+        f".param vdd={corner.vdd:g} {values}",
+        f".include {netlist.resolve()}",
+    ]
+
+
+def pwl(points: list[tuple[str, str]]) -> str:
+    return "pwl(" + " ".join(f"{time} {value}" for time, value in points) + ")"
+
+
+def level(state: dict, pin: str) -> str:
+    return "{vdd}" if state[pin] else "0"
+
+
+def instance(cell: str, ports: list[str]) -> str:
+    return f"xdut {' '.join(port.lower() for port in ports)} {cell}"
+
+
+def opposite_output(stage: dict, output: str) -> str:
+    return stage["false"] if output == stage["true"] else stage["true"]
+
+
+def rising_states(char: dict, stage: dict, output: str) -> tuple[list, list]:
+    """States that raise `output`, and those that raise its partner."""
+    if output == stage["true"]:
+        return char["set"], char["reset"]
+    return char["reset"], char["set"]
+
+
+def clock_deck(cell: str, ports: list[str], stage: dict, char: dict, output: str,
+               corner: Corner, settings: Settings, netlist: Path, drive: str = "held",
+               points: list[tuple[int, int]] | None = None) -> Deck:
+    """VCLK to `output`, rising and falling, for every side state that raises the output.
+
+    Each state gets a transient of two periods. The first holds the partner's state, whose
+    inputs drop to 0 in its hold as the stage before recovers, so the output starts its rise
+    where a pipeline leaves it, kicked below ground by its own tree's gate. Held drive then
+    keeps the state's inputs static through the second period, as signoff simulates an arc.
+    Pipeline drive moves them as the stage before would, up in the wait and down in the hold."""
+    if drive not in ("held", "pipeline"):
+        raise ValueError(f"unknown drive {drive}")
+    clock = stage["clock"]
+    partner = opposite_output(stage, output)
+    states, others = rising_states(char, stage, output)
+    inputs = list(states[0])
+    periods = 2
+    vdd = corner.vdd
+    thresholds = settings.thresholds
+    grid = points or [(row, column) for row in range(len(settings.segments)) for column in range(len(settings.loads))]
+
+    parameters = {"seg": settings.segments[0], "load": settings.loads[0]}
+    parameters.update({f"state_{pin.lower()}": 0 for pin in inputs})
+    parameters.update({f"before_{pin.lower()}": 0 for pin in inputs})
+    lines = header(cell, f"clock arcs to {output}, {drive} inputs", corner, netlist, parameters)
+    lines += [instance(cell, ports),
+              "vvdd vdd 0 {vdd}",
+              "vvss vss 0 0",
+              f"cload {output.lower()} 0 {{load}}"]
+    clock_points = [("0", "0")]
+    for period in range(periods):
+        start = 4 * period
+        clock_points += [(f"{{{start + 1}*seg}}", "0"), (f"{{{start + 2}*seg}}", "{vdd}"),
+                         (f"{{{start + 3}*seg}}", "{vdd}"), (f"{{{start + 4}*seg}}", "0")]
+    lines.append(f"v{clock.lower()} {clock.lower()} 0 {pwl(clock_points)}")
+    edge = f"{DATA_EDGE:g}"
+    for pin in inputs:
+        node = pin.lower()
+        before, state = f"{{before_{node}*vdd}}", f"{{state_{node}*vdd}}"
+        if drive == "held":
+            points_of_pin = [("0", before), ("{2.5*seg}", before), (f"{{2.5*seg+{edge}}}", "0"),
+                             ("{4.5*seg}", "0"), (f"{{4.5*seg+{edge}}}", state)]
+        else:
+            points_of_pin = [("0", before), ("{2*seg}", before), ("{3*seg}", "0"),
+                             ("{4*seg}", "0"), ("{5*seg}", state), ("{6*seg}", state), ("{7*seg}", "0")]
+        lines.append(f"v{node} {node} 0 {pwl(points_of_pin)}")
+
+    measures = []
+    control = [".control"]
+    node, clock_node, partner_node = output.lower(), clock.lower(), partner.lower()
+    for row, column in grid:
+        segment, load = settings.segments[row], settings.loads[column]
+        for index, state in enumerate(states):
+            control += [f"alterparam seg={segment:.6g}", f"alterparam load={load:.6g}"]
+            control += [f"alterparam state_{pin.lower()}={state[pin]}" for pin in inputs]
+            control += [f"alterparam before_{pin.lower()}={others[0][pin]}" for pin in inputs]
+            control += ["reset", f"tran 1p {(4 * periods + 0.5) * segment:.6g} 0 {MAX_STEP:g}"]
+            start = 4 * (periods - 1) * segment
+            rise, hold, fall, end = (start + segment, start + 2 * segment, start + 3 * segment,
+                                     start + 4 * segment)
+            tag = f"{row}_{column}_{index}"
+            point = (row, column)
+            low, high = (share * vdd for share in thresholds.slew("rise"))
+            middle = thresholds.delay("rise") * vdd
+            control += [
+                f"meas tran rd_{tag} trig v({clock_node}) val={middle:.6g} rise=1 td={start:.6g}"
+                f" targ v({node}) val={middle:.6g} rise=1 td={start:.6g}",
+                f"meas tran rs_{tag} trig v({node}) val={low:.6g} rise=1 td={start:.6g}"
+                f" targ v({node}) val={high:.6g} rise=1 td={start:.6g}",
+                f"meas tran start_{tag} find v({partner_node}) at={rise:.6g}",
+                f"meas tran level_{tag} find v({node}) at={fall:.6g}",
+            ]
+            first, second = (share * vdd for share in thresholds.slew("fall"))
+            middle = thresholds.delay("fall") * vdd
+            control += [
+                f"meas tran fd_{tag} trig v({clock_node}) val={middle:.6g} fall=1 td={hold:.6g}"
+                f" targ v({node}) val={middle:.6g} fall=1 td={hold:.6g}",
+                f"meas tran fs_{tag} trig v({node}) val={first:.6g} fall=1 td={hold:.6g}"
+                f" targ v({node}) val={second:.6g} fall=1 td={hold:.6g}",
+                f"meas tran residue_{tag} find v({node}) at={end:.6g}",
+            ]
+            measures += [
+                Measure(f"rd_{tag}", "delay", output, clock, "rise", point, index),
+                Measure(f"rs_{tag}", "slew", output, clock, "rise", point, index),
+                Measure(f"start_{tag}", "start", partner, clock, "rise", point, index),
+                Measure(f"level_{tag}", "level", output, clock, "rise", point, index),
+                Measure(f"fd_{tag}", "delay", output, clock, "fall", point, index),
+                Measure(f"fs_{tag}", "slew", output, clock, "fall", point, index),
+                Measure(f"residue_{tag}", "residue", output, clock, "fall", point, index),
+            ]
+    control += [".endc"]
+    text = "\n".join(lines + control + [".end", ""])
+    family = f"clock_{output}" if drive == "held" else f"pipeline_{output}"
+    return Deck(cell, family, corner, text, measures)
+
+
+def data_events(char: dict) -> list[tuple[dict, dict]]:
+    """Pairs of a reset and a set state that differ in exactly one input pair."""
+    events = []
+    for reset in char["reset"]:
+        for state in char["set"]:
+            changed = [pin for pin in state if state[pin] != reset[pin]]
+            if len(changed) == 2:
+                events.append((reset, state))
+    return events
+
+
+def data_deck(cell: str, ports: list[str], stage: dict, char: dict, output: str,
+              corner: Corner, settings: Settings, netlist: Path) -> Deck:
+    """Input pairs to `output` with the clock held at the peak, where the stage is open.
+
+    Each event swaps one pair toward the output's rise and back, both pins of the pair on
+    the same segment, as the stage before would drive them."""
+    clock = stage["clock"]
+    events = data_events(char)
+    if not events:
+        raise ValueError(f"{cell}: no set and reset states that differ in one input pair")
+    rising_true = output == stage["true"]
+    vdd = corner.vdd
+    thresholds = settings.thresholds
+    inputs = list(events[0][0])
+
+    # one event slot: wait, the pair toward the output's rise, settle, and back
+    slot = f"(2*seg+{2 * SETTLE:g})"
+    lines = header(cell, f"data arcs to {output}", corner, netlist,
+                   {"seg": settings.segments[0], "load": settings.loads[0]})
+    lines += [instance(cell, ports),
+              "vvdd vdd 0 {vdd}",
+              "vvss vss 0 0",
+              f"v{clock.lower()} {clock.lower()} 0 {{vdd}}",
+              f"cload {output.lower()} 0 {{load}}"]
+    for pin in inputs:
+        points = []
+        for index, (reset, state) in enumerate(events):
+            before, after = (reset, state) if rising_true else (state, reset)
+            start = f"{index}*{slot}"
+            points += [(f"{{{start}}}", level(before, pin)),
+                       (f"{{{start}+{SETTLE / 2:g}}}", level(before, pin)),
+                       (f"{{{start}+{SETTLE / 2:g}+seg}}", level(after, pin)),
+                       (f"{{{start}+{1.5 * SETTLE:g}+seg}}", level(after, pin)),
+                       (f"{{{start}+{1.5 * SETTLE:g}+2*seg}}", level(before, pin))]
+        lines.append(f"v{pin.lower()} {pin.lower()} 0 {pwl(points)}")
+
+    measures = []
+    control = [".control"]
+    node = output.lower()
+    for row, segment in enumerate(settings.segments):
+        for column, load in enumerate(settings.loads):
+            length = 2 * segment + 2 * SETTLE
+            control += [f"alterparam seg={segment:.6g}", f"alterparam load={load:.6g}", "reset",
+                        f"tran 1p {len(events) * length:.6g} 0 {MAX_STEP:g}"]
+            for index, (reset, state) in enumerate(events):
+                before, after = (reset, state) if rising_true else (state, reset)
+                start = index * length
+                back = start + 1.5 * SETTLE + segment
+                point = (row, column)
+                for pin in inputs:
+                    if before[pin] == after[pin]:
+                        continue
+                    tag = f"{pin.lower()}_{row}_{column}_{index}"
+                    toward = "rise" if after[pin] else "fall"
+                    away = "fall" if after[pin] else "rise"
+                    control += [
+                        f"meas tran rd_{tag} trig v({pin.lower()}) val={thresholds.delay(toward) * vdd:.6g}"
+                        f" {toward}=1 td={start:.6g} targ v({node}) val={thresholds.delay('rise') * vdd:.6g}"
+                        f" rise=1 td={start:.6g}",
+                        f"meas tran fd_{tag} trig v({pin.lower()}) val={thresholds.delay(away) * vdd:.6g}"
+                        f" {away}=1 td={back:.6g} targ v({node}) val={thresholds.delay('fall') * vdd:.6g}"
+                        f" fall=1 td={back:.6g}",
+                    ]
+                    measures += [Measure(f"rd_{tag}", "delay", output, pin, "rise", point, index),
+                                 Measure(f"fd_{tag}", "delay", output, pin, "fall", point, index)]
+                tag = f"{row}_{column}_{index}"
+                low, high = (share * vdd for share in thresholds.slew("rise"))
+                first, second = (share * vdd for share in thresholds.slew("fall"))
+                control += [
+                    f"meas tran rs_{tag} trig v({node}) val={low:.6g} rise=1 td={start:.6g}"
+                    f" targ v({node}) val={high:.6g} rise=1 td={start:.6g}",
+                    f"meas tran fs_{tag} trig v({node}) val={first:.6g} fall=1 td={back:.6g}"
+                    f" targ v({node}) val={second:.6g} fall=1 td={back:.6g}",
+                    f"meas tran level_{tag} find v({node}) at={back:.6g}",
+                ]
+                # one output edge serves the arcs of both pins of the pair
+                for pin in inputs:
+                    if before[pin] != after[pin]:
+                        measures += [Measure(f"rs_{tag}", "slew", output, pin, "rise", point, index),
+                                     Measure(f"fs_{tag}", "slew", output, pin, "fall", point, index)]
+                measures.append(Measure(f"level_{tag}", "level", output, "", "rise", point, index))
+    control += [".endc"]
+    text = "\n".join(lines + control + [".end", ""])
+    return Deck(cell, f"data_{output}", corner, text, measures)
+
+
+def pin_deck(cell: str, ports: list[str], stage: dict, char: dict, inputs: list[str], outputs: list[str],
+             corner: Corner, settings: Settings, netlist: Path) -> Deck:
+    """Pin capacitance. An input is charge over swing with the clock and the other inputs
+    low. The clock is the charge it delivers as it rises in each static state, after a period
+    of the other state as in the clock decks, and what it takes back as it falls. An output
+    is small-signal with everything low, because a large swing would turn its PMOS on into
+    the clock. Every edge takes the nominal segment."""
+    clock = stage["clock"]
+    states = char["set"] + char["reset"]
+    edge = settings.nominal_segment
+    data_edge = f"{DATA_EDGE:g}"
+    steps = [(pin, None, 6 * edge) for pin in inputs] + [(clock, state, 9 * edge) for state in range(len(states))]
+
+    lines = header(cell, "pin capacitance", corner, netlist, {f"ac_{output.lower()}": 0 for output in outputs})
+    lines += [instance(cell, ports), "vvdd vdd 0 {vdd}", "vvss vss 0 0"]
+    # a current probe leaves the outputs floating in the transient
+    lines += [f"iprobe_{output.lower()} 0 {output.lower()} dc 0 ac {{ac_{output.lower()}}}" for output in outputs]
+    sources = {pin: [("0", "0")] for pin in inputs + [clock]}
+    windows = []
+    start = 0.0
+    for pin, state, length in steps:
+        def at(multiple):
+            return f"{start + multiple * edge:g}"
+
+        if state is None:
+            sources[pin] += [(at(1), "0"), (at(2), "{vdd}"), (at(3), "{vdd}"), (at(4), "0")]
+            windows.append((start + 0.75 * edge, start + 2.5 * edge, start + 2.75 * edge, start + 4.5 * edge))
+        else:
+            other = (char["reset"] if states[state] in char["set"] else char["set"])[0]
+            sources[clock] += [(at(1), "0"), (at(2), "{vdd}"), (at(3), "{vdd}"), (at(4), "0"),
+                               (at(5), "0"), (at(6), "{vdd}"), (at(7), "{vdd}"), (at(8), "0")]
+            for name in inputs:
+                before, after = level(other, name), level(states[state], name)
+                sources[name] += [(at(0.25), "0"), (at(0.5), before), (at(2.5), before),
+                                  (f"{{{at(2.5)}+{data_edge}}}", "0"), (at(4.5), "0"),
+                                  (f"{{{at(4.5)}+{data_edge}}}", after), (at(8.5), after),
+                                  (f"{{{at(8.5)}+{data_edge}}}", "0")]
+            windows.append((start + 4.75 * edge, start + 7 * edge, start + 7 * edge, start + 8.75 * edge))
+        start += length
+    lines += [f"v{pin.lower()} {pin.lower()} 0 {pwl(points)}" for pin, points in sources.items()]
+
+    measures = []
+    control = [".control", f"tran 1p {start:g} 0 {MAX_STEP:g}"]
+    for index, ((pin, state, _), (rise_from, rise_to, fall_from, fall_to)) in enumerate(zip(steps, windows)):
+        control += [
+            f"meas tran qr_{index} integ i(v{pin.lower()}) from={rise_from:g} to={rise_to:g}",
+            f"meas tran qf_{index} integ i(v{pin.lower()}) from={fall_from:g} to={fall_to:g}",
+        ]
+        measures += [Measure(f"qr_{index}", "charge", "", pin, "rise", (0, 0), state or 0),
+                     Measure(f"qf_{index}", "charge", "", pin, "fall", (0, 0), state or 0)]
+    for output in outputs:
+        control += [f"alterparam ac_{other.lower()}={int(other == output)}" for other in outputs]
+        control += ["reset", f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
+                    f"let ci_{output.lower()} = imag(1 / v({output.lower()}))", f"print ci_{output.lower()}"]
+        measures.append(Measure(f"ci_{output.lower()}", "admittance", output))
+    control += [".endc"]
+    text = "\n".join(lines + control + [".end", ""])
+    return Deck(cell, "pins", corner, text, measures)

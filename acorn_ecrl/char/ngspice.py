@@ -1,0 +1,75 @@
+"""Running one deck in its own folder and reading back its measures."""
+
+import math
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+from . import CharError
+
+VALUE = re.compile(r"^(\w+)\s*=\s*(\S+)")
+FAILURE = re.compile(r"^\s*error|\bfailed!?\s*$|timestep too small|simulation\(s\) aborted", re.IGNORECASE)
+
+
+def spiceinit() -> str:
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+    if not kit.is_file():
+        raise CharError(f"no {kit}: PDK_ROOT must name the folder that holds ihp-sg13g2")
+    return kit.read_text() + "\n* one thread for each ngspice run\nset num_threads=1\n"
+
+
+def read_measures(text: str, names: list[str]) -> dict[str, float]:
+    """Values of the named measures; a failed, missing, repeated or unreadable one is an error."""
+    failures = [line.strip() for line in text.splitlines() if FAILURE.search(line)]
+    if failures:
+        raise CharError("ngspice reported: " + "; ".join(failures[:3]))
+    wanted = set(names)
+    values: dict[str, float] = {}
+    for line in text.splitlines():
+        found = VALUE.match(line)
+        if not found or found.group(1) not in wanted:
+            continue
+        name = found.group(1)
+        if "nan" in line.lower().split():
+            raise CharError(f"measure {name}: {line.strip()}")
+        if name in values:
+            raise CharError(f"measure {name} printed twice")
+        try:
+            value = float(found.group(2))
+        except ValueError:
+            raise CharError(f"measure {name}: cannot read {found.group(2)!r}") from None
+        if not math.isfinite(value):
+            raise CharError(f"measure {name} is {value}")
+        values[name] = value
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise CharError(f"{len(missing)} measures missing, first {missing[0]}")
+    return values
+
+
+def run_deck(text: str, folder: Path, names: list[str]) -> tuple[dict[str, float], float]:
+    """Measures and CPU seconds of one ngspice run in `folder`."""
+    ngspice = shutil.which("ngspice")
+    if not ngspice:
+        raise CharError("ngspice is not on PATH")
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    (folder / "deck.sp").write_text(text)
+    (folder / ".spiceinit").write_text(spiceinit())
+    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    with open(folder / "deck.out", "w") as output:
+        process = subprocess.Popen([ngspice, "-b", "deck.sp"], cwd=folder, stdout=output,
+                                   stderr=subprocess.STDOUT, env=environment)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    seconds = usage.ru_utime + usage.ru_stime
+    printed = (folder / "deck.out").read_text(errors="replace")
+    if process.returncode != 0:
+        raise CharError(f"{folder}: ngspice exited with {process.returncode}")
+    try:
+        return read_measures(printed, names), seconds
+    except CharError as error:
+        raise CharError(f"{folder}: {error}") from None
