@@ -1,0 +1,204 @@
+"""Figures of the ECRL chain benches, from the waveforms that chain.sp and chain_sweep.sp write."""
+
+import bisect
+import math
+import os
+import sys
+from pathlib import Path
+
+HIGH = 0.9
+LOW = 0.1
+STAGES = 4
+# The startup_periods row allows two periods, so the levels are judged from the third on.
+SETTLED_FROM = 2
+CLOCKS = [f"v(vclk{stage})" for stage in range(1, STAGES + 1)]
+OUTPUTS = [(f"v(y{stage})", f"v(y{stage}_n)") for stage in range(1, STAGES + 1)]
+
+
+class ChainError(Exception):
+    pass
+
+
+def read_waves(path):
+    path = Path(path)
+    if not path.is_file():
+        raise ChainError(f"{path}: no such file")
+    lines = path.read_text(errors="replace").split("\n")
+    names = lines[0].split()
+    wanted = ["time", *CLOCKS, *(name for pair in OUTPUTS for name in pair)]
+    if missing := [name for name in wanted if name not in names]:
+        raise ChainError(f"{path}: no column {', '.join(missing)}")
+    columns = {name: [] for name in names}
+    for number, line in enumerate(lines[1:], 2):
+        if not line.strip():
+            continue
+        words = line.split()
+        if len(words) != len(names):
+            raise ChainError(f"{path}:{number}: {len(words)} values under {len(names)} names")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise ChainError(f"{path}:{number}: not a number in '{line.strip()}'") from None
+        if not all(map(math.isfinite, values)):
+            raise ChainError(f"{path}:{number}: a value is not finite")
+        for name, value in zip(names, values):
+            columns[name].append(value)
+    time = columns["time"]
+    if len(time) < 2:
+        raise ChainError(f"{path}: no waveform")
+    if any(later < earlier for earlier, later in zip(time, time[1:])):
+        raise ChainError(f"{path}: time runs backwards")
+    return columns
+
+
+def value_at(time, values, moment):
+    if not time[0] <= moment <= time[-1]:
+        raise ChainError(f"{moment:.4g} s is outside the waveform")
+    right = min(bisect.bisect_left(time, moment), len(time) - 1)
+    left = max(right - 1, 0)
+    if time[right] == time[left]:
+        return values[right]
+    share = (moment - time[left]) / (time[right] - time[left])
+    return values[left] + share * (values[right] - values[left])
+
+
+def crossings(time, values, level):
+    """Rising and falling times at which the waveform passes the level."""
+    rising, falling = [], []
+    for index in range(1, len(time)):
+        before, after = values[index - 1] - level, values[index] - level
+        if before < 0 <= after or before >= 0 > after:
+            moment = time[index - 1] + (time[index] - time[index - 1]) * before / (before - after)
+            (rising if after >= 0 else falling).append(moment)
+    return rising, falling
+
+
+def hold_ends(waves, peak):
+    """The period, and for each stage the end of every hold of its clock."""
+    if not peak > 0:
+        raise ChainError(f"the supply {peak} V is not positive")
+    time, ends = waves["time"], []
+    for stage, name in enumerate(CLOCKS, 1):
+        clock = waves[name]
+        if abs(max(clock) - peak) > 0.01 * peak:
+            raise ChainError(f"{name} peaks at {max(clock):.4g} V, not at the supply {peak:.4g} V")
+        if clock[0] > LOW * peak:
+            raise ChainError(f"{name} starts at {clock[0]:.4g} V, not low")
+        rising, falling = crossings(time, clock, peak / 2)
+        if stage == 1:
+            if len(rising) < 2:
+                raise ChainError(f"{name} rises fewer than two times")
+            period, start = (rising[-1] - rising[0]) / (len(rising) - 1), rising[0]
+        slack = 0.01 * period
+        if not rising or abs(rising[0] - start - (stage - 1) * period / 4) > slack:
+            raise ChainError(f"{name} does not lag VCLK1 by {stage - 1} quarter periods")
+        if any(abs(later - earlier - period) > slack for earlier, later in zip(rising, rising[1:])):
+            raise ChainError(f"{name} does not repeat every {period:.4g} s")
+        # middle of the rise to middle of the fall is an eighth, a quarter and an eighth of the period
+        if any(abs(fall - rise - period / 2) > slack for rise, fall in zip(rising, falling)):
+            raise ChainError(f"{name} is not a trapezoid of four equal quarter periods")
+        ends.append([fall - period / 8 for fall in falling])
+    return period, ends
+
+
+def expected_data(periods):
+    """Y of each stage, period by period, as the ring should carry it."""
+    data = []
+    for period in range(periods):
+        # At power-up stage 1 sees both inputs at 0, and the wider P1 makes Y = 0.
+        first = 0 if period == 0 else 1 - data[-1][-1]
+        # each later stage takes the stage before it a quarter period later
+        data.append([first] * STAGES)
+    return data
+
+
+def levels(waves, peak):
+    """For every period and stage, the expected high and low output at the end of hold, as fractions of the peak."""
+    _, ends = hold_ends(waves, peak)
+    periods = min(map(len, ends))
+    data = expected_data(periods)
+    table = []
+    for period in range(periods):
+        row = []
+        for stage, (true, inverse) in enumerate(OUTPUTS):
+            moment = ends[stage][period]
+            high, low = (true, inverse) if data[period][stage] else (inverse, true)
+            row.append((value_at(waves["time"], waves[high], moment) / peak, value_at(waves["time"], waves[low], moment) / peak))
+        table.append(row)
+    return table
+
+
+def complementary(row):
+    return all(high >= HIGH and low <= LOW for high, low in row)
+
+
+def chain_figures(waves, peak):
+    table = levels(waves, peak)
+    settled = table[SETTLED_FROM:]
+    if len(settled) < 2:
+        raise ChainError(f"only {len(table)} periods, and the levels are judged from period {SETTLED_FROM + 1} over both data values")
+    startup = len(table)
+    while startup > 0 and complementary(table[startup - 1]):
+        startup -= 1
+    return {
+        "high_frac": min(high for row in settled for high, _ in row),
+        "low_frac": max(low for row in settled for _, low in row),
+        "startup_periods": startup,
+    }
+
+
+def sweep_figures(folder, peak):
+    """The levels at each frequency, and the highest frequency up to which every one passes."""
+    runs = []
+    for path in Path(folder).glob("chain_sweep_*"):
+        waves = read_waves(path)
+        period, _ = hold_ends(waves, peak)
+        runs.append((1e-6 / period, chain_figures(waves, peak)))
+    runs.sort(key=lambda run: run[0])
+    if len(runs) < 2:
+        raise ChainError(f"{folder}: fewer than two chain_sweep_* files")
+    frequencies = [mhz for mhz, _ in runs]
+    if abs(frequencies[0] - 100) > 1:
+        raise ChainError(f"the sweep starts at {frequencies[0]:.4g} MHz, not at the 100 MHz of the chain rows")
+    step = frequencies[1] - frequencies[0]
+    if any(abs(later - earlier - step) > 0.01 * step for earlier, later in zip(frequencies, frequencies[1:])):
+        raise ChainError(f"the sweep's frequencies are not evenly spaced: {', '.join(f'{mhz:.4g}' for mhz in frequencies)}")
+    figures, highest, failed = {}, 0, False
+    for mhz, run in runs:
+        name = f"{round(mhz)}mhz"
+        figures[f"high_frac_at_{name}"] = run["high_frac"]
+        figures[f"low_frac_at_{name}"] = run["low_frac"]
+        failed = failed or run["high_frac"] < HIGH or run["low_frac"] > LOW
+        if not failed:
+            highest = mhz
+    figures["highest_mhz"] = highest
+    return figures
+
+
+def supply():
+    text = os.environ.get("SIGNOFF_VDD", "")
+    try:
+        return float(text)
+    except ValueError:
+        raise ChainError(f"SIGNOFF_VDD is '{text}', not a voltage") from None
+
+
+def main(argv):
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise ChainError("SIGNOFF_DIR is not set")
+    if argv == ["--sweep"]:
+        figures = sweep_figures(folder, supply())
+    elif not argv:
+        figures = chain_figures(read_waves(Path(folder) / "chain.txt"), supply())
+    else:
+        raise ChainError(f"unknown arguments {' '.join(argv)}; the only one is --sweep")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except ChainError as error:
+        sys.exit(f"chain: {error}")

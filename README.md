@@ -53,7 +53,8 @@ in for another.
 | lef/, verilog/ | committed views, generated; signoff compares them with fresh builds |
 | signoff/ | configuration, the locked specification (ecrl.limits.toml) and the pending list |
 | tests/ | pytest cases; tests/cases/ holds our own inputs, tests/faults/ the planted faults |
-| doc/ | the template (cells.rst) and the design review table (design_review.rst) |
+| benches/ | the project's own SPICE benches and their post script (the chain of phases) |
+| doc/ | the template (cells.rst), the chain benches (chain.rst) and the design review table (design_review.rst) |
 
 signoff/ecrl.limits.toml is the locked specification: it must equal the master copy, and
 signoff's lock check compares the two on every run where the master is present.
