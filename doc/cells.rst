@@ -174,7 +174,59 @@ to 0.48), because the VCLK Metal2 keeps Metal2 from leaving A upward on the 0.96
      - 0.90 / 0.13
 
 P1 is wider than P2, so that a stage whose nodes all start at 0 V with both inputs low
-settles to Y = 0, Y_N = 1. The NMOS widths start from about twice the PMOS widths, and the
-characteriser's sizing at the slow corner with 40 fF will set them. The generator builds the
+settles to Y = 0, Y_N = 1. The widths were set at the slow corner with 40 fF on the output
+and the shortest segment of the grid (1.5 ns), where an output has the least time to reach
+its level. The run edited the device widths of the extracted netlist (the wiring capacitance
+of the drawn cell kept) and ran the characteriser's held clock deck at that point, then the
+chain bench of doc/chain.rst without load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - P1 / P2 / N (um)
+     - Y at end of hold
+     - VCLK to Y rise (ps)
+     - Y residue
+     - chain low_frac
+   * - 0.50 / 0.40 / 0.90
+     - 0.985
+     - 1055
+     - 0.641
+     - 0.045
+   * - 0.40 / 0.30 / 0.90
+     - 0.935
+     - 1242
+     - 0.674
+     -
+   * - 0.50 / 0.30 / 0.90
+     - 0.931
+     - 1259
+     - 0.673
+     -
+   * - 0.60 / 0.50 / 0.90
+     - 0.997
+     - 941
+     - 0.614
+     -
+   * - 0.50 / 0.40 / 0.60
+     - 0.984
+     - 1077
+     - 0.640
+     - 0.061
+   * - 0.50 / 0.40 / 0.45
+     - 0.982
+     - 1108
+     - 0.640
+     - 0.068
+
+Levels and residues are shares of the peak. We keep P1 at 0.50 um and P2 at 0.40 um. A
+0.30 um P2 still passes 0.9, but its residue comes within 0.03 of the 70% fall threshold
+that the single falling event needs, and the weaker PMOS is the one the crossed ring and
+loaded_high judge. Wider PMOS gain little level and load the other output's gate. The NMOS
+hardly changes the high level, since it only has to hold the other output low, but the
+highest low output of the chain rises from 0.045 to 0.068 of the peak as N narrows from 0.90
+to 0.45 um. We keep 0.90 um for that margin. A narrower N would cut the input capacitance
+(1.45 fF at slow) that the stage before must charge, which is the energy study's question.
+The generator builds the
 cell for NMOS widths from 0.30 to 0.96 um. Above 0.96 um the NMOS Activ would come within
 NW.d of the NWell, and the generator stops with an error that names the rule.

@@ -1,0 +1,259 @@
+Timing model
+============
+
+An ECRL stage is timed from its own power clock. While VCLK is high the stage is open, like a
+DCVSL gate: the NMOS tree that conducts pulls one output to 0 V and the cross-coupled PMOS
+pull the other up with the clock. When VCLK falls, the high output follows it down until the
+PMOS can no longer conduct and is left floating at a residue. An output is therefore not a
+plain three-state pin. Its tree can pull it low at any clock level, and it can only be high
+while its clock is.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Output state
+     - Clock
+     - Inputs
+     - Output
+   * - evaluated 1
+     - rising or high
+     - function true
+     - follows the clock up to the peak
+   * - evaluated 0
+     - any
+     - its own tree conducts
+     - pulled to 0 V by the tree
+   * - recovering
+     - falling
+     - any
+     - follows the clock down to the residue
+   * - floating
+     - low
+     - no tree conducts, or function true
+     - residue, not driven
+
+In a pipeline the inputs of a stage come from the stage before, one phase earlier. They swap
+only while the stage's clock is low, and in the middle of its hold they fall to 0/0 as the
+stage before recovers. The stage must keep its value through that, which is what the model
+below is built around.
+
+State model
+-----------
+
+Every stage holds a state IQ. While its clock is high, the tree on Y_N sets it and the tree on
+Y resets it. When neither tree conducts, IQ is held, and when both conduct it is unknown. The
+outputs are the state gated by the clock:
+
+.. code-block:: text
+
+   Y   = IQ & VCLK
+   Y_N = !IQ & VCLK
+
+The Verilog model (verilog/ecrl_buf_1.v) and the Liberty statetable say the same. For
+ecrl_buf_1 the statetable on ``A A_N VCLK`` is:
+
+.. list-table::
+   :header-rows: 1
+
+   * - A
+     - A_N
+     - VCLK
+     - next IQ
+   * - H
+     - L
+     - H
+     - H (set)
+   * - L
+     - H
+     - H
+     - L (reset)
+   * - L
+     - L
+     - H
+     - N (held)
+   * - H
+     - H
+     - H
+     - X
+   * - any
+     - any
+     - L
+     - N (held)
+
+The Verilog model starts with IQ = 0, because P1 is wider than P2 and a stage that powers up
+with both inputs low settles to Y = 0, Y_N = 1.
+
+Two simpler models are wrong, and tests/test_verilog.py keeps them as failing cases on a
+copy of the model. With ``Y = A & VCLK`` every output of a crossed ring of four stages is 0
+at the end of each hold, because the inputs have dropped to 0/0 by then (39 misses in 39
+checked holds). A D latch open while VCLK is high takes the 0/0 as data and the ring sticks at
+one value (49 misses). The committed model toggles every stage every period with no miss. That
+run is ``test_crossed_ring_toggles`` on tests/cases/verilog/crossed_ring.v under Icarus
+Verilog.
+
+Arcs
+----
+
+All arcs are characterised on the netlist that ``signoff extract`` writes, with the kit's
+models for the corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Arc
+     - Sense
+     - Meaning
+   * - VCLK to Y and Y_N, rise
+     - positive unate
+     - the output evaluating to 1, from the rising clock
+   * - VCLK to Y and Y_N, fall
+     - positive unate
+     - the single falling event: the output leaving its high level as the clock falls
+   * - A, A_N to Y and Y_N
+     - positive or negative unate, ``when : "VCLK"``
+     - the pair swapping while the stage is open
+
+An output has exactly one falling event, and it exists at every grid point. The residue that
+the recovery leaves, and its later discharge by the NMOS tree while the clock is low, belong
+to the low state and get no arc. A falling arc timed at 50% cannot serve, because the residue
+runs from about 0.45 to 0.64 of the peak over the grid: at light load only the recovery
+crosses 50%, and at heavy load only the later discharge does. The fall thresholds are
+therefore set above the highest residue.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Threshold (share of the peak)
+     - Rise
+     - Fall
+   * - delay, input and output
+     - 50%
+     - 80%
+   * - slew
+     - 20% to 80%
+     - 90% to 70%
+
+The characteriser checks at every point of the fall grid that the residue at the end of the
+recovery stays below the lower fall threshold, and stops if it does not. The highest residue
+on the grid is 0.577 of the peak at typ and 0.641 at slow (ecrl_buf_1, Y, 40 fF, 1.5 ns
+segment; the report of ``make lib``).
+
+Tables and edges
+----------------
+
+Every power clock is a trapezoid of four equal segments (wait, rise, hold, fall). index_1 is
+the input's transition by the thresholds of its own edge, and every edge is straight, which
+``[models] waveform`` in signoff/ecrl.toml states to signoff. Rising and falling inputs
+therefore have separate templates over the same five segments, so one symmetric trapezoid
+serves both tables of a grid point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Template
+     - index_1 (ns)
+     - Segment
+     - index_2 (pF)
+   * - ecrl_rise_5x4
+     - 0.9, 1.5, 2.4, 3.9, 6 (20-80%)
+     - index / 0.6
+     - 0.001, 0.004, 0.012, 0.04
+   * - ecrl_fall_5x4
+     - 0.3, 0.5, 0.8, 1.3, 2 (90-70%)
+     - index / 0.2
+     - 0.001, 0.004, 0.012, 0.04
+
+The segments are 1.5, 2.5, 4, 6.5 and 10 ns, so 100 MHz (2.5 ns) is a grid point. The grid and
+thresholds are in tech/char.toml. The characteriser writes the Liberty header first, reads the
+thresholds back from it, and builds every clock and data edge from them, so that signoff,
+which rebuilds each edge from the same header, drives the same waveform. A table takes its
+template from the edge of its related pin: a negative-unate arc's cell_rise is indexed by a
+falling input. Every point must reach 0.9 of the peak by the end of its hold. At slow the
+lowest is 0.985 (Y, 40 fF, 1.5 ns segment), so the grid needs no narrowing.
+
+Side inputs
+-----------
+
+Delay and slew arcs are characterised with the side inputs held static through the measured
+period, at the slowest legal state, because signoff re-simulates an arc that way and takes the
+slowest side state. Before the measured period, each transient runs one period of the other
+value, whose inputs drop to 0/0 in the hold. The output then starts its rise where a pipeline
+leaves it, kicked below ground by its own tree's gate as that input fell.
+
+The run of ``vectors`` that signoff simulates starts in a hold (``VCLK=1 A=0 A_N=1``) for the
+same reason. signoff starts a rising arc from the first step that reaches its state with the
+clock low. With a run that started with the clock low, one of the two outputs rose from rest,
+and at the four grid points that signoff picked that rise was 8 to 19% faster than our table,
+with slews 11 to 22% longer.
+
+Inputs driven as the stage before would drive them (up in the wait, down in the hold) change
+the falling event, because the tree that holds the other output low lets go before the clock
+falls. ``test_pipeline_drive_changes_the_fall`` runs one grid point both ways. The pipeline
+drive belongs to the chain benches (doc/chain.rst) and the constraint bench.
+
+Pin capacitance
+---------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - How
+     - typ (fF)
+     - slow (fF)
+   * - A, A_N
+     - charge over swing, clock and other input low
+     - 1.50, 1.49
+     - 1.45, 1.44
+   * - VCLK
+     - charge delivered as it rises, after a period of the other value, worst state
+     - 6.80
+     - 6.37
+   * - Y, Y_N
+     - small-signal at 1 MHz, clock and inputs low
+     - 2.24, 2.29
+     - 2.28, 2.29
+
+A large swing on an output with the clock low turns its PMOS on into the clock and reads
+several times too high, so output capacitance is small-signal. The clock's capacitance is the
+charge it delivers per volt as it rises at the 100 MHz segment, output charge and crowbar
+current included. As it falls it takes back only about 2.5 fF per volt, because the residue
+stays on the output. The difference is the cell's energy, which the energy study will count.
+
+Constraints
+-----------
+
+Every data input of a clocked cell has setup and hold to its own power clock. A dual-rail
+input may rise up to its setup point (setup to the rising clock) and no earlier than its hold
+after the clock has fallen (hold to the falling clock), and may fall only once the evaluation
+is over (hold to the rising clock). A static input, such as A of cmos2ecrl_1, drives both
+trees through its inverter, so both of its edges are held to the low clock.
+
+A cell works when both outputs end the hold within 0.1 of the peak of their rails. An entry is
+right when the cell works at it and fails once the data edge moves toward the failing side by
+30% of the entry or two bisection steps, whichever is larger. Entries may be negative, because
+a stage is open while its clock is high: on the extracted ecrl_buf_1 a rising A may reach 50%
+up to about 2.5 ns after the clock's 50% point at typ with 10 fF. The hold of a falling input
+is close to zero, below anything that 30% alone could resolve, which is why two steps are the
+floor. Setup and hold are both written so that a smaller entry brings the data edge closer to
+the clock, so the disturbed entry is always the smaller one, and the entry of a point measured
+in several side states is the largest. acorn_ecrl/char/constraints.py holds this definition
+and tests/test_constraints.py its cases.
+
+The Liberty of ecrl_buf_1 has no setup or hold yet. They come with the constraint bench, which
+checks every entry at typ and slow (row constraint_misses), and until then both stand on
+signoff/pending.
+
+What signoff checks
+-------------------
+
+With data moving only while the clock is low, signoff simulates the rising arcs from VCLK and
+the input capacitance, and lists the data arcs and the falling arcs from VCLK as not simulated.
+The steps after a recovery are marked ``?`` and not compared, because the output then holds its
+residue, and signoff says so in its notes. Our own tests stand in for what it leaves:
+tests/test_char_second.py simulates the data arcs, the falling arc, the residue and the output
+capacitance a second way and compares them with the typical Liberty.
+
+The Verilog delays are the typical Liberty's entries at the 100 MHz segment and 4 fF, the
+``[nominal]`` point of tech/char.toml. The Liberty has no power or leakage groups yet. They come
+with the energy study.
