@@ -188,8 +188,11 @@ with slews 11 to 22% longer.
 
 Inputs driven as the stage before would drive them (up in the wait, down in the hold) change
 the falling event, because the tree that holds the other output low lets go before the clock
-falls. ``test_pipeline_drive_changes_the_fall`` runs one grid point both ways. The pipeline
-drive belongs to the chain benches (doc/chain.rst) and the constraint bench.
+falls. ``test_pipeline_drive_moves_the_recovery_delay`` runs one grid point both ways (typ,
+2.5 ns segment, 1 fF): the falling delay from VCLK is 20.9 ps held, as the Liberty has it, and
+15.1 ps with pipeline drive, 28% shorter, which signoff's 5% would not accept. The held residue
+is also the higher one (0.47 V against 0.23 V), so the residue check is made on the safe side.
+The pipeline drive belongs to the chain benches (doc/chain.rst) and the constraint bench.
 
 Pin capacitance
 ---------------

@@ -209,6 +209,10 @@ def parse(text: str) -> Group:
     root = Group("root", "")
     stack = [root]
     index = 0
+
+    def kind_at(position):
+        return tokens[position][0] if position < len(tokens) else None
+
     while index < len(tokens):
         kind, value = tokens[index]
         if kind == "}":
@@ -219,17 +223,22 @@ def parse(text: str) -> Group:
             continue
         if kind not in ("word", "string"):
             raise CharError(f"Liberty: unexpected {value!r}")
-        following = tokens[index + 1][0] if index + 1 < len(tokens) else None
+        following = kind_at(index + 1)
         if following == ":":
+            if kind_at(index + 2) not in ("word", "string"):
+                raise CharError(f"Liberty: {value} has no value")
             stack[-1].attributes[value] = tokens[index + 2][1]
             index += 3
-            if index < len(tokens) and tokens[index][0] == ";":
+            if kind_at(index) == ";":
                 index += 1
         elif following == "(":
-            close = next(position for position in range(index, len(tokens)) if tokens[position][0] == ")")
+            close = index + 2
+            while kind_at(close) in ("word", "string", ","):
+                close += 1
+            if kind_at(close) != ")":
+                raise CharError(f"Liberty: {value} ( is not closed")
             arguments = [token[1] for token in tokens[index + 2:close] if token[0] != ","]
-            after = tokens[close + 1][0] if close + 1 < len(tokens) else None
-            if after == "{":
+            if kind_at(close + 1) == "{":
                 group = Group(value, ", ".join(arguments))
                 stack[-1].groups.append(group)
                 stack.append(group)
@@ -237,7 +246,7 @@ def parse(text: str) -> Group:
             else:
                 stack[-1].attributes.setdefault(value, []).append(arguments)
                 index = close + 1
-                if index < len(tokens) and tokens[index][0] == ";":
+                if kind_at(index) == ";":
                     index += 1
         else:
             raise CharError(f"Liberty: cannot read {value!r}")
@@ -250,11 +259,18 @@ def parse(text: str) -> Group:
 
 
 def floats(text: str) -> list[float]:
-    return [float(value) for value in text.replace(",", " ").split()]
+    try:
+        return [float(value) for value in text.replace(",", " ").split()]
+    except ValueError:
+        raise CharError(f"Liberty: cannot read the numbers {text!r}") from None
 
 
 def read_thresholds(library_group: Group) -> Thresholds:
+    """The thresholds of the header; the decks time input and output by one pair."""
     attributes = library_group.attributes
+    for edge in ("rise", "fall"):
+        if attributes.get(f"input_threshold_pct_{edge}") != attributes.get(f"output_threshold_pct_{edge}"):
+            raise CharError(f"Liberty header: input and output {edge} thresholds differ")
     try:
         return Thresholds(
             rise_delay=float(attributes["output_threshold_pct_rise"]),
@@ -269,9 +285,12 @@ def read_thresholds(library_group: Group) -> Thresholds:
 
 
 def read_table(group: Group) -> tuple[list[float], list[float], list[list[float]]]:
-    index_1 = floats(group.attributes["index_1"][0][0])
-    index_2 = floats(group.attributes["index_2"][0][0])
-    values = [floats(row) for row in group.attributes["values"][0]]
+    try:
+        index_1 = floats(group.attributes["index_1"][0][0])
+        index_2 = floats(group.attributes["index_2"][0][0])
+        values = [floats(row) for row in group.attributes["values"][0]]
+    except (KeyError, IndexError):
+        raise CharError(f"{group.kind}: no index_1, index_2 or values") from None
     if len(values) != len(index_1) or any(len(row) != len(index_2) for row in values):
         raise CharError(f"{group.kind}: values do not fit the indexes")
     return index_1, index_2, values

@@ -88,6 +88,9 @@ def load_settings(path: Path) -> Settings:
         )
     except (KeyError, TypeError, ValueError, tomllib.TOMLDecodeError) as error:
         raise CharError(f"{path}: {error!r}") from error
+    rise, fall = settings.thresholds.rise_slew, settings.thresholds.fall_slew
+    if not rise[0] < rise[1] or not fall[0] > fall[1]:
+        raise CharError(f"{path}: slew windows are written in the order the edge crosses them")
     for name in ("segments", "loads"):
         values = getattr(settings, name)
         if not values or list(values) != sorted(set(values)) or values[0] <= 0:

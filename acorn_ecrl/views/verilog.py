@@ -48,7 +48,7 @@ def cell_verilog(name: str, description: dict, source: str, delays: list[tuple[s
 def specify_delays(name: str, liberty_path: Path, settings) -> list[tuple[str, str, float, float]]:
     """Rise and fall delay of every arc at the grid point that tech/char.toml names."""
     from ..char import CharError
-    from ..char.liberty import parse, read_table, read_thresholds
+    from ..char.liberty import INPUT_EDGE, parse, read_table, read_thresholds
     library = parse(liberty_path.read_text())
     thresholds = read_thresholds(library)
     cells = library.find("cell", name)
@@ -64,9 +64,11 @@ def specify_delays(name: str, liberty_path: Path, settings) -> list[tuple[str, s
                 if len(groups) != 1:
                     raise CharError(f"{liberty_path}: {related} to {pin.name} has no {table}")
                 index_1, index_2, entries = read_table(groups[0])
-                # the table's input edge follows from which index it holds
-                candidates = [thresholds.index(edge, settings.nominal_segment) * 1e9 for edge in ("rise", "fall")]
-                rows = [row for row, value in enumerate(index_1) if any(abs(value - c) < 1e-6 for c in candidates)]
+                sense = timing.attributes.get("timing_sense")
+                if (table, sense) not in INPUT_EDGE:
+                    raise CharError(f"{liberty_path}: {related} to {pin.name} has timing_sense {sense}")
+                index = thresholds.index(INPUT_EDGE[table, sense], settings.nominal_segment) * 1e9
+                rows = [row for row, value in enumerate(index_1) if abs(value - index) < 1e-6]
                 columns = [column for column, value in enumerate(index_2)
                            if abs(value - settings.nominal_load * 1e12) < 1e-9]
                 if len(rows) != 1 or len(columns) != 1:

@@ -1,4 +1,5 @@
 * ecrl_buf_1 charge into Y for a 0.1 V step through 1 kohm, every other pin low
+* 0.1 V is far below either PMOS threshold, so both channels stay off as in the AC probe
 .lib $models/cornerMOSlv.lib mos_$process
 .temp $temp
 .include $netlist

@@ -1,0 +1,167 @@
+import os
+import string
+from pathlib import Path
+
+import numpy
+import pytest
+
+from acorn_ecrl.char import characterise, decks, liberty, ngspice
+from acorn_ecrl.char.settings import load_corners, load_settings
+from conftest import ROOT
+
+CASES = ROOT / "tests" / "cases" / "char"
+TYPICAL = ROOT / "lib" / "acorn_ecrl_typ_1p20V_25C.lib"
+NETLIST = ROOT / "build" / "extracted" / "ecrl_buf_1.spice"
+MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+CELL = "ecrl_buf_1"
+CORNERS = {corner.name: corner for corner in load_corners(ROOT / "signoff" / "ecrl.limits.toml")}
+SETTINGS = load_settings(ROOT / "tech" / "char.toml")
+
+pytestmark = pytest.mark.ngspice
+
+
+def simulate(deck, folder, corner, **values):
+    """Waves that a deck of tests/cases/char writes with wrdata, by name."""
+    text = string.Template((CASES / deck).read_text()).substitute(
+        models=MODELS, netlist=NETLIST, process=corner.process, temp=f"{corner.temp:g}", vdd=f"{corner.vdd:g}",
+        **values)
+    ngspice.run_deck(text, folder, [])
+    lines = (folder / "wave.txt").read_text().splitlines()
+    columns = numpy.loadtxt(lines[1:], ndmin=2).T
+    names = lines[0].split()
+    assert len(names) == len(columns), lines[0]
+    return dict(zip(names, columns))
+
+
+def crossing(time, wave, level, edge, after=0.0):
+    """First time after `after` that `wave` passes `level` going `edge`, interpolated linearly."""
+    sign = 1 if edge == "rise" else -1
+    beyond = sign * (wave - level) >= 0
+    for index in range(1, len(time)):
+        if time[index] > after and beyond[index] and not beyond[index - 1]:
+            share = (level - wave[index - 1]) / (wave[index] - wave[index - 1])
+            return time[index - 1] + share * (time[index] - time[index - 1])
+    raise AssertionError(f"no {edge} through {level:g} after {after:g}")
+
+
+def typical_entry(output, related, name, row, column):
+    (cell,) = liberty.parse(TYPICAL.read_text()).find("cell", CELL)
+    (pin,) = cell.find("pin", output)
+    (timing,) = [timing for timing in pin.find("timing") if timing.attributes["related_pin"] == related]
+    (group,) = timing.find(name)
+    index_1, index_2, values = liberty.read_table(group)
+    return index_1[row], index_2[column], values[row][column]
+
+
+# A to Y with VCLK at the peak, 2.5 ns segment, 4 fF
+
+@pytest.fixture(scope="module")
+def data_arc(tmp_path_factory):
+    wave = simulate("data_a_y.sp", tmp_path_factory.mktemp("data"), CORNERS["typ"])
+    time, a, a_n, y = wave["time"], wave["v(a)"], wave["v(a_n)"], wave["v(y)"]
+    peak = CORNERS["typ"].vdd
+    back = 9e-9
+    return {
+        "A rising": crossing(time, a, 0.8 * peak, "rise") - crossing(time, a, 0.2 * peak, "rise"),
+        "A_N falling": crossing(time, a_n, 0.7 * peak, "fall") - crossing(time, a_n, 0.9 * peak, "fall"),
+        "A falling": crossing(time, a, 0.7 * peak, "fall", back) - crossing(time, a, 0.9 * peak, "fall", back),
+        "cell_rise": crossing(time, y, 0.5 * peak, "rise") - crossing(time, a, 0.5 * peak, "rise"),
+        "rise_transition": crossing(time, y, 0.8 * peak, "rise") - crossing(time, y, 0.2 * peak, "rise"),
+        "cell_fall": crossing(time, y, 0.8 * peak, "fall", back) - crossing(time, a, 0.8 * peak, "fall", back),
+        "fall_transition": (crossing(time, y, 0.7 * peak, "fall", back)
+                            - crossing(time, y, 0.9 * peak, "fall", back)),
+    }
+
+
+@pytest.mark.parametrize("edge, related, table", [("A rising", "A", "cell_rise"), ("A falling", "A", "cell_fall"),
+                                                  ("A_N falling", "A_N", "cell_rise")])
+def test_data_edges_are_the_table_indexes(data_arc, edge, related, table):
+    index, _, _ = typical_entry("Y", related, table, 1, 1)
+    assert data_arc[edge] * 1e9 == pytest.approx(index, rel=1e-3)
+
+
+@pytest.mark.parametrize("table", ["cell_rise", "rise_transition", "cell_fall", "fall_transition"])
+def test_data_arc_a_to_y(data_arc, table):
+    index, load, entry = typical_entry("Y", "A", table, 1, 1)
+    found = data_arc[table] * 1e9
+    print(f"A to Y {table} at {index:g} ns, {load * 1e3:g} fF: {found:.5f} ns, Liberty {entry:.5f} ns")
+    assert found == pytest.approx(entry, rel=0.05)
+
+
+# VCLK falling to Y with A = 1 held, 2.5 ns segment, 12 fF
+
+@pytest.fixture(scope="module")
+def recovery(tmp_path_factory):
+    segment = 2.5e-9
+    peak = CORNERS["typ"].vdd
+    wave = simulate("recovery_y.sp", tmp_path_factory.mktemp("recovery"), CORNERS["typ"], segment=f"{segment:g}",
+                    load="12f", stop=f"{5 * segment:g}")
+    time, clock, y = wave["time"], wave["v(vclk)"], wave["v(y)"]
+    hold = 2 * segment
+    return {
+        "cell_fall": crossing(time, y, 0.8 * peak, "fall", hold) - crossing(time, clock, 0.8 * peak, "fall", hold),
+        "fall_transition": crossing(time, y, 0.7 * peak, "fall", hold) - crossing(time, y, 0.9 * peak, "fall", hold),
+    }
+
+
+@pytest.mark.parametrize("table", ["cell_fall", "fall_transition"])
+def test_recovery_vclk_to_y(recovery, table):
+    index, load, entry = typical_entry("Y", "VCLK", table, 1, 2)
+    found = recovery[table] * 1e9
+    print(f"VCLK to Y {table} at {index:g} ns, {load * 1e3:g} fF: {found:.5f} ns, Liberty {entry:.5f} ns")
+    assert found == pytest.approx(entry, rel=0.05)
+
+
+# residue of Y after a 1.5 ns recovery into 40 fF
+
+@pytest.fixture(scope="module")
+def residues(tmp_path_factory):
+    segment = SETTINGS.segments[0]
+    assert (segment, SETTINGS.loads[3]) == (pytest.approx(1.5e-9), pytest.approx(40e-15))
+    found = {}
+    for name, corner in CORNERS.items():
+        wave = simulate("recovery_y.sp", tmp_path_factory.mktemp(f"residue_{name}"), corner,
+                        segment=f"{segment:g}", load="40f", stop=f"{5 * segment:g}")
+        found[name] = float(numpy.interp(4 * segment, wave["time"], wave["v(y)"]))
+    return found
+
+
+@pytest.mark.parametrize("name", ["typ", "slow"])
+def test_residue_against_the_characteriser(tmp_path, residues, name):
+    corner = CORNERS[name]
+    description = characterise.description(ROOT, CELL)
+    deck = decks.clock_deck(CELL, list(description["ports"]), description["stage"][0], description["char"], "Y",
+                            corner, SETTINGS, NETLIST, points=[(0, 3)])
+    values, _ = ngspice.run_deck(deck.text, tmp_path, [measure.name for measure in deck.measures])
+    limit = min(SETTINGS.thresholds.slew("fall"))
+    print(f"{name} residue of Y at 1.5 ns, 40 fF: {residues[name]:.4f} V ({residues[name] / corner.vdd:.3f} of the"
+          f" peak), characteriser {values['residue_0_3_0']:.4f} V, limit {limit:g} of the peak")
+    assert residues[name] == pytest.approx(values["residue_0_3_0"], rel=0.02)
+    assert residues[name] < limit * corner.vdd
+    assert characterise.check_levels(deck, values, SETTINGS) == []
+
+
+@pytest.mark.parametrize("name", ["typ", "slow"])
+def test_residue_against_the_built_deck(residues, name):
+    path = ROOT / "build" / "char" / CELL / name / "clock_Y" / "deck.out"
+    if not path.is_file():
+        pytest.skip(f"no {path.relative_to(ROOT)}: the built residue is not compared")
+    built = ngspice.read_measures(path.read_text(), ["residue_0_3_0"])["residue_0_3_0"]
+    print(f"{name} residue of Y at 1.5 ns, 40 fF: {residues[name]:.4f} V, built deck {built:.4f} V")
+    assert residues[name] == pytest.approx(built, rel=0.02)
+
+
+# output capacitance of Y
+
+def test_output_capacitance_by_charge(tmp_path):
+    wave = simulate("output_y.sp", tmp_path, CORNERS["typ"])
+    step = 0.1
+    assert wave["v(y)"][-1] == pytest.approx(step, rel=1e-3)
+    # ngspice counts a source's current positive into its + node
+    charge = -numpy.trapezoid(wave["i(vstep)"], wave["time"])
+    (cell,) = liberty.parse(TYPICAL.read_text()).find("cell", CELL)
+    (pin,) = cell.find("pin", "Y")
+    entry = float(pin.attributes["capacitance"]) * 1e3
+    found = charge / step * 1e15
+    print(f"Y output capacitance: {found:.4f} fF by charge over a {step:g} V step, Liberty {entry:.4f} fF")
+    assert found == pytest.approx(entry, rel=0.2)

@@ -10,10 +10,17 @@ kit's KLayout deck. No kit cell is copied.
 
 | Cell | Function | Area | State |
 |---|---|---|---|
-| ecrl_buf_1 | Y = A, Y_N = !A on VCLK | 1.92 x 7.56 um (14.52 um2) | drawn, clean in drc, abutment, lvs, pex, lef and original; no Liberty yet |
+| ecrl_buf_1 | Y = A, Y_N = !A on VCLK | 1.92 x 7.56 um (14.52 um2) | passes drc, abutment, lvs, pex, lef, original, logic, liberty and arcs at typ and slow, and the chain rows |
 
 The figures come from `signoff run signoff/ecrl.toml`. What is not built or not met yet is
 listed in signoff/pending.
+
+| Against the kit | ecrl_buf_1 | sg13g2_buf_1 and sg13g2_inv_1 |
+|---|---|---|
+| area | 14.52 um2 for Y and Y_N | 7.26 + 5.44 = 12.70 um2 |
+| delay, typ | 0.55 ns from the clock's 50% point to Y at 50% (100 MHz clock, 4 fF) | not comparable: an ECRL stage's output is valid a quarter period after its inputs |
+
+Energy against the kit is the energy study's (step 7 of the plan), not measured yet.
 
 ## Commands
 
@@ -22,18 +29,24 @@ listed in signoff/pending.
 | `make` | installs the package in .venv, builds every cell and view under build/, and runs `signoff run signoff/ecrl.toml` |
 | `make test` | the same build, then pytest and `signoff run signoff/ecrl.toml`; .ci/run calls this |
 | `make drc`, `make lvs`, `make pex` | `signoff run signoff/ecrl.toml --only ...` on freshly built cells |
-| `make views` | copies the built LEF and Verilog over the committed ones |
+| `make lib` | extracts every cell with `signoff extract` and characterises it at typ and slow into build/lib, printing the deck count and CPU seconds |
+| `make verilog` | writes the Verilog models with delays from the typical Liberty into build/verilog |
+| `make views` | copies the built LEF, Liberty and Verilog over the committed ones |
 | `make rules` | dumps the kit's DRC deck into rules/sg13g2.toml |
 | `make pictures` | a PNG of each cell under build/pictures, drawn by KLayout |
 
-`acorn-ecrl build CELL --out build` writes the GDS, LEF and Verilog of a cell and copies
-its schematic beside them; `acorn-ecrl build --all` builds every cell under cells/.
+`acorn-ecrl build CELL --out build` writes the GDS and LEF of a cell and copies its
+schematic beside them; `acorn-ecrl build --all` builds every cell under cells/.
+`acorn-ecrl char --all` and `acorn-ecrl verilog --all --liberty LIB` write the Liberty and
+the Verilog models.
 
 ## Tools
 
 | Tool | Used for |
 |---|---|
-| Python 3.11 with gdstk, numpy and pytest (from PyPI) | the generator, views and tests |
+| Python 3.11 with gdstk, numpy and pytest (from PyPI) | the generator, views, characteriser and tests |
+| ngspice with OSDI (45 here) | the characteriser and the benches |
+| Icarus Verilog | the Verilog model tests (.ci/run installs it from Debian's packages) |
 | `signoff` | the project's sign-off: DRC, abutment, LVS, extraction, LEF, logic, Liberty, arcs and the specification |
 | the IHP SG13G2 kit under $PDK_ROOT | rule deck, device models, kit cells |
 | KLayout (Python module in $PYTHON_EXE) | `make pictures` only |
@@ -47,14 +60,14 @@ in for another.
 
 | Path | Contents |
 |---|---|
-| acorn_ecrl/ | the package and the `acorn-ecrl` command (rules, layout, views) |
+| acorn_ecrl/ | the package and the `acorn-ecrl` command (rules, layout, views, char) |
 | cells/NAME/ | hand-written schematic (CDL), port and stage description, layout script |
-| rules/sg13g2.toml, tech/template.toml | the dumped rule table and the cell template |
-| lef/, verilog/ | committed views, generated; signoff compares them with fresh builds |
+| rules/sg13g2.toml, tech/template.toml, tech/char.toml | the dumped rule table, the cell template, the characterisation grid and thresholds |
+| lef/, lib/, verilog/ | committed views, generated; signoff compares them with fresh builds |
 | signoff/ | configuration, the locked specification (ecrl.limits.toml) and the pending list |
 | tests/ | pytest cases; tests/cases/ holds our own inputs, tests/faults/ the planted faults |
 | benches/ | the project's own SPICE benches and their post script (the chain of phases) |
-| doc/ | the template (cells.rst), the chain benches (chain.rst) and the design review table (design_review.rst) |
+| doc/ | the template and cells (cells.rst), the timing model (timing_model.rst), the chain benches (chain.rst) and the design review table (design_review.rst) |
 
 signoff/ecrl.limits.toml is the locked specification: it must equal the master copy, and
 signoff's lock check compares the two on every run where the master is present.
