@@ -27,7 +27,9 @@ Review of the plan
      - The timing model follows the output table: rising output from the rising clock, one
        falling event, pin capacitance small-signal or below the residue. Settled on
        ecrl_buf_1 first, in doc/timing_model.rst.
-     - step 2; open as ``plan:doc:timing_model``, ``ecrl:liberty`` and ``ecrl:arcs``
+     - signoff liberty and arcs at typ and slow; the clock decks print the other output at
+       the start of evaluate (0.000 of the peak over 1 to 40 fF); ``test_output_capacitance_by_charge``
+       in tests/test_char_second.py
    * - R2
      - A stage is transparent while its clock is high: S raised inside the hold set
        ecrl_srff_1 at once, while an edge-triggered model kept Q = 0 for another 7 ns.
@@ -50,14 +52,15 @@ Review of the plan
      - high
      - index_1 is the 20-80% transition; the trapezoid segment is index_1 / 0.6, built from
        the written header, and ``[models] waveform`` states the straight edge.
-     - step 2, ``plan:char:characteriser``
+     - ``test_clock_edge_matches_the_table_index`` in tests/test_char.py; signoff arcs
    * - R5
      - Characterisation alone fills a 2-core CI run; kit-size grids with every side state
        need about 260 core-minutes.
      - high
      - Budgets in core-minutes, 5 x 4 grids, 7 bisection steps, one process per arc family.
        Each landing records the wall time of every .ci/run step.
-     - the closing note of each landing; the characteriser's deck count from step 2
+     - the closing note of each landing; ``make lib`` prints the deck count and CPU seconds
+       (10 decks, about 60 CPU seconds for ecrl_buf_1 at typ and slow)
    * - R6
      - Metal1 follow-pins alone leave each VDD rail in its own NWell band, so LVS of a block
        fails and the extracted rails are unpowered.
@@ -72,7 +75,8 @@ Review of the plan
      - medium
      - Grid floor at a 1.5 ns segment, loads to 40 fF, every point checked at slow; the
        loaded_high row.
-     - step 2, ``ecrl:spec:loaded_high``
+     - the characteriser's level check (lowest 0.985 of the peak at slow); rows loaded_high
+       and chain_highest_mhz (doc/chain.rst)
    * - R8
      - Integrating only the power clocks gives 0 fJ for ecrl2cmos_1 and misses VDD, and a
        0/0 agreement crashes or passes on nothing.
@@ -162,7 +166,7 @@ too.
        floating low Y_N is kicked up by about 40 mV.
      - low
      - Characterise Y and Y_N separately.
-     - the characteriser, step 2
+     - the characteriser runs a deck for each output; signoff arcs on both
    * - B9
      - In ecrl_jkff_1, VCLK2 and VCLK4 lie in the upper half, and passing Y (upper) to the
        next stage's A (lower) takes two GatPoly crossings unless alternate stages are turned.
@@ -170,3 +174,93 @@ too.
      - medium
      - The tap's half becomes a parameter of the stage, and alternate stages are turned.
      - ecrl_jkff_1, step 5, ``plan:cell:ecrl_jkff_1``
+
+Second review of the plan
+-------------------------
+
+Three cases were raised from the plan and the specification alone. Each held and was fixed in
+the plan before this landing, and the locked specification carries the rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - S1
+     - A closed ring of four buffers powers up to Y = 0 and keeps it, so only P1 ever lifts an
+       output, from its residue. A P2 too weak for 40 fF at slow passes every chain row, and
+       the characteriser narrows its grid instead of failing.
+     - high
+     - One crossed link in the ring, so the data toggles every period; the rows take the
+       worst of Y and Y_N over both values. The energy bench will use an open chain with
+       pseudo-random data.
+     - rows chain_high, chain_low, loaded_high and startup_periods (doc/chain.rst); the energy
+       chain is ``plan:energy:command``
+   * - S2
+     - Only ecrl_srff_1 had setup and hold. cmos2ecrl_1 with A dropped inside the hold flips
+       through its static inverter while the next stage evaluates, and timing reports nothing.
+     - high
+     - Setup and hold on every data input of every clocked cell, both edges of a static
+       input held to the low clock; our own constraint bench checks each entry.
+     - ``plan:char:constraints``, ``ecrl:spec:constraint_misses``, ``plan:cell:cmos2ecrl_1``;
+       the definition in tests/test_constraints.py
+   * - S3
+     - A residue of 0.45 to 0.7 V lets only one of two 50% falling arcs exist at each load.
+     - high
+     - One falling event at 80% with a 90-70% slew, above the highest residue, and a residue
+       check at every fall point.
+     - signoff liberty and arcs; ``test_residue_against_the_characteriser`` and the
+       characteriser's own check (0.641 of the peak at slow)
+
+Review of the changed timing model
+----------------------------------
+
+A reader with the requirements and the plan worked cases on the extracted ecrl_buf_1 and in a
+Verilog simulator. Each finding changed what the characteriser builds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - D1
+     - A stage is open while its clock is high, so the setup of a rising input is negative,
+       and moving it 30% closer still works. The hold of a falling input is near zero, below
+       30% of anything. A bench built on "30% closer must fail" could never pass.
+     - high
+     - The disturbed edge moves toward the failing side by 30% of the entry or two bisection
+       steps, whichever is larger; working means both outputs end the hold within 0.1 of the
+       peak of their rails (doc/timing_model.rst).
+     - tests/test_constraints.py (negative, positive and near-zero entries, both orders); the
+       bench itself is ``ecrl:spec:constraint_misses``
+   * - D2
+     - A characteriser driving the side inputs as a pipeline does (falling in the hold) gives
+       a falling delay 9 to 35% shorter than signoff's static re-simulation.
+     - high
+     - Delay and slew arcs with the side inputs held static through the measured period; the
+       pipeline drive only in the chain and constraint benches.
+     - ``test_pipeline_drive_moves_the_recovery_delay`` (20.9 against 15.1 ps); signoff arcs
+   * - D3
+     - A 90-70% fall index is a fifth of the segment, not 0.6 of it, so one index per point
+       gave signoff a fall three times too slow and a fall grid that missed the worst residue.
+     - high
+     - A fall template of its own (0.3 to 2 ns, segment = index / 0.2), every edge built from
+       its own thresholds, the residue checked on the fall grid.
+     - ``test_clock_edge_matches_the_table_index``; the residue check of ``make lib``
+   * - D4
+     - ``Y = A & VCLK`` passes signoff's logic check, since ``legal`` never applies 0/0, but a
+       crossed ring built from it ends every hold with both outputs low. A D latch open on
+       VCLK sticks.
+     - high
+     - Every stage is a state set and reset while its clock is high and held on 0/0, in
+       Verilog and in the Liberty statetable.
+     - ``test_crossed_ring_toggles`` and its two failing copies in tests/test_verilog.py;
+       signoff logic at typ and slow
