@@ -51,37 +51,35 @@ def main(argv=None) -> int:
         raise
 
 
-def run_build(arguments) -> int:
-    from .build import BuildError, build, cell_names
-    root = project_root()
+def named_cells(root, arguments) -> list[str]:
+    from .build import BuildError, cell_names
     names = cell_names(root) if arguments.all else arguments.cells
     if not names:
-        raise BuildError("name the cells to build, or give --all")
-    for path in build(root, names, arguments.out, arguments.rules):
+        raise BuildError("name the cells, or give --all")
+    return names
+
+
+def run_build(arguments) -> int:
+    from .build import build
+    root = project_root()
+    for path in build(root, named_cells(root, arguments), arguments.out, arguments.rules):
         print(path)
     return 0
 
 
 def run_char(arguments) -> int:
-    from .build import BuildError, cell_names
     from .char.run import characterise_library
     root = project_root()
-    names = cell_names(root) if arguments.all else arguments.cells
-    if not names:
-        raise BuildError("name the cells to characterise, or give --all")
-    for line in characterise_library(root, names, arguments.corners, arguments.out, arguments.workers):
+    for line in characterise_library(root, named_cells(root, arguments), arguments.corners, arguments.out,
+                                     arguments.workers):
         print(line)
     return 0
 
 
 def run_verilog(arguments) -> int:
-    from .build import BuildError, cell_names
     from .views.verilog import write_models
     root = project_root()
-    names = cell_names(root) if arguments.all else arguments.cells
-    if not names:
-        raise BuildError("name the cells, or give --all")
-    for path in write_models(root, names, arguments.liberty, arguments.out):
+    for path in write_models(root, named_cells(root, arguments), arguments.liberty, arguments.out):
         print(path)
     return 0
 

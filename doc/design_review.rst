@@ -198,8 +198,9 @@ the plan before this landing, and the locked specification carries the rows.
      - One crossed link in the ring, so the data toggles every period; the rows take the
        worst of Y and Y_N over both values. The energy bench will use an open chain with
        pseudo-random data.
-     - rows chain_high, chain_low, loaded_high and startup_periods (doc/chain.rst); the energy
-       chain is ``plan:energy:command``
+     - rows chain_high, chain_low, loaded_high and startup_periods (doc/chain.rst); a weak P2
+       is refused by the characteriser's level check, not by these rows (T7, fault
+       ``weak_p2``); the energy chain is ``plan:energy:command``
    * - S2
      - Only ecrl_srff_1 had setup and hold. cmos2ecrl_1 with A dropped inside the hold flips
        through its static inverter while the next stage evaluates, and timing reports nothing.
@@ -264,3 +265,122 @@ Verilog simulator. Each finding changed what the characteriser builds.
        Verilog and in the Liberty statetable.
      - ``test_crossed_ring_toggles`` and its two failing copies in tests/test_verilog.py;
        signoff logic at typ and slow
+
+Review of the characteriser and timing model
+--------------------------------------------
+
+One reader with the requirements (the issues of the characteriser, the timing-model findings and
+the second review) and the plan tried to break what this landing built. The reader ran ngspice
+on the extracted ecrl_buf_1 (the crossed ring at 100 and 166 MHz, typ and slow, 0 to 38.5 fF,
+P2 narrowed to 0.15 to 0.40 um; the characteriser's own decks at 48 off-grid points for each
+output and corner; small decks of its own), OpenSTA on a crossed ring with the typical Liberty,
+and Icarus Verilog with and without ``-gspecify``. signoff, the fast corner and mismatch were
+not run. Cases that held are listed too.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - T1
+     - OpenSTA finds six combinational loops in the crossed ring and times a path through
+       all four stages (4.23 ns), because the data arcs and the arcs from VCLK are
+       combinational and ``when : "VCLK"`` does not turn them off.
+     - high
+     - None yet. How STA must see a stage is settled before the block flow; a latch on VCLK
+       read by OpenSTA with the statetable's logic is the first candidate.
+     - ``test_sta_sees_no_loop_in_the_crossed_ring`` (listed miss);
+       ``plan:timing:sta_semantics``
+   * - T2
+     - The data arcs were characterised with the other output unloaded. A to Y rise at typ,
+       2.5 ns, 4 fF on Y was 0.626 ns, and 0.677, 0.752 and 0.929 ns with 4, 12 and 40 fF on
+       Y_N as well.
+     - high
+     - Every clock and data deck now loads both outputs with the table load, as signoff does.
+     - ``test_data_arc_a_to_y`` in tests/test_char_second.py, both outputs loaded (0.677 ns)
+   * - T3
+     - The data arc swaps a settled pair with the clock at the peak. A pipeline's late input
+       rises from 0/0 while the clock rises: 0.594 to 0.699 ns against 0.626, and the old
+       output rises to 0.32 to 1.0 of the peak before it is pulled down, which the end-of-hold
+       test of D1 cannot see.
+     - medium
+     - The data arc stays the swap of a legal pair, which is how signoff would drive it. The
+       constraint bench takes the late input from 0/0 with the clock rising and must bound
+       the old output's peak.
+     - ``plan:char:constraints``, ``ecrl:spec:constraint_misses``
+   * - T4
+     - The moving-input drive of the D2 test pulls the inputs to 0 V, while a stage before
+       only recovers to its residue (0.30 to 0.59 of the peak). In a real ring the falling
+       delay is 2 to 5% below the table, not 22 to 28%.
+     - medium
+     - doc/timing_model.rst no longer calls that drive a pipeline's. The test keeps it, since
+       it is there to show that a change of drive is seen. The constraint bench will drive
+       the cell from a real stage.
+     - ``test_pipeline_drive_moves_the_recovery_delay``; ``plan:char:constraints``
+   * - T5
+     - Clock arcs against the ring at 100 and 166 MHz, typ and slow, 1.5 to 40 fF: rise delay
+       -2.5 to +1.3% of the table, fall delay -5 to +1%, fall slew within 2%, residue equal,
+       end-of-hold level at least 0.984. Rise slews up to 7.8% high.
+     - holds
+     - none needed; the rise slews are T6
+     - the reader's ring runs
+   * - T6
+     - Between grid points rising slews read up to 7.6% high, since slew is not monotonic in
+       load at light load. ``default_max_transition`` of 6 ns serves falling edges too, whose
+       grid ends at 2 ns.
+     - low
+     - None. The grid is the plan's 5 x 4 within the characterisation budget, and signoff
+       compares grid points. Written down in doc/timing_model.rst.
+     - the reader's off-grid run
+   * - T7
+     - loaded_high at slow still passes with P2 at 0.15 um (0.961 of the peak), so S1's rows do
+       not catch a weak P2. Only the characteriser's 0.9 check at the 1.5 ns segment does
+       (0.862 of the peak at 0.25 um).
+     - medium
+     - The characteriser's level check is S1's guard, and a fault narrows P2 to 0.25 um in the
+       extracted netlist. A level below 0.9 is now reported even where the slew measures that
+       start at 0.9 fail too.
+     - fault ``weak_p2`` (command, says "below 0.9"); ``test_readable_values_keep_what_can_be_read``
+   * - T8
+     - The clock pin's 6.80 fF has no output load in it. With 4 fF on both outputs the clock
+       delivers 12.7 fF per volt, with 40 fF 55.7 fF.
+     - low
+     - Written down in doc/timing_model.rst; clock drivers are sized from the energy bench.
+     - the energy bench, ``plan:energy:command``
+   * - T9
+     - Power-up is never judged: stage 1 of the ring ends its first hold with Y at 0.39 to
+       0.43 of the peak, while the Verilog model starts IQ at 0.
+     - low
+     - None. IQ = 0 is the value P1 gives, and an x would never leave a Verilog ring. Written
+       down; startup_periods bounds the power-up.
+     - row startup_periods
+   * - T10
+     - startup_periods compares with the phase that P1 predicts, so a legal ring in the
+       other phase would score 8, a false fail.
+     - low
+     - None. A ring in the other phase has broken the P1-wider rule, so a fail is right.
+     - tests/test_chain.py
+   * - T11
+     - The Verilog tests compiled without ``-gspecify``, so the specify delays were never
+       simulated.
+     - low
+     - A crossed-ring test with ``-gspecify`` at a 2.5 ns quarter, and a copy with 4 ns delays
+       that must fail.
+     - ``test_crossed_ring_toggles_with_the_specify_delays``,
+       ``test_crossed_ring_sees_a_delay_longer_than_a_quarter``
+   * - T12
+     - Sign conventions of the constraint definition: a smaller entry brings the data edge
+       closer for setup and for hold, on both clock edges.
+     - holds
+     - none needed
+     - tests/test_constraints.py
+   * - T13
+     - Residue against the 70% threshold: the worst is 0.641 of the peak at slow, a margin of
+       64 mV, and 0.673 with a 0.30 um P2.
+     - holds
+     - The fast corner and mismatch must keep the check.
+     - the characteriser's residue check; ``test_residue_against_the_characteriser``

@@ -169,7 +169,17 @@ thresholds back from it, and builds every clock and data edge from them, so that
 which rebuilds each edge from the same header, drives the same waveform. A table takes its
 template from the edge of its related pin: a negative-unate arc's cell_rise is indexed by a
 falling input. Every point must reach 0.9 of the peak by the end of its hold. At slow the
-lowest is 0.985 (Y, 40 fF, 1.5 ns segment), so the grid needs no narrowing.
+lowest is 0.985 (Y, 40 fF, 1.5 ns segment), so the grid needs no narrowing. This check is also
+what refuses a weak P2: the chain rows at 100 MHz still pass a P2 of 0.15 um, while the
+characteriser stops at 0.862 of the peak with 0.25 um (fault weak_p2).
+
+signoff compares table entries only at grid points. In a run of 48 points between them for each
+output and corner (design review T6), delays stayed within 4.7% of ngspice, but rising slews
+were up to 7.6% high, because the output's slew is not monotonic in load at light load (0.48,
+0.41, 0.44 and 0.60 ns at 1, 4, 12 and 40 fF, typ, 2.5 ns segment). ``default_max_transition``
+is 6 ns and serves falling edges too, whose grid ends at 2 ns. A symmetric power clock within 6
+ns of rise is within 2 ns of fall, but an output's fall slew at 40 fF and a 10 ns segment (2.3
+ns at slow) lies past the fall grid, where a timer extrapolates.
 
 Side inputs
 -----------
@@ -178,7 +188,10 @@ Delay and slew arcs are characterised with the side inputs held static through t
 period, at the slowest legal state, because signoff re-simulates an arc that way and takes the
 slowest side state. Before the measured period, each transient runs one period of the other
 value, whose inputs drop to 0/0 in the hold. The output then starts its rise where a pipeline
-leaves it, kicked below ground by its own tree's gate as that input fell.
+leaves it, kicked below ground by its own tree's gate as that input fell. Both outputs carry
+the table load, as in a pipeline where each drives the next stage, and as signoff loads them.
+With the other output unloaded, the data arc from A to Y read 8% short at 4 fF and 49% short
+at 40 fF (design review T2).
 
 The run of ``vectors`` that signoff simulates starts in a hold (``VCLK=1 A=0 A_N=1``) for the
 same reason. signoff starts a rising arc from the first step that reaches its state with the
@@ -186,13 +199,15 @@ clock low. With a run that started with the clock low, one of the two outputs ro
 and at the four grid points that signoff picked that rise was 8 to 19% faster than our table,
 with slews 11 to 22% longer.
 
-Inputs driven as the stage before would drive them (up in the wait, down in the hold) change
+Inputs that move during the measured period (up in the wait, down to 0 V in the hold) change
 the falling event, because the tree that holds the other output low lets go before the clock
-falls. ``test_pipeline_drive_moves_the_recovery_delay`` runs one grid point both ways (typ,
-2.5 ns segment, 1 fF): the falling delay from VCLK is 20.9 ps held, as the Liberty has it, and
-15.1 ps with pipeline drive, 28% shorter, which signoff's 5% would not accept. The held residue
-is also the higher one (0.47 V against 0.23 V), so the residue check is made on the safe side.
-The pipeline drive belongs to the chain benches (doc/chain.rst) and the constraint bench.
+falls. ``test_pipeline_drive_moves_the_recovery_delay`` runs one grid point both ways (typ, 2.5
+ns segment, 1 fF): the falling delay from VCLK is 20.9 ps held, as the Liberty has it, and 16.3
+ps with the moving inputs, 22% shorter, which signoff's 5% would not accept. The held residue
+is also the higher one, so the residue check is made on the safe side. That drive is harsher
+than a real one, since the stage before only recovers to its residue: in a ring of four the
+falling delay was 2 to 5% below the table at typ and slow (design review T4). The chain benches
+(doc/chain.rst) drive each stage from a real one, and the constraint bench will too.
 
 Pin capacitance
 ---------------
@@ -222,6 +237,9 @@ several times too high, so output capacitance is small-signal. The clock's capac
 charge it delivers per volt as it rises at the 100 MHz segment, output charge and crowbar
 current included. As it falls it takes back only about 2.5 fF per volt, because the residue
 stays on the output. The difference is the cell's energy, which the energy study will count.
+The figure has no output load in it: with 4 fF on both outputs the clock delivers 12.7 fF per
+volt, and with 40 fF 55.7 fF (design review T8). A clock driver must be sized from the energy
+bench, not from this pin capacitance.
 
 Constraints
 -----------
@@ -258,5 +276,22 @@ tests/test_char_second.py simulates the data arcs, the falling arc, the residue 
 capacitance a second way and compares them with the typical Liberty.
 
 The Verilog delays are the typical Liberty's entries at the 100 MHz segment and 4 fF, the
-``[nominal]`` point of tech/char.toml. The Liberty has no power or leakage groups yet. They come
-with the energy study.
+``[nominal]`` point of tech/char.toml. With them (Icarus Verilog ``-gspecify``), the crossed
+ring toggles with no miss at a 2.5 ns quarter. The Liberty has no power or leakage groups yet.
+They come with the energy study.
+
+Power-up is not judged. The run of ``vectors`` starts in a hold, and in the ring of
+doc/chain.rst stage 1 ends its first hold with Y at 0.39 (typ) to 0.43 (slow) of the peak,
+because nothing pulls it down while both inputs are 0 (design review T9). The Verilog model
+starts IQ at 0, the value that P1 gives, and from the second period on the two agree. The
+startup_periods row holds the library to a legal state by the end of period 2.
+
+Static timing
+-------------
+
+OpenSTA reads the Liberty, but it does not yet see a stage as sequential. The data arcs and the
+arcs from VCLK are combinational, so a crossed ring is six combinational loops to it, and it
+times paths through all four stages. ``test_sta_sees_no_loop_in_the_crossed_ring`` keeps this
+as a listed miss. How a stage must appear to STA (a latch whose enable is VCLK, with data arcs
+turned off in the flow, or another form that signoff's logic check also accepts) is settled
+before the block flow, and stands on signoff/pending until then.

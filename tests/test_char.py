@@ -237,18 +237,27 @@ def test_nominal_point_at_the_grid_edge_loads():
     assert (found.nominal_segment, found.nominal_load) == (pytest.approx(10e-9), pytest.approx(40e-15))
 
 
+def table_entry(related, output, table, row, column):
+    cell = liberty.parse(TYPICAL.read_text()).find("cell", CELL)[0]
+    timing = [group for group in cell.find("pin", output)[0].find("timing")
+              if group.attributes["related_pin"] == related][0]
+    return liberty.read_table(timing.find(table)[0])[2][row][column]
+
+
 def test_verilog_delays_at_the_nominal_point(settings):
+    # 2.5 ns is the second segment and 4 fF the second load
     delays = {(related, output): (rise, fall) for related, output, rise, fall in
               specify_delays(CELL, TYPICAL, settings)}
-    assert delays["VCLK", "Y"] == (0.549057, 0.040992)
-    assert delays["A", "Y"] == (0.625678, 0.990667)
-    assert delays["A_N", "Y"] == (1.37568, 0.240667)
+    for related in ("VCLK", "A", "A_N"):
+        assert delays[related, "Y"] == (table_entry(related, "Y", "cell_rise", 1, 1),
+                                        table_entry(related, "Y", "cell_fall", 1, 1))
 
 
 def test_verilog_delays_at_the_grid_edge():
     delays = {(related, output): (rise, fall) for related, output, rise, fall in
               specify_delays(CELL, TYPICAL, load_settings(CASES / "nominal_last.toml"))}
-    assert delays["VCLK", "Y"] == (2.54633, 0.282166)
+    assert delays["VCLK", "Y"] == (table_entry("VCLK", "Y", "cell_rise", 4, 3),
+                                   table_entry("VCLK", "Y", "cell_fall", 4, 3))
 
 
 @pytest.mark.parametrize("change", [{"nominal_segment": 10.001e-9}, {"nominal_load": 40.001e-15},
@@ -361,3 +370,8 @@ def test_pipeline_drive_moves_the_recovery_delay(tmp_path, written, typical, des
           f" pipeline {fall['pipeline'] * 1e3:.3f} ps, Liberty {entries[1][0] * 1e3:.3f} ps")
     assert abs(fall["pipeline"] - fall["held"]) > 0.05 * fall["held"]
     assert fall["held"] == pytest.approx(entries[1][0], rel=0.02)
+
+
+def test_readable_values_keep_what_can_be_read():
+    text = "level_0_3_0 = 9.3e-01\nfs_0_3_0 = nan\nrd_0_3_0 = 1.x\nError: measure fs_0_3_0 failed!\n"
+    assert ngspice.readable_values(text) == {"level_0_3_0": 0.93}

@@ -11,7 +11,7 @@ import numpy
 
 from . import CharError
 from .decks import FREQUENCY, Deck, Measure, clock_deck, data_deck, pin_deck
-from .ngspice import run_deck
+from .ngspice import readable_values, run_deck
 from .settings import Corner, Settings
 
 TABLES = {("delay", "rise"): "cell_rise", ("slew", "rise"): "rise_transition",
@@ -93,6 +93,8 @@ def check_levels(deck: Deck, values: dict[str, float], settings: Settings) -> li
     ceiling = min(settings.thresholds.slew("fall")) * vdd
     problems = []
     for measure in deck.measures:
+        if measure.name not in values:
+            continue
         value = values[measure.name]
         where = (f"{deck.folder} {measure.output} at {settings.segments[measure.point[0]] * 1e9:g} ns,"
                  f" {settings.loads[measure.point[1]] * 1e15:g} fF")
@@ -167,7 +169,16 @@ def characterise(root: Path, cells: list[str], corners: list[Corner], settings: 
 
     def run(job):
         cell, corner, deck = job
-        return run_deck(deck.text, folder / deck.folder, sorted({measure.name for measure in deck.measures}))
+        try:
+            return run_deck(deck.text, folder / deck.folder, sorted({measure.name for measure in deck.measures}))
+        except CharError as error:
+            # an output that never reaches its level also fails the measures that start there
+            printed = folder / deck.folder / "deck.out"
+            problems = check_levels(deck, readable_values(printed.read_text()) if printed.is_file() else {},
+                                    settings)
+            if problems:
+                raise CharError("\n".join(problems + [str(error)])) from None
+            raise
 
     with ThreadPoolExecutor(max_workers=workers or os.cpu_count()) as pool:
         outcomes = list(pool.map(run, jobs))

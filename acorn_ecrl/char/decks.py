@@ -74,6 +74,20 @@ def rising_states(char: dict, stage: dict, output: str) -> tuple[list, list]:
     return char["reset"], char["set"]
 
 
+def delay_measure(name: str, trigger: str, trigger_edge: str, target: str, target_edge: str, after: float,
+                  thresholds, vdd: float) -> str:
+    """From `trigger` crossing its edge's delay threshold to `target` crossing its own."""
+    return (f"meas tran {name} trig v({trigger}) val={thresholds.delay(trigger_edge) * vdd:.6g}"
+            f" {trigger_edge}=1 td={after:.6g} targ v({target}) val={thresholds.delay(target_edge) * vdd:.6g}"
+            f" {target_edge}=1 td={after:.6g}")
+
+
+def slew_measure(name: str, node: str, edge: str, after: float, thresholds, vdd: float) -> str:
+    first, second = (share * vdd for share in thresholds.slew(edge))
+    return (f"meas tran {name} trig v({node}) val={first:.6g} {edge}=1 td={after:.6g}"
+            f" targ v({node}) val={second:.6g} {edge}=1 td={after:.6g}")
+
+
 def clock_deck(cell: str, ports: list[str], stage: dict, char: dict, output: str,
                corner: Corner, settings: Settings, netlist: Path, drive: str = "held",
                points: list[tuple[int, int]] | None = None) -> Deck:
@@ -83,7 +97,8 @@ def clock_deck(cell: str, ports: list[str], stage: dict, char: dict, output: str
     inputs drop to 0 in its hold as the stage before recovers, so the output starts its rise
     where a pipeline leaves it, kicked below ground by its own tree's gate. Held drive then
     keeps the state's inputs static through the second period, as signoff simulates an arc.
-    Pipeline drive moves them as the stage before would, up in the wait and down in the hold."""
+    Pipeline drive moves them up in the wait and down to 0 V in the hold. Both outputs carry
+    the table load, as in a pipeline where each drives the next stage."""
     if drive not in ("held", "pipeline"):
         raise ValueError(f"unknown drive {drive}")
     clock = stage["clock"]
@@ -102,7 +117,8 @@ def clock_deck(cell: str, ports: list[str], stage: dict, char: dict, output: str
     lines += [instance(cell, ports),
               "vvdd vdd 0 {vdd}",
               "vvss vss 0 0",
-              f"cload {output.lower()} 0 {{load}}"]
+              f"cload {output.lower()} 0 {{load}}",
+              f"cpartner {partner.lower()} 0 {{load}}"]
     clock_points = [("0", "0")]
     for period in range(periods):
         start = 4 * period
@@ -136,23 +152,13 @@ def clock_deck(cell: str, ports: list[str], stage: dict, char: dict, output: str
                                      start + 4 * segment)
             tag = f"{row}_{column}_{index}"
             point = (row, column)
-            low, high = (share * vdd for share in thresholds.slew("rise"))
-            middle = thresholds.delay("rise") * vdd
             control += [
-                f"meas tran rd_{tag} trig v({clock_node}) val={middle:.6g} rise=1 td={start:.6g}"
-                f" targ v({node}) val={middle:.6g} rise=1 td={start:.6g}",
-                f"meas tran rs_{tag} trig v({node}) val={low:.6g} rise=1 td={start:.6g}"
-                f" targ v({node}) val={high:.6g} rise=1 td={start:.6g}",
+                delay_measure(f"rd_{tag}", clock_node, "rise", node, "rise", start, thresholds, vdd),
+                slew_measure(f"rs_{tag}", node, "rise", start, thresholds, vdd),
                 f"meas tran start_{tag} find v({partner_node}) at={rise:.6g}",
                 f"meas tran level_{tag} find v({node}) at={fall:.6g}",
-            ]
-            first, second = (share * vdd for share in thresholds.slew("fall"))
-            middle = thresholds.delay("fall") * vdd
-            control += [
-                f"meas tran fd_{tag} trig v({clock_node}) val={middle:.6g} fall=1 td={hold:.6g}"
-                f" targ v({node}) val={middle:.6g} fall=1 td={hold:.6g}",
-                f"meas tran fs_{tag} trig v({node}) val={first:.6g} fall=1 td={hold:.6g}"
-                f" targ v({node}) val={second:.6g} fall=1 td={hold:.6g}",
+                delay_measure(f"fd_{tag}", clock_node, "fall", node, "fall", hold, thresholds, vdd),
+                slew_measure(f"fs_{tag}", node, "fall", hold, thresholds, vdd),
                 f"meas tran residue_{tag} find v({node}) at={end:.6g}",
             ]
             measures += [
@@ -204,7 +210,8 @@ def data_deck(cell: str, ports: list[str], stage: dict, char: dict, output: str,
               "vvdd vdd 0 {vdd}",
               "vvss vss 0 0",
               f"v{clock.lower()} {clock.lower()} 0 {{vdd}}",
-              f"cload {output.lower()} 0 {{load}}"]
+              f"cload {output.lower()} 0 {{load}}",
+              f"cpartner {opposite_output(stage, output).lower()} 0 {{load}}"]
     for pin in inputs:
         points = []
         for index, (reset, state) in enumerate(events):
@@ -237,23 +244,15 @@ def data_deck(cell: str, ports: list[str], stage: dict, char: dict, output: str,
                     toward = "rise" if after[pin] else "fall"
                     away = "fall" if after[pin] else "rise"
                     control += [
-                        f"meas tran rd_{tag} trig v({pin.lower()}) val={thresholds.delay(toward) * vdd:.6g}"
-                        f" {toward}=1 td={start:.6g} targ v({node}) val={thresholds.delay('rise') * vdd:.6g}"
-                        f" rise=1 td={start:.6g}",
-                        f"meas tran fd_{tag} trig v({pin.lower()}) val={thresholds.delay(away) * vdd:.6g}"
-                        f" {away}=1 td={back:.6g} targ v({node}) val={thresholds.delay('fall') * vdd:.6g}"
-                        f" fall=1 td={back:.6g}",
+                        delay_measure(f"rd_{tag}", pin.lower(), toward, node, "rise", start, thresholds, vdd),
+                        delay_measure(f"fd_{tag}", pin.lower(), away, node, "fall", back, thresholds, vdd),
                     ]
                     measures += [Measure(f"rd_{tag}", "delay", output, pin, "rise", point, index),
                                  Measure(f"fd_{tag}", "delay", output, pin, "fall", point, index)]
                 tag = f"{row}_{column}_{index}"
-                low, high = (share * vdd for share in thresholds.slew("rise"))
-                first, second = (share * vdd for share in thresholds.slew("fall"))
                 control += [
-                    f"meas tran rs_{tag} trig v({node}) val={low:.6g} rise=1 td={start:.6g}"
-                    f" targ v({node}) val={high:.6g} rise=1 td={start:.6g}",
-                    f"meas tran fs_{tag} trig v({node}) val={first:.6g} fall=1 td={back:.6g}"
-                    f" targ v({node}) val={second:.6g} fall=1 td={back:.6g}",
+                    slew_measure(f"rs_{tag}", node, "rise", start, thresholds, vdd),
+                    slew_measure(f"fs_{tag}", node, "fall", back, thresholds, vdd),
                     f"meas tran level_{tag} find v({node}) at={back:.6g}",
                 ]
                 # one output edge serves the arcs of both pins of the pair

@@ -49,6 +49,21 @@ def read_measures(text: str, names: list[str]) -> dict[str, float]:
     return values
 
 
+def readable_values(text: str) -> dict[str, float]:
+    """Every finite value printed, with no judgement on the rest of the output."""
+    values = {}
+    for line in text.splitlines():
+        found = VALUE.match(line)
+        if found:
+            try:
+                value = float(found.group(2))
+            except ValueError:
+                continue
+            if math.isfinite(value):
+                values[found.group(1)] = value
+    return values
+
+
 def run_deck(text: str, folder: Path, names: list[str]) -> tuple[dict[str, float], float]:
     """Measures and CPU seconds of one ngspice run in `folder`."""
     ngspice = shutil.which("ngspice")

@@ -1,4 +1,4 @@
-* ecrl_buf_1 VCLK to Y over one power-clock period with A = 1 and A_N = 0 held
+* ecrl_buf_1 VCLK to Y over one power-clock period with A = 1 and A_N = 0 held; both outputs carry the load
 .lib $models/cornerMOSlv.lib mos_$process
 .temp $temp
 .param seg=$segment vdd=$vdd
@@ -10,6 +10,7 @@ vvclk vclk 0 pwl(0 0 {seg} 0 {2*seg} {vdd} {3*seg} {vdd} {4*seg} 0 {5*seg} 0)
 va a 0 {vdd}
 va_n a_n 0 0
 cload y 0 $load
+cpartner y_n 0 $load
 .control
 tran 1p $stop 0 1p
 set wr_singlescale

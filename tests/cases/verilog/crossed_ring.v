@@ -1,7 +1,10 @@
 // Four ecrl_buf_1 stages in a ring with one crossed link, so the bit toggles every period
 `timescale 1ns/1ps
+`ifndef QUARTER
+`define QUARTER 10
+`endif
 module crossed_ring;
-  localparam QUARTER = 10;
+  localparam real QUARTER = `QUARTER;
   localparam PERIODS = 12;
   localparam START_UP = 2;
 

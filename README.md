@@ -47,6 +47,7 @@ the Verilog models.
 | Python 3.11 with gdstk, numpy and pytest (from PyPI) | the generator, views, characteriser and tests |
 | ngspice with OSDI (45 here) | the characteriser and the benches |
 | Icarus Verilog | the Verilog model tests (.ci/run installs it from Debian's packages) |
+| OpenSTA (`sta`) | a test of how static timing reads the Liberty |
 | `signoff` | the project's sign-off: DRC, abutment, LVS, extraction, LEF, logic, Liberty, arcs and the specification |
 | the IHP SG13G2 kit under $PDK_ROOT | rule deck, device models, kit cells |
 | KLayout (Python module in $PYTHON_EXE) | `make pictures` only |
