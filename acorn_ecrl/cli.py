@@ -15,25 +15,19 @@ def main(argv=None) -> int:
     rules.add_parser(commands)
 
     build = commands.add_parser("build", help="draw cells and write their views")
-    build.add_argument("cells", nargs="*", help="cell names")
-    build.add_argument("--all", action="store_true", help="every cell under cells/")
-    build.add_argument("--out", type=Path, default=Path("build"), help="output folder (default build)")
+    cell_arguments(build)
     build.add_argument("--rules", type=Path, help="rule table (default rules/sg13g2.toml)")
     build.set_defaults(handler=run_build)
 
     char = commands.add_parser("char", help="characterise cells and write their Liberty")
-    char.add_argument("cells", nargs="*", help="cell names")
-    char.add_argument("--all", action="store_true", help="every cell under cells/")
+    cell_arguments(char)
     char.add_argument("--corners", nargs="*", help="corner names (default every corner of the specification)")
-    char.add_argument("--out", type=Path, default=Path("build"), help="output folder (default build)")
     char.add_argument("--workers", type=int, help="ngspice runs at once (default the number of cores)")
     char.set_defaults(handler=run_char)
 
     verilog = commands.add_parser("verilog", help="write Verilog models with delays from a Liberty file")
-    verilog.add_argument("cells", nargs="*", help="cell names")
-    verilog.add_argument("--all", action="store_true", help="every cell under cells/")
+    cell_arguments(verilog)
     verilog.add_argument("--liberty", type=Path, required=True, help="the typical Liberty")
-    verilog.add_argument("--out", type=Path, default=Path("build"), help="output folder (default build)")
     verilog.set_defaults(handler=run_verilog)
 
     arguments = parser.parse_args(argv)
@@ -49,6 +43,12 @@ def main(argv=None) -> int:
             print(f"acorn-ecrl: {error}", file=sys.stderr)
             return 1
         raise
+
+
+def cell_arguments(parser):
+    parser.add_argument("cells", nargs="*", help="cell names")
+    parser.add_argument("--all", action="store_true", help="every cell under cells/")
+    parser.add_argument("--out", type=Path, default=Path("build"), help="output folder (default build)")
 
 
 def named_cells(root, arguments) -> list[str]:
