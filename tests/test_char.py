@@ -375,3 +375,13 @@ def test_pipeline_drive_moves_the_recovery_delay(tmp_path, written, typical, des
 def test_readable_values_keep_what_can_be_read():
     text = "level_0_3_0 = 9.3e-01\nfs_0_3_0 = nan\nrd_0_3_0 = 1.x\nError: measure fs_0_3_0 failed!\n"
     assert ngspice.readable_values(text) == {"level_0_3_0": 0.93}
+
+
+@pytest.mark.parametrize("root", [None, "/nokit"])
+def test_kit_folder_must_exist(monkeypatch, root):
+    if root is None:
+        monkeypatch.delenv("PDK_ROOT", raising=False)
+    else:
+        monkeypatch.setenv("PDK_ROOT", root)
+    with pytest.raises(CharError):
+        ngspice.kit_ngspice()

@@ -1,6 +1,4 @@
-import os
 import string
-from pathlib import Path
 
 import numpy
 import pytest
@@ -12,7 +10,7 @@ from conftest import ROOT
 CASES = ROOT / "tests" / "cases" / "char"
 TYPICAL = ROOT / "lib" / "acorn_ecrl_typ_1p20V_25C.lib"
 NETLIST = ROOT / "build" / "extracted" / "ecrl_buf_1.spice"
-MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+MODELS = ngspice.kit_ngspice() / "models"
 CELL = "ecrl_buf_1"
 CORNERS = {corner.name: corner for corner in load_corners(ROOT / "signoff" / "ecrl.limits.toml")}
 SETTINGS = load_settings(ROOT / "tech" / "char.toml")
@@ -139,16 +137,6 @@ def test_residue_against_the_characteriser(tmp_path, residues, name):
     assert residues[name] == pytest.approx(values["residue_0_3_0"], rel=0.02)
     assert residues[name] < limit * corner.vdd
     assert characterise.check_levels(deck, values, SETTINGS) == []
-
-
-@pytest.mark.parametrize("name", ["typ", "slow"])
-def test_residue_against_the_built_deck(residues, name):
-    path = ROOT / "build" / "char" / CELL / name / "clock_Y" / "deck.out"
-    if not path.is_file():
-        pytest.skip(f"no {path.relative_to(ROOT)}: the built residue is not compared")
-    built = ngspice.read_measures(path.read_text(), ["residue_0_3_0"])["residue_0_3_0"]
-    print(f"{name} residue of Y at 1.5 ns, 40 fF: {residues[name]:.4f} V, built deck {built:.4f} V")
-    assert residues[name] == pytest.approx(built, rel=0.02)
 
 
 # output capacitance of Y

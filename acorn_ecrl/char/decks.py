@@ -1,9 +1,10 @@
 """ngspice decks of one arc family of one cell at one corner, and the measures each prints."""
 
-import os
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from . import CharError
+from .ngspice import kit_ngspice
 from .settings import Corner, Settings
 
 # settling time around a data event, and a data edge between clock periods
@@ -39,7 +40,7 @@ class Deck:
 
 
 def header(cell: str, family: str, corner: Corner, netlist: Path, parameters: dict) -> list[str]:
-    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    models = kit_ngspice() / "models"
     values = " ".join(f"{name}={value:.6g}" for name, value in parameters.items())
     return [
         f"* {cell} {family} at {corner.name} ({corner.process}, {corner.vdd:g} V, {corner.temp:g} C)",
@@ -192,11 +193,11 @@ def data_deck(cell: str, ports: list[str], stage: dict, char: dict, output: str,
     """Input pairs to `output` with the clock held at the peak, where the stage is open.
 
     Each event swaps one pair toward the output's rise and back, both pins of the pair on
-    the same segment, as the stage before would drive them."""
+    the same segment, as a legal pair switches."""
     clock = stage["clock"]
     events = data_events(char)
     if not events:
-        raise ValueError(f"{cell}: no set and reset states that differ in one input pair")
+        raise CharError(f"{cell}: no set and reset states that differ in one input pair")
     rising_true = output == stage["true"]
     vdd = corner.vdd
     thresholds = settings.thresholds

@@ -13,10 +13,19 @@ VALUE = re.compile(r"^(\w+)\s*=\s*(\S+)")
 FAILURE = re.compile(r"^\s*error|\bfailed!?\s*$|timestep too small|simulation\(s\) aborted", re.IGNORECASE)
 
 
+def kit_ngspice() -> Path:
+    """The kit's ngspice folder, under $PDK_ROOT."""
+    root = os.environ.get("PDK_ROOT")
+    folder = Path(root or "") / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    if not root or not folder.is_dir():
+        raise CharError("PDK_ROOT must name the folder that holds ihp-sg13g2")
+    return folder
+
+
 def spiceinit() -> str:
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+    kit = kit_ngspice() / ".spiceinit"
     if not kit.is_file():
-        raise CharError(f"no {kit}: PDK_ROOT must name the folder that holds ihp-sg13g2")
+        raise CharError(f"no {kit}")
     return kit.read_text() + "\n* one thread for each ngspice run\nset num_threads=1\n"
 
 
