@@ -178,8 +178,17 @@ def mos_row(canvas: Canvas, kind: str, x_first: float, y_bottom: float, width: f
     length = gate_length(canvas, kind)
     least = contact_to_gate(canvas, kind)
     steps = pitches or [least] * (2 * len(gates))
-    if len(steps) != 2 * len(gates) or min(steps) < least - 1e-9:
-        raise LayoutError(f"{canvas.name}: row pitches {steps} do not fit the row or are below {least}")
+    if len(steps) != 2 * len(gates):
+        raise LayoutError(f"{canvas.name}: row pitches {steps} do not fit the row")
+    for index in range(len(terminals)):
+        sides = steps[max(0, 2 * index - 1):2 * index + 1]
+        if contacted is None or index in contacted or index in (0, len(terminals) - 1):
+            if min(sides) < least - 1e-9:
+                raise LayoutError(f"{canvas.name}: row pitches {steps} are below {least} beside a contacted column")
+        elif sum(sides) < length + rule("Gat.b") - 1e-9:
+            # an uncontacted column between two gates of a series stack
+            raise LayoutError(f"{canvas.name}: gates {sum(sides):.3f} apart about {terminals[index]}, "
+                              f"below Gat.b")
     columns = [x_first]
     for step in steps:
         columns.append(round(columns[-1] + step, 6))
