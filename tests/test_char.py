@@ -73,15 +73,16 @@ def transition(time, wave, window, edge, peak):
 
 
 def clock_wave(text, vdd):
-    """The VCLK pwl of a clock deck, with the segment of its first point put in."""
-    segment = float(re.search(r"^alterparam seg=(\S+)$", text, flags=re.MULTILINE).group(1))
+    """The VCLK pwl of a clock deck, with the segment and wait of its first run put in."""
+    names = {name: float(re.search(rf"^alterparam {name}=(\S+)", text, flags=re.MULTILINE).group(1))
+             for name in ("seg", "wait")}
+    names["vdd"] = vdd
     (points,) = re.findall(r"^vvclk vclk 0 pwl\((.*)\)$", text, flags=re.MULTILINE)
-    names = {"seg": segment, "vdd": vdd}
 
     def value(token):
         if token.startswith("{"):
-            factor, _, name = token.strip("{}").rpartition("*")
-            return float(factor or 1) * names[name]
+            assert re.fullmatch(r"[\w\s*+/.]+", token.strip("{}"))
+            return float(eval(token.strip("{}"), {"__builtins__": {}}, names))
         return float(token)
 
     values = [value(token) for token in points.split()]
@@ -151,8 +152,9 @@ def test_point_without_measures_is_refused(description, typical, settings):
 @pytest.mark.parametrize("first, second", [(1.10, 1.15), (1.15, 1.10)])
 def test_summary_reports_the_lowest_level(description, typical, settings, first, second):
     deck = y_deck(description, typical, settings, [(2, 1)], char=TWO_SET_STATES)
-    values = {measure.name: 0.3 for measure in deck.measures}
-    values.update({"level_2_1_0": first, "level_2_1_1": second})
+    values = {measure.name: 1.2 if measure.kind == "level" else 0.3 for measure in deck.measures}
+    # runs 0 and 2 are the two states after a wait of one segment
+    values.update({"level_2_1_0": first, "level_2_1_2": second})
     assert f"{deck.folder}: level min {1.10 / 1.2:.3f} of the peak" in characterise.summary(deck, values)
 
 
@@ -347,7 +349,7 @@ def test_garbled_table_value_fails():
 ])
 def test_check_levels_at_the_limits(description, typical, settings, kind, share, reported):
     deck = y_deck(description, typical, settings, [(0, 3)])
-    values = {measure.name: 1e-10 for measure in deck.measures}
+    values = {measure.name: {"level": 1.2, "residue": 0.5}.get(measure.kind, 1e-10) for measure in deck.measures}
     values.update({"level_0_3_0": 1.2, "residue_0_3_0": 0.5, f"{kind}_0_3_0": share * typical.vdd})
     problems = characterise.check_levels(deck, values, settings)
     assert len(problems) == int(reported)
@@ -385,3 +387,32 @@ def test_kit_folder_must_exist(monkeypatch, root):
         monkeypatch.setenv("PDK_ROOT", root)
     with pytest.raises(CharError):
         ngspice.kit_ngspice()
+
+
+# waits before the measured rise
+
+def test_each_state_runs_after_both_waits(description, typical, settings):
+    deck = y_deck(description, typical, settings, [(1, 0)])
+    waits = re.findall(r"^alterparam wait=(\S+)$", deck.text, flags=re.MULTILINE)
+    assert [float(wait) for wait in waits] == [pytest.approx(2.5e-9), pytest.approx(20e-9)]
+    assert {measure.state for measure in deck.measures} == {0, 1}
+
+
+@pytest.mark.parametrize("wait, refused", [(10, True), (10.001, False)])
+def test_long_wait_must_pass_every_segment(tmp_path, wait, refused):
+    text = (ROOT / "tech" / "char.toml").read_text()
+    path = tmp_path / "char.toml"
+    path.write_text(re.sub(r"^long_wait_ns = .*$", f"long_wait_ns = {wait}", text, flags=re.MULTILINE))
+    if refused:
+        with pytest.raises(CharError, match="long wait"):
+            load_settings(path)
+    else:
+        assert load_settings(path).long_wait == pytest.approx(wait * 1e-9)
+
+
+def test_missing_long_wait_fails(tmp_path):
+    text = (ROOT / "tech" / "char.toml").read_text()
+    path = tmp_path / "char.toml"
+    path.write_text(re.sub(r"^long_wait_ns = .*$", "", text, flags=re.MULTILINE))
+    with pytest.raises(CharError, match="long_wait_ns"):
+        load_settings(path)

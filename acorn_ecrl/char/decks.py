@@ -94,10 +94,12 @@ def clock_deck(cell: str, ports: list[str], stage: dict, char: dict, output: str
                points: list[tuple[int, int]] | None = None) -> Deck:
     """VCLK to `output`, rising and falling, for every side state that raises the output.
 
-    Each state gets a transient of two periods. The first holds the partner's state, whose
-    inputs drop to 0 in its hold as the stage before recovers, so the output starts its rise
-    where a pipeline leaves it, kicked below ground by its own tree's gate. Held drive then
-    keeps the state's inputs static through the second period, as signoff simulates an arc.
+    Each state gets a transient of two periods after each state of the partner. The first period
+    holds the partner's state, whose inputs drop to 0 in its hold as the stage before recovers,
+    so the output starts its rise where a pipeline leaves it, kicked below ground by its own
+    tree's gate. Held drive then keeps the state's inputs static through the second period, as
+    signoff simulates an arc, and runs it after a wait of one segment and after the long wait,
+    because the kick leaks away over a long wait, which changes the shape of the rise.
     Pipeline drive moves them up in the wait and down to 0 V in the hold. Both outputs carry
     the table load, as in a pipeline where each drives the next stage."""
     if drive not in ("held", "pipeline"):
@@ -106,12 +108,11 @@ def clock_deck(cell: str, ports: list[str], stage: dict, char: dict, output: str
     partner = opposite_output(stage, output)
     states, others = rising_states(char, stage, output)
     inputs = list(states[0])
-    periods = 2
     vdd = corner.vdd
     thresholds = settings.thresholds
     grid = points or [(row, column) for row in range(len(settings.segments)) for column in range(len(settings.loads))]
 
-    parameters = {"seg": settings.segments[0], "load": settings.loads[0]}
+    parameters = {"seg": settings.segments[0], "wait": settings.segments[0], "load": settings.loads[0]}
     parameters.update({f"state_{pin.lower()}": 0 for pin in inputs})
     parameters.update({f"before_{pin.lower()}": 0 for pin in inputs})
     lines = header(cell, f"clock arcs to {output}, {drive} inputs", corner, netlist, parameters)
@@ -120,11 +121,9 @@ def clock_deck(cell: str, ports: list[str], stage: dict, char: dict, output: str
               "vvss vss 0 0",
               f"cload {output.lower()} 0 {{load}}",
               f"cpartner {partner.lower()} 0 {{load}}"]
-    clock_points = [("0", "0")]
-    for period in range(periods):
-        start = 4 * period
-        clock_points += [(f"{{{start + 1}*seg}}", "0"), (f"{{{start + 2}*seg}}", "{vdd}"),
-                         (f"{{{start + 3}*seg}}", "{vdd}"), (f"{{{start + 4}*seg}}", "0")]
+    clock_points = [("0", "0"), ("{seg}", "0"), ("{2*seg}", "{vdd}"), ("{3*seg}", "{vdd}"), ("{4*seg}", "0"),
+                    ("{4*seg+wait}", "0"), ("{5*seg+wait}", "{vdd}"), ("{6*seg+wait}", "{vdd}"),
+                    ("{7*seg+wait}", "0")]
     lines.append(f"v{clock.lower()} {clock.lower()} 0 {pwl(clock_points)}")
     edge = f"{DATA_EDGE:g}"
     for pin in inputs:
@@ -132,10 +131,10 @@ def clock_deck(cell: str, ports: list[str], stage: dict, char: dict, output: str
         before, state = f"{{before_{node}*vdd}}", f"{{state_{node}*vdd}}"
         if drive == "held":
             points_of_pin = [("0", before), ("{2.5*seg}", before), (f"{{2.5*seg+{edge}}}", "0"),
-                             ("{4.5*seg}", "0"), (f"{{4.5*seg+{edge}}}", state)]
+                             ("{4*seg+wait/2}", "0"), (f"{{4*seg+wait/2+{edge}}}", state)]
         else:
-            points_of_pin = [("0", before), ("{2*seg}", before), ("{3*seg}", "0"),
-                             ("{4*seg}", "0"), ("{5*seg}", state), ("{6*seg}", state), ("{7*seg}", "0")]
+            points_of_pin = [("0", before), ("{2*seg}", before), ("{3*seg}", "0"), ("{3*seg+wait}", "0"),
+                             ("{4*seg+wait}", state), ("{5*seg+wait}", state), ("{6*seg+wait}", "0")]
         lines.append(f"v{node} {node} 0 {pwl(points_of_pin)}")
 
     measures = []
@@ -143,14 +142,17 @@ def clock_deck(cell: str, ports: list[str], stage: dict, char: dict, output: str
     node, clock_node, partner_node = output.lower(), clock.lower(), partner.lower()
     for row, column in grid:
         segment, load = settings.segments[row], settings.loads[column]
-        for index, state in enumerate(states):
-            control += [f"alterparam seg={segment:.6g}", f"alterparam load={load:.6g}"]
+        waits = [segment, settings.long_wait] if drive == "held" else [segment]
+        runs = [(state, before, wait) for state in states for before in others for wait in waits]
+        for index, (state, before, wait) in enumerate(runs):
+            control += [f"alterparam seg={segment:.6g}", f"alterparam wait={wait:.6g}",
+                        f"alterparam load={load:.6g}"]
             control += [f"alterparam state_{pin.lower()}={state[pin]}" for pin in inputs]
-            control += [f"alterparam before_{pin.lower()}={others[0][pin]}" for pin in inputs]
-            control += ["reset", f"tran 1p {(4 * periods + 0.5) * segment:.6g} 0 {MAX_STEP:g}"]
-            start = 4 * (periods - 1) * segment
-            rise, hold, fall, end = (start + segment, start + 2 * segment, start + 3 * segment,
-                                     start + 4 * segment)
+            control += [f"alterparam before_{pin.lower()}={before[pin]}" for pin in inputs]
+            start = 4 * segment
+            rise = start + wait
+            hold, fall, end = rise + segment, rise + 2 * segment, rise + 3 * segment
+            control += ["reset", f"tran 1p {end + 0.5 * segment:.6g} 0 {MAX_STEP:g}"]
             tag = f"{row}_{column}_{index}"
             point = (row, column)
             control += [

@@ -59,6 +59,7 @@ class Settings:
     high: float
     nominal_segment: float
     nominal_load: float
+    long_wait: float
 
 
 def _pair(values, name):
@@ -85,6 +86,7 @@ def load_settings(path: Path) -> Settings:
             high=float(data["levels"]["high"]),
             nominal_segment=float(data["nominal"]["segment_ns"]) * 1e-9,
             nominal_load=float(data["nominal"]["load_ff"]) * 1e-15,
+            long_wait=float(data["history"]["long_wait_ns"]) * 1e-9,
         )
     except (KeyError, TypeError, ValueError, tomllib.TOMLDecodeError) as error:
         raise CharError(f"{path}: {error!r}") from error
@@ -95,6 +97,8 @@ def load_settings(path: Path) -> Settings:
         values = getattr(settings, name)
         if not values or list(values) != sorted(set(values)) or values[0] <= 0:
             raise CharError(f"{path}: {name} must rise strictly from above zero")
+    if settings.long_wait <= settings.segments[-1]:
+        raise CharError(f"{path}: the long wait must be longer than every segment")
     if settings.nominal_segment not in settings.segments or settings.nominal_load not in settings.loads:
         raise CharError(f"{path}: the nominal point is not on the grid")
     return settings

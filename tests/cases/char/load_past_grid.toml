@@ -23,3 +23,9 @@ high = 0.9
 [nominal]
 segment_ns = 2.5
 load_ff = 40.001
+
+# The rising clock arcs take the slower of two waits before the measured rise: one segment, as
+# in a pipeline, and this long one, after which an output kicked below ground has leaked back
+# towards 0 V and starts its rise sooner.
+[history]
+long_wait_ns = 20
