@@ -13,19 +13,19 @@ STAGES = 4
 SETTLED_FROM = 2
 CLOCKS = [f"v(vclk{stage})" for stage in range(1, STAGES + 1)]
 OUTPUTS = [(f"v(y{stage})", f"v(y{stage}_n)") for stage in range(1, STAGES + 1)]
+COLUMNS = ["time", *CLOCKS, *(name for pair in OUTPUTS for name in pair)]
 
 
 class ChainError(Exception):
     pass
 
 
-def read_waves(path):
+def read_waves(path, wanted=COLUMNS):
     path = Path(path)
     if not path.is_file():
         raise ChainError(f"{path}: no such file")
     lines = path.read_text(errors="replace").split("\n")
     names = lines[0].split()
-    wanted = ["time", *CLOCKS, *(name for pair in OUTPUTS for name in pair)]
     if missing := [name for name in wanted if name not in names]:
         raise ChainError(f"{path}: no column {', '.join(missing)}")
     columns = {name: [] for name in names}
