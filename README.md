@@ -67,8 +67,8 @@ in for another.
 | lef/, lib/, verilog/ | committed views, generated; signoff compares them with fresh builds |
 | signoff/ | configuration, the locked specification (ecrl.limits.toml) and the pending list |
 | tests/ | pytest cases; tests/cases/ holds our own inputs, tests/faults/ the planted faults |
-| benches/ | the project's own SPICE benches and their post script (the chain of phases) |
-| doc/ | the template and cells (cells.rst), the timing model (timing_model.rst), the chain benches (chain.rst) and the design review table (design_review.rst) |
+| benches/ | the project's own SPICE benches and their post scripts (the chain of phases, the gate bench) |
+| doc/ | the template and cells (cells.rst), the timing model (timing_model.rst), the chain benches (chain.rst), the gate bench and stack width of ecrl_and2_1 (gate.rst) and the design review table (design_review.rst) |
 
 signoff/ecrl.limits.toml is the locked specification: it must equal the master copy, and
 signoff's lock check compares the two on every run where the master is present.
