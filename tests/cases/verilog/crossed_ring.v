@@ -1,4 +1,5 @@
-// Four ecrl_buf_1 stages in a ring with one crossed link, so the bit toggles every period
+// Four stages in a ring with one crossed link, so the bit toggles every period; stage 3 is an
+// ecrl_and2_1 with B held true, so it passes A on
 `timescale 1ns/1ps
 `ifndef QUARTER
 `define QUARTER 10
@@ -16,7 +17,7 @@ module crossed_ring;
 
   ecrl_buf_1 stage1 (.A(Y_N[4]), .A_N(Y[4]), .Y(Y[1]), .Y_N(Y_N[1]), .VCLK(VCLK[1]));
   ecrl_buf_1 stage2 (.A(Y[1]), .A_N(Y_N[1]), .Y(Y[2]), .Y_N(Y_N[2]), .VCLK(VCLK[2]));
-  ecrl_buf_1 stage3 (.A(Y[2]), .A_N(Y_N[2]), .Y(Y[3]), .Y_N(Y_N[3]), .VCLK(VCLK[3]));
+  ecrl_and2_1 stage3 (.A(Y[2]), .A_N(Y_N[2]), .B(1'b1), .B_N(1'b0), .Y(Y[3]), .Y_N(Y_N[3]), .VCLK(VCLK[3]));
   ecrl_buf_1 stage4 (.A(Y[3]), .A_N(Y_N[3]), .Y(Y[4]), .Y_N(Y_N[4]), .VCLK(VCLK[4]));
 
   // Stage k holds in quarter 4n + k of its period n
