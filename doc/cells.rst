@@ -230,3 +230,103 @@ to 0.45 um. We keep 0.90 um for that margin. A narrower N would cut the input ca
 The generator builds the
 cell for NMOS widths from 0.30 to 0.96 um. Above 0.96 um the NMOS Activ would come within
 NW.d of the NWell, and the generator stops with an error that names the rule.
+
+ecrl_and2_1
+-----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Layer
+     - Where
+   * - A, B
+     - input
+     - Metal1
+     - upper half, x = 0.48 and 0.96 tracks, A below B
+   * - A_N
+     - input
+     - Metal1
+     - lower half, x = 0.48 track
+   * - B_N
+     - input
+     - Metal1
+     - lower half, x = 1.44 track
+   * - Y
+     - output
+     - Metal1
+     - lower half, x = 0.96 track
+   * - Y_N
+     - output
+     - Metal1
+     - upper half, x = 1.44 track
+   * - VCLK
+     - input, USE CLOCK
+     - Metal3
+     - track 7 (y = 2.94)
+   * - VDD, VSS
+     - power, ground
+     - Metal1
+     - rails
+
+The cell keeps the PMOS columns of ecrl_buf_1: the shared source on the cell centre, both
+gates crossing under the VDD rail in the same gap of the well tie, and the VCLK stack on the
+lower PMOS source. It fits the same 1.92 um (14.52 um2), because each half only adds a gate
+to its NMOS row.
+
+The Y side is in the lower half, where the power-clock tap takes room under the PMOS row. N3
+(A_N) and N4 (B_N) share the Y contact on the cell centre, each Cnt.f from it, and each has a
+VSS contact at its outer end. Their pads sit either side of the Y pin, one M1.b from it, so
+both fit at one height. The Y_N side is turned by 180 degrees into the upper half. N1 (A) and
+N2 (B) share their diffusion with no contact between them, so their gates are Gat.b (0.18 um)
+apart, and a pad over one gate would come too close to the other. B's pad therefore starts
+where A's gate leaves Gat.b, and A's pad sits one pad pitch higher, between Y_N and the other
+half's gate contact. That contact is moved right by a short GatPoly jog, so that it keeps
+Gat.b from A's pad and the cross wire fits under P1 (2.49 um against 2.58 um of room in local
+coordinates). A and B share the 0.96 track, so both pads reach the 0.48 track as well.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Net (D G S B)
+     - W / L (um)
+   * - P1
+     - Y_N Y VCLK VDD
+     - 0.50 / 0.13
+   * - P2
+     - Y Y_N VCLK VDD
+     - 0.40 / 0.13
+   * - N1
+     - Y_N A STACK VSS
+     - 0.90 / 0.13
+   * - N2
+     - STACK B VSS VSS
+     - 0.90 / 0.13
+   * - N3
+     - Y A_N VSS VSS
+     - 0.90 / 0.13
+   * - N4
+     - Y B_N VSS VSS
+     - 0.90 / 0.13
+
+The PMOS pair is that of ecrl_buf_1, for the same reasons. The series stack was swept on the
+schematic in the gate bench (doc/gate.rst) at the slow corner with 40 fF on both outputs. It
+holds both levels from 0.30 um up, the highest low output falls from 0.091 of the peak at
+0.30 um to 0.0066 at 0.90 um, and 1.2 or 1.5 um gain less than 1e-4. We keep 0.90 um, the
+NMOS width of ecrl_buf_1, so that an input of either cell is the same load for the stage
+before, and leave a narrower stack to the energy study. N1 and N2 cannot be wider than 0.90
+um in this drawing: the stacked pads and the cross wire need the room above the row, and the
+generator stops when the cross wire no longer fits under P1. It also refuses N1 and N2 of
+different widths, since they share one diffusion.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Against the kit (typ)
+     - ecrl_and2_1
+     - sg13g2_and2_1 and sg13g2_nand2_1
+   * - area
+     - 14.52 um2 for Y and Y_N
+     - 9.07 + 7.26 = 16.33 um2

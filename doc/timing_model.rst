@@ -80,6 +80,15 @@ ecrl_buf_1 the statetable on ``A A_N VCLK`` is:
      - L
      - N (held)
 
+ecrl_and2_1 has the same model with wider conditions: it is set by ``A & B`` and reset by
+``A_N | B_N`` (cells/ecrl_and2_1/cell.toml), so a statetable on ``A A_N B B_N VCLK`` holds on
+every pair with both trees off, for example A = 1 with B = B_N = 0. The generator writes both
+from the ``[[stage]]`` of the cell description. ``test_and2_verilog_follows_the_liberty``
+drives the Verilog model through the four pairs at every phase (wait, evaluate, hold with the
+inputs at 0/0, recover), each pair after a high and after a low output, and compares it with
+the typical Liberty's statetable and functions, stepped in Python. In the crossed ring, stage 3
+is an ecrl_and2_1 with B held true.
+
 The Verilog model starts with IQ = 0, because P1 is wider than P2 and a stage that powers up
 with both inputs low settles to Y = 0, Y_N = 1.
 
@@ -193,6 +202,16 @@ the table load, as in a pipeline where each drives the next stage, and as signof
 With the other output unloaded, the data arc from A to Y read 8% short at 4 fF and 49% short
 at 40 fF (design review T2).
 
+The period before is run once for each state of the other value, and the measured rise once
+after a wait of one segment, as in a pipeline, and once after a long wait of 20 ns
+(``[history]`` in tech/char.toml). Each table takes the slowest of these runs. The long wait
+matters for ecrl_and2_1, whose Y is kicked below ground by two gates (A_N and B_N) as they
+drop. Over a long wait that kick leaks away, and Y then rises with a longer slew. signoff runs
+the wait with its own step length (about 11 ns), and at slow with a 2.5 ns segment and 1 fF it
+read the rising slew of VCLK to Y as 376 ps, against 346 ps after one segment (-8.1%) and 379
+ps after 20 ns. The rising delay is the other way round (612 ps after one segment, 587 ps
+after 20 ns), so the table holds the larger of each.
+
 The run of ``vectors`` that signoff simulates starts in a hold (``VCLK=1 A=0 A_N=1``) for the
 same reason. signoff starts a rising arc from the first step that reaches its state with the
 clock low. With a run that started with the clock low, one of the two outputs rose from rest,
@@ -271,7 +290,10 @@ What signoff checks
 With data moving only while the clock is low, signoff simulates the rising arcs from VCLK and
 the input capacitance, and lists the data arcs and the falling arcs from VCLK as not simulated.
 The steps after a recovery are marked ``?`` and not compared, because the output then holds its
-residue, and signoff says so in its notes. Our own tests stand in for what it leaves:
+residue, and signoff says so in its notes. For ecrl_and2_1 the data step that follows is marked
+as well where the new pair gives the output that was high before (11 after 11, or 00, 01 or 10
+after a low Y), because no tree then discharges that output's residue before the clock rises.
+Its ``vectors`` reach the four pairs in the order 11 11 00 11 01 11 10 00 01 10 11. Our own tests stand in for what it leaves:
 tests/test_char_second.py simulates the data arcs, the falling arc, the residue and the output
 capacitance a second way and compares them with the typical Liberty.
 

@@ -11,7 +11,8 @@ import math
 from acorn_ecrl.layout.canvas import Canvas, LayoutError
 from acorn_ecrl.layout.primitives import (clock_pin, clock_tap, contact_to_gate, diffusion_half, frame,
                                           gate_length, largest, mos_row, pin, poly_contact, poly_pad_half,
-                                          row_limits, smallest, track_span, via_half_length, via_half_width)
+                                          nearest_track, row_limits, smallest, track_after, track_span, via_half_length,
+                                          via_half_width)
 
 # device widths in um; P1 is wider than P2 so that a stage with both inputs low powers up to Y = 0
 WIDTHS = {"P1": 0.50, "P2": 0.40, "N1": 0.90, "N2": 0.90, "N3": 0.90, "N4": 0.90}
@@ -66,8 +67,9 @@ def data_level(canvas, n_top) -> float:
                                            n_top + rule("Gat.d") + poly_pad_half(canvas)))
 
 
-def data_pad(canvas, gate_x, gate_top, x, y, net):
-    """A gate pad at (x, y) joined to its gate, with its Metal1 pin widened onto the nearest track."""
+def data_pad(canvas, gate_x, gate_top, x, y, net, second_track=False):
+    """A gate pad at (x, y) joined to its gate, with its Metal1 pin widened onto the nearest track,
+    and on to the next track right of it where there is room."""
     pad = poly_pad_half(canvas)
     length = gate_length(canvas, "n")
     metal = pad_size(canvas) / 2
@@ -75,6 +77,8 @@ def data_pad(canvas, gate_x, gate_top, x, y, net):
     canvas.rect("GatPoly", gate_x - length / 2, gate_top, gate_x + length / 2, y + pad, net)
     canvas.rect("GatPoly", min(gate_x - length / 2, x), y - pad, max(gate_x + length / 2, x), y + pad, net)
     x0, x1 = track_span(canvas, x - metal, x + metal)
+    if second_track:
+        x1 = max(x1, track_after(canvas, nearest_track(canvas, x)) + via_half_width(canvas, "Via1", "Metal1"))
     return pin(canvas, "Metal1", x0, y - metal, x1, y + metal, net)
 
 
@@ -212,8 +216,9 @@ def draw_series(canvas, columns, sizes, series) -> None:
     # B's pad starts where A's gate leaves Gat.b; A's pad clears the output strip, one pad higher
     x_b = snap_up(largest(gate_b - length / 2 + pad, x1 + rule("M1.b") + metal))
     x_a = snap_up(x1 + rule("M1.b") + metal)
-    data_pad(canvas, gate_b, gate_top, x_b, y_low, "B")
-    data_pad(canvas, gate_a, gate_top, x_a, y_high, "A")
+    # both pads reach a second track, since they share the first
+    data_pad(canvas, gate_b, gate_top, x_b, y_low, "B", second_track=True)
+    data_pad(canvas, gate_a, gate_top, x_a, y_high, "A", second_track=True)
 
     # the other half's gate is contacted beside A's pad, or above it where there is room
     y_cross = snap_up(y_high + metal + rule("M1.b") + wire_half)
