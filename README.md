@@ -11,6 +11,7 @@ kit's KLayout deck. No kit cell is copied.
 | Cell | Function | Area | State |
 |---|---|---|---|
 | ecrl_buf_1 | Y = A, Y_N = !A on VCLK | 1.92 x 7.56 um (14.52 um2) | passes drc, abutment, lvs, pex, lef, original, logic, liberty and arcs at typ and slow, and the chain rows |
+| ecrl_and2_1 | Y = A & B, Y_N = !(A & B) on VCLK | 1.92 x 7.56 um (14.52 um2) | passes drc, abutment, lvs, pex, lef, original, logic, liberty and arcs at typ and slow, and the gate rows |
 
 The figures come from `signoff run signoff/ecrl.toml`. What is not built or not met yet is
 listed in signoff/pending.
@@ -19,6 +20,15 @@ listed in signoff/pending.
 |---|---|---|
 | area | 14.52 um2 for Y and Y_N | 7.26 + 5.44 = 12.70 um2 |
 | delay, typ | 0.55 ns from the clock's 50% point to Y at 50% (100 MHz clock, 4 fF) | not comparable: an ECRL stage's output is valid a quarter period after its inputs |
+
+| Against the kit | ecrl_and2_1 | sg13g2_and2_1 and sg13g2_nand2_1 |
+|---|---|---|
+| area | 14.52 um2 for Y and Y_N | 9.07 + 7.26 = 16.33 um2 |
+| delay, typ, 10 fF | VCLK to Y rise 0.74 ns (50% to 50%), falling event 0.084 ns (80% to 80%), 2.5 ns clock segment | A to X of sg13g2_and2_1 0.13 ns rise and 0.11 ns fall at 0.097 ns input transition, read from the kit's typical Liberty between its 1 and 23.4 fF columns |
+
+The ECRL delays come from one run of the characteriser's clock decks at 10 fF on the extracted cells
+(10 fF is between the grid's 4 and 12 fF columns). As for the buffer, an ECRL output is
+valid a quarter period after its inputs whatever these delays are.
 
 Energy against the kit is the energy study's (step 7 of the plan), not measured yet.
 
