@@ -8,6 +8,8 @@ SIGNOFF = signoff run signoff/ecrl.toml
 ACORN = PYTHONPATH=$(CURDIR) $(BIN)/python -m acorn_ecrl.cli
 CELLS := $(notdir $(patsubst %/layout.py,%,$(wildcard cells/*/layout.py)))
 TYPICAL = build/lib/acorn_ecrl_typ_1p20V_25C.lib
+# ngspice runs at once for `make lib` (default the number of cores)
+WORKERS ?=
 # the shell's default kit is another one
 export PDK := ihp-sg13g2
 
@@ -33,7 +35,7 @@ extracted: cells
 	for cell in $(CELLS); do signoff extract signoff/ecrl.toml $$cell || exit 1; done
 
 lib: extracted
-	$(ACORN) char --all --out build
+	$(ACORN) char --all --out build $(if $(WORKERS),--workers $(WORKERS))
 
 verilog: lib
 	$(ACORN) verilog --all --liberty $(TYPICAL) --out build

@@ -10,9 +10,10 @@ from pathlib import Path
 import numpy
 
 from . import CharError
-from .decks import FREQUENCY, Deck, Measure, clock_deck, data_deck, pin_deck
+from .decks import FREQUENCY, Deck, Measure, clock_deck, data_deck, header, pin_deck
 from .ngspice import readable_values, run_deck
 from .settings import Corner, Settings
+from .setuphold import DRIVER, KINDS, Family, Found, pairs
 
 TABLES = {("delay", "rise"): "cell_rise", ("slew", "rise"): "rise_transition",
           ("delay", "fall"): "cell_fall", ("slew", "fall"): "fall_transition"}
@@ -35,6 +36,7 @@ class CellResult:
     arcs: list[Arc]
     capacitance: dict[str, dict[str, float]]
     report: list[str]
+    constraints: dict[tuple[str, str], list[Found]] = field(default_factory=dict)
 
 
 def description(root: Path, cell: str) -> dict:
@@ -45,11 +47,16 @@ def description(root: Path, cell: str) -> dict:
     return data
 
 
-def decks(root: Path, cell: str, corner: Corner, settings: Settings) -> list[Deck]:
-    data = description(root, cell)
+def extracted(root: Path, cell: str) -> Path:
     netlist = root / "build" / "extracted" / f"{cell}.spice"
     if not netlist.is_file():
         raise CharError(f"no {netlist}: run `signoff extract signoff/ecrl.toml {cell}` first")
+    return netlist
+
+
+def decks(root: Path, cell: str, corner: Corner, settings: Settings) -> list[Deck]:
+    data = description(root, cell)
+    netlist = extracted(root, cell)
     ports = list(data["ports"])
     inputs = [port for port, kind in data["ports"].items() if kind == "input"]
     outputs = [port for port, kind in data["ports"].items() if kind == "output"]
@@ -161,10 +168,58 @@ def senses(data: dict) -> dict:
     return result
 
 
+PEAKS = {"setup_rising": "old output peak", "hold_falling": "low output peak in the recovery"}
+
+
+def constraint_families(data: dict) -> list[tuple[str, str]]:
+    """(pin, kind) of every setup and hold that the cell's inputs carry."""
+    return [(pin, kind) for pair in pairs(data) for pin in pair for kind in KINDS]
+
+
+def search_constraints(root: Path, cell: str, corner: Corner, settings: Settings, pin: str, kind: str,
+                       folder: Path) -> tuple[list[Found], float, int]:
+    """Entries of one pin and kind at every segment, the worst of the first and last load,
+    with the CPU seconds and transients of the search."""
+    data = description(root, cell)
+    driver = description(root, DRIVER)
+    preamble = header(cell, f"{kind} of {pin}", corner, extracted(root, cell), {})
+    if cell != DRIVER:
+        preamble.append(f".include {extracted(root, DRIVER).resolve()}")
+    loads = [settings.loads[0], settings.loads[-1]]
+    with Family(cell, data, list(driver["ports"]), pin, kind, preamble, folder, corner.vdd,
+                settings.thresholds) as family:
+        found = [family.search(segment, loads, settings.bisection_steps) for segment in settings.segments]
+    return found, family.session.seconds, family.session.transients
+
+
+def constraint_report(cell: str, corner: Corner, settings: Settings, constraints: dict) -> list[str]:
+    lines = []
+    nominal = settings.segments.index(settings.nominal_segment)
+    for (pin, kind), found in constraints.items():
+        point = found[nominal]
+        line = (f"{cell}/{corner.name}/{kind}_{pin}: {point.entry * 1e9:.3f} ns at {point.segment * 1e9:g} ns,"
+                f" decided at {point.load * 1e15:g} fF, side {point.side}, step {point.step * 1e12:.1f} ps")
+        if point.peak is not None:
+            line += f", {PEAKS[kind]} {point.peak:.3f} of the peak"
+        lines.append(line)
+        wholes = sum(item.whole for item in found)
+        if wholes:
+            lines.append(f"{cell}/{corner.name}/{kind}_{pin}: {wholes} side states and loads work over the whole"
+                         " search at some segment, and the others decide")
+    for name, words in PEAKS.items():
+        peaks = [item.peak for (_, kind), found in constraints.items() if kind == name for item in found]
+        if peaks:
+            lines.append(f"{cell}/{corner.name}: {words} at the {name} entries {min(peaks):.3f} to"
+                         f" {max(peaks):.3f} of the peak")
+    return lines
+
+
 def characterise(root: Path, cells: list[str], corners: list[Corner], settings: Settings,
                  areas: dict[str, float], workers: int | None = None) -> tuple[list[CellResult], dict]:
     jobs = [(cell, corner, deck) for cell in cells for corner in corners
             for deck in decks(root, cell, corner, settings)]
+    families = [(cell, corner, pin, kind) for cell in cells for corner in corners
+                for pin, kind in constraint_families(description(root, cell))]
     folder = root / "build" / "char"
 
     def run(job):
@@ -180,8 +235,15 @@ def characterise(root: Path, cells: list[str], corners: list[Corner], settings: 
                 raise CharError("\n".join(problems + [str(error)])) from None
             raise
 
+    def search(family):
+        cell, corner, pin, kind = family
+        return search_constraints(root, cell, corner, settings, pin, kind,
+                                  folder / cell / corner.name / f"{kind}_{pin}")
+
     with ThreadPoolExecutor(max_workers=workers or os.cpu_count()) as pool:
+        searches = pool.map(search, families)
         outcomes = list(pool.map(run, jobs))
+        searched = list(searches)
 
     results = []
     problems = []
@@ -202,11 +264,16 @@ def characterise(root: Path, cells: list[str], corners: list[Corner], settings: 
                     report.append(f"{deck.folder}: the clock delivers {clock['rise_capacitance'] * 1e15:.2f} fF"
                                   f" of charge over swing and takes back {clock['fall_capacitance'] * 1e15:.2f} fF")
                 report += summary(deck, values)
+            constraints = {(pin, kind): found for (job_cell, job_corner, pin, kind), (found, _, _)
+                           in zip(families, searched) if job_cell == cell and job_corner == corner}
+            report += constraint_report(cell, corner, settings, constraints)
             results.append(CellResult(cell, corner, areas[cell], data, arcs_of(tables, senses(data)),
-                                      capacitance, report))
+                                      capacitance, report, constraints))
     if problems:
         raise CharError("\n".join(problems))
-    usage = {"decks": len(jobs), "cpu_seconds": sum(seconds for _, seconds in outcomes)}
+    usage = {"decks": len(jobs) + len(families), "searches": len(families),
+             "transients": sum(transients for _, _, transients in searched),
+             "cpu_seconds": sum(seconds for _, seconds in outcomes) + sum(seconds for _, seconds, _ in searched)}
     return results, usage
 
 

@@ -9,6 +9,8 @@ from .characterise import CellResult
 from .settings import Corner, Settings, Thresholds
 
 TEMPLATES = {"rise": "ecrl_rise_5x4", "fall": "ecrl_fall_5x4"}
+CLOCK_TEMPLATES = {"rise": "ecrl_clock_rise_5", "fall": "ecrl_clock_fall_5"}
+CONSTRAINT_TYPES = ("setup_rising", "hold_rising", "hold_falling")
 INPUT_EDGE = {("cell_rise", "positive_unate"): "rise", ("rise_transition", "positive_unate"): "rise",
               ("cell_fall", "positive_unate"): "fall", ("fall_transition", "positive_unate"): "fall",
               ("cell_rise", "negative_unate"): "fall", ("rise_transition", "negative_unate"): "fall",
@@ -67,6 +69,15 @@ def header(corner: Corner, settings: Settings, source: str) -> list[str]:
             "    variable_2 : total_output_net_capacitance;",
             f'    index_1 ("{numbers(indexes, 1e9)}");',
             f'    index_2 ("{numbers(settings.loads, 1e12)}");',
+            "  }",
+        ]
+    # setup and hold are indexed by the transition of the clock edge they refer to
+    for edge, template in CLOCK_TEMPLATES.items():
+        indexes = [thresholds.index(edge, segment) for segment in settings.segments]
+        lines += [
+            f"  lu_table_template ({template}) {{",
+            "    variable_1 : related_pin_transition;",
+            f'    index_1 ("{numbers(indexes, 1e9)}");',
             "  }",
         ]
     return lines
@@ -132,6 +143,7 @@ def cell_lines(result: CellResult, settings: Settings) -> list[str]:
         if kind != "clock":
             lines += [f"      rise_capacitance : {pin['rise_capacitance'] * 1e12:.6g};",
                       f"      fall_capacitance : {pin['fall_capacitance'] * 1e12:.6g};"]
+        lines += constraint_lines(result, port, stage["clock"], settings)
         lines.append("    }")
     lines += statetable(data)
     for output in (stage["true"], stage["false"]):
@@ -158,6 +170,27 @@ def cell_lines(result: CellResult, settings: Settings) -> list[str]:
             lines.append("      }")
         lines.append("    }")
     lines.append("  }")
+    return lines
+
+
+def constraint_lines(result: CellResult, pin: str, clock: str, settings: Settings) -> list[str]:
+    from .setuphold import KINDS
+    lines = []
+    for (constrained, name), found in result.constraints.items():
+        if constrained != pin:
+            continue
+        kind = KINDS[name]
+        if [item.segment for item in found] != list(settings.segments):
+            raise CharError(f"{result.name} {pin} {name}: entries do not cover the segments")
+        indexes = [settings.thresholds.index(kind.clock, segment) for segment in settings.segments]
+        lines += ["      timing () {",
+                  f'        related_pin : "{clock}";',
+                  f"        timing_type : {name};",
+                  f"        {kind.table} ({CLOCK_TEMPLATES[kind.clock]}) {{",
+                  f'          index_1 ("{numbers(indexes, 1e9)}");',
+                  f'          values ("{numbers([item.entry for item in found], 1e9)}");',
+                  "        }",
+                  "      }"]
     return lines
 
 
@@ -282,6 +315,21 @@ def read_thresholds(library_group: Group) -> Thresholds:
         )
     except KeyError as error:
         raise CharError(f"Liberty header has no {error.args[0]}") from None
+
+
+def read_constraint(group: Group) -> tuple[list[float], list[float]]:
+    """index_1 and values of a table over the clock's transition alone."""
+    try:
+        index_1 = floats(group.attributes["index_1"][0][0])
+        rows = group.attributes["values"][0]
+    except (KeyError, IndexError):
+        raise CharError(f"{group.kind}: no index_1 or values") from None
+    if "index_2" in group.attributes or len(rows) != 1:
+        raise CharError(f"{group.kind}: a constraint has one index")
+    values = floats(rows[0])
+    if len(values) != len(index_1):
+        raise CharError(f"{group.kind}: values do not fit the index")
+    return index_1, values
 
 
 def read_table(group: Group) -> tuple[list[float], list[float], list[list[float]]]:

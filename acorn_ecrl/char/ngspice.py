@@ -97,3 +97,87 @@ def run_deck(text: str, folder: Path, names: list[str]) -> tuple[dict[str, float
         return read_measures(printed, names), seconds
     except CharError as error:
         raise CharError(f"{folder}: {error}") from None
+
+
+PROMPT = re.compile(r"^ngspice \d+ -> ")
+
+
+class Session:
+    """One ngspice process in pipe mode, so that a search can run many transients on one deck
+    and choose each next one from the last."""
+
+    def __init__(self, text: str, folder: Path):
+        ngspice = shutil.which("ngspice")
+        if not ngspice:
+            raise CharError("ngspice is not on PATH")
+        if folder.exists():
+            shutil.rmtree(folder)
+        folder.mkdir(parents=True)
+        (folder / "deck.sp").write_text(text)
+        (folder / ".spiceinit").write_text(spiceinit())
+        self.folder = folder
+        self.log = open(folder / "deck.out", "w")
+        self.batches = 0
+        self.transients = 0
+        self.seconds = 0.0
+        environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+        self.process = subprocess.Popen([ngspice, "-p", "deck.sp"], cwd=folder, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, env=environment,
+                                        text=True, errors="replace")
+        self.send([])
+
+    def send(self, commands: list[str]) -> str:
+        """What ngspice printed for the commands, up to a marker echoed after them."""
+        self.batches += 1
+        marker = f"@@batch{self.batches}"
+        try:
+            self.process.stdin.write("\n".join(commands + [f"echo {marker}"]) + "\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise CharError(f"{self.folder}: ngspice has exited") from None
+        lines = []
+        for line in self.process.stdout:
+            line = PROMPT.sub("", line.rstrip("\n"))
+            self.log.write(line + "\n")
+            if line.strip() == marker:
+                return "\n".join(lines)
+            lines.append(line)
+        self.log.flush()
+        raise CharError(f"{self.folder}: ngspice exited before {commands[:1]}")
+
+    def transient(self, parameters: dict[str, float], stop: float, step: float, measures: list[str]) -> dict:
+        """Measures of one transient after setting the parameters."""
+        commands = [f"alterparam {name}={value:.9g}" for name, value in parameters.items()]
+        commands += ["reset", f"tran {step:.6g} {stop:.9g} 0 {step:.6g}"]
+        commands += measures + ["destroy all"]
+        self.transients += 1
+        printed = self.send(commands)
+        names = [measure.split()[2] for measure in measures]
+        try:
+            return read_measures(printed, names)
+        except CharError as error:
+            raise CharError(f"{self.folder}, transient {self.transients}: {error}") from None
+
+    def close(self) -> float:
+        """CPU seconds of the process."""
+        if self.process.returncode is not None:
+            return self.seconds
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+        except BrokenPipeError:
+            pass
+        for line in self.process.stdout:
+            self.log.write(PROMPT.sub("", line))
+        # wait4 rather than wait, because only it gives the child's CPU time
+        _, status, usage = os.wait4(self.process.pid, 0)
+        self.process.returncode = os.waitstatus_to_exitcode(status)
+        self.log.close()
+        self.seconds = usage.ru_utime + usage.ru_stime
+        return self.seconds
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        self.close()

@@ -43,6 +43,7 @@ def characterise_library(root: Path, cells: list[str], corner_names: list[str] |
         lines.append(str(path))
     for result in results:
         lines += result.report
-    lines.append(f"characterised {len(cells)} cells at {len(corners)} corners: {usage['decks']} decks,"
+    lines.append(f"characterised {len(cells)} cells at {len(corners)} corners: {usage['decks']} decks"
+                 f" ({usage['searches']} of them setup and hold searches, {usage['transients']} transients),"
                  f" {usage['cpu_seconds']:.1f} CPU seconds, {time.monotonic() - start:.1f} s wall")
     return lines

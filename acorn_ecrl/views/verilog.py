@@ -48,7 +48,7 @@ def cell_verilog(name: str, description: dict, source: str, delays: list[tuple[s
 def specify_delays(name: str, liberty_path: Path, settings) -> list[tuple[str, str, float, float]]:
     """Rise and fall delay of every arc at the grid point that tech/char.toml names."""
     from ..char import CharError
-    from ..char.liberty import INPUT_EDGE, parse, read_table, read_thresholds
+    from ..char.liberty import CONSTRAINT_TYPES, INPUT_EDGE, parse, read_table, read_thresholds
     library = parse(liberty_path.read_text())
     thresholds = read_thresholds(library)
     cells = library.find("cell", name)
@@ -57,6 +57,9 @@ def specify_delays(name: str, liberty_path: Path, settings) -> list[tuple[str, s
     delays = []
     for pin in cells[0].find("pin"):
         for timing in pin.find("timing"):
+            # setup and hold stay in the Liberty; the model has no timing checks
+            if timing.attributes.get("timing_type") in CONSTRAINT_TYPES:
+                continue
             related = timing.attributes["related_pin"]
             values = []
             for table in ("cell_rise", "cell_fall"):

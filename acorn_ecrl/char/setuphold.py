@@ -1,0 +1,295 @@
+"""Setup and hold of dual-rail inputs to their power clock: the decks, the search for an entry,
+and the check of an entry that a Liberty file gives."""
+
+import itertools
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import CharError
+from .constraints import bisect, judge, works, worst
+from .decks import DATA_EDGE, instance
+from .ngspice import Session
+from .settings import Thresholds
+
+# the stage that drives every input pair, one phase ahead
+DRIVER = "ecrl_buf_1"
+# end of the hold that is judged, in segments
+JUDGE = 7.0
+# time step, and how close a placed data edge must come to its entry, as shares of the segment
+STEP_SHARE = 0.02
+PLACED = 0.001
+
+
+@dataclass(frozen=True)
+class Kind:
+    name: str
+    data: str                       # edge of the constrained input
+    clock: str                      # edge of the power clock
+    table: str
+    search: float                   # failing end of the search, in segments of drive movement
+    reach: tuple[float, float]      # movements that the drive can build, in segments
+
+
+KINDS = {kind.name: kind for kind in (
+    Kind("setup_rising", "rise", "rise", "rise_constraint", 2.5, (-1.0, 3.0)),
+    Kind("hold_rising", "fall", "rise", "fall_constraint", 2.0, (-0.5, 2.0)),
+    Kind("hold_falling", "rise", "fall", "rise_constraint", 3.0, (-1.0, 5.0)),
+)}
+
+
+class OutOfReach(CharError):
+    pass
+
+
+@dataclass(frozen=True)
+class Case:
+    """One side state of the other pairs, with the values of every pair in periods 0, 1 and 2."""
+    values: tuple[tuple[str, tuple[int, int, int]], ...]
+    expected: tuple[tuple[str, int], ...]
+    old: str
+
+    @property
+    def side(self) -> str:
+        return " ".join(f"{pair}={values[1]}" for pair, values in self.values[1:]) or "none"
+
+
+@dataclass
+class Outcome:
+    works: bool
+    entry: float
+    peak: float | None = None
+
+
+@dataclass
+class Found:
+    segment: float
+    entry: float
+    step: float
+    load: float
+    side: str
+    peak: float | None
+    whole: int          # side states and loads that work over the whole search
+
+
+def pairs(description: dict) -> list[tuple[str, str]]:
+    """Dual-rail input pairs as (true pin, false pin)."""
+    inputs = [port for port, kind in description["ports"].items() if kind == "input"]
+    found = [(pin, pin + "_N") for pin in inputs if pin + "_N" in inputs]
+    paired = {pin for pair in found for pin in pair}
+    single = [pin for pin in inputs if pin not in paired]
+    if single:
+        raise CharError(f"{', '.join(single)} has no dual-rail partner; a static input needs its own drive")
+    return found
+
+
+def state(stage: dict, levels: dict[str, int]) -> int | None:
+    """1 when the set tree alone conducts, 0 on the reset tree alone, None otherwise."""
+    from .liberty import evaluate
+    set_, reset = evaluate(stage["set"], levels), evaluate(stage["reset"], levels)
+    return None if set_ == reset else int(set_)
+
+
+def cases(description: dict, pin: str, kind: str) -> list[Case]:
+    """Side states of the other pairs in which the pin decides the output."""
+    stage = description["stage"][0]
+    found = pairs(description)
+    tested = next(pair for pair in found if pin in pair)
+    high = int(pin == tested[0])
+    others = [pair for pair in found if pair != tested]
+    periods = {"setup_rising": (1 - high, high, high), "hold_rising": (1 - high, high, 1 - high),
+               "hold_falling": (high, 1 - high, high)}[kind]
+    result = []
+    for side in itertools.product((1, 0), repeat=len(others)):
+        values = {tested[0]: periods} | {pair[0]: (value,) * 3 for pair, value in zip(others, side)}
+
+        def levels(period):
+            return {pin: level for pair in found for pin, level in
+                    zip(pair, (values[pair[0]][period], 1 - values[pair[0]][period]))}
+
+        before, judged = state(stage, levels(0)), state(stage, levels(1))
+        if before is None or judged is None or before == judged:
+            continue
+        expected = ((stage["true"], judged), (stage["false"], 1 - judged))
+        old = stage["true"] if before else stage["false"]
+        result.append(Case(tuple(values.items()), expected, old))
+    if not result:
+        raise CharError(f"{pin} decides the output in no side state")
+    return result
+
+
+def pwl(points: list[tuple[str, str]]) -> str:
+    return "pwl(" + " ".join(f"{{{time}}} {value}" for time, value in points) + ")"
+
+
+def body(cell: str, description: dict, driver_ports: list[str], pin: str, kind: str, case: Case) -> list[str]:
+    """The cell on a trapezoid clock with its input pairs driven by real stages one phase ahead.
+
+    The tested pair's stage moves its clock: later for a setup, and for the hold of a falling
+    input first an earlier fall, then, once its hold is gone, the whole pulse earlier. A rising input that comes too early cannot come from a stage whose clock
+    still carries the other rail down, so in hold_falling the tested pin is a straight edge
+    over one segment, like a stage output following its clock."""
+    found = pairs(description)
+    tested = next(pair for pair in found if pin in pair)
+    ideal = kind == "hold_falling"
+    parameters = {"seg": 2.5e-9, "load": 1e-15, "move": 0.0}
+    for pair, values in case.values:
+        parameters.update({f"v{period}_{pair.lower()}": value for period, value in enumerate(values)})
+    lines = [".param " + " ".join(f"{name}={value:.6g}" for name, value in parameters.items()),
+             instance(cell, list(description["ports"])),
+             "vvdd vdd 0 {vdd}",
+             "vvss vss 0 0"]
+    for output in (port for port, role in description["ports"].items() if role == "output"):
+        lines.append(f"cload_{output.lower()} {output.lower()} 0 {{load}}")
+
+    clock = description["stage"][0]["clock"].lower()
+    lines.append(f"v{clock} {clock} 0 " + pwl([("0", "0"), ("seg", "0"), ("2*seg", "{vdd}"), ("3*seg", "{vdd}"),
+                                                ("4*seg", "0"), ("5*seg", "0"), ("6*seg", "{vdd}"),
+                                                ("7*seg", "{vdd}"), ("8*seg", "0")]))
+    first = [("0", "0"), ("seg", "{vdd}"), ("2*seg", "{vdd}"), ("3*seg", "0")]
+    normal = first + [("4*seg", "0"), ("5*seg", "{vdd}"), ("6*seg", "{vdd}"), ("7*seg", "0"), ("8*seg", "0"),
+                      ("9*seg", "{vdd}")]
+    moved = {"setup_rising": first + [("4*seg+move", "0"), ("5*seg+move", "{vdd}"), ("6*seg+move", "{vdd}"),
+                                      ("7*seg+move", "0")],
+             "hold_rising": first + [("4*seg-max(0,move-seg)", "0"), ("5*seg-max(0,move-seg)", "{vdd}"),
+                                     ("6*seg-move", "{vdd}"), ("7*seg-move", "0")],
+             "hold_falling": normal}[kind]
+    lines.append("vclk_drive clk_drive 0 " + pwl(normal))
+    lines.append("vclk_tested clk_tested 0 " + pwl(moved))
+
+    edge = f"{DATA_EDGE:g}"
+    # the stage before takes its next value as soon as its clock is down
+    second = "7*seg-move" if kind == "hold_rising" else "7.5*seg"
+    for true, false in found:
+        name = true.lower()
+        outputs = [pin_.lower() if not (ideal and pin_ == pin) else "spare" for pin_ in (true, false)]
+        nodes = {"A": f"in_{name}", "A_N": f"in_{name}_n", "Y": outputs[0], "Y_N": outputs[1],
+                 "VCLK": "clk_tested" if (true, false) == tested else "clk_drive", "VDD": "vdd", "VSS": "vss"}
+        lines.append(f"xdrive_{name} {' '.join(nodes[port] for port in driver_ports)} {DRIVER}")
+        for node, level in ((f"in_{name}", "v{0}_" + name), (f"in_{name}_n", "(1-v{0}_" + name + ")")):
+            points = [("0", f"{{{level.format(0)}*vdd}}"), ("3.5*seg", f"{{{level.format(0)}*vdd}}"),
+                      (f"3.5*seg+{edge}", f"{{{level.format(1)}*vdd}}"), (second, f"{{{level.format(1)}*vdd}}"),
+                      (f"{second}+{edge}", f"{{{level.format(2)}*vdd}}")]
+            lines.append(f"v{node} {node} 0 {pwl(points)}")
+    if ideal:
+        lines.append(f"v{pin.lower()} {pin.lower()} 0 " + pwl(
+            first + [("8*seg-move", "0"), ("9*seg-move", "{vdd}")]))
+    return lines
+
+
+class Family:
+    """The deck of one input pin and one kind of constraint, in one ngspice session."""
+
+    def __init__(self, cell: str, description: dict, driver_ports: list[str], pin: str, kind: str,
+                 preamble: list[str], folder: Path, vdd: float, thresholds: Thresholds):
+        self.pin, self.kind, self.vdd, self.thresholds = pin, KINDS[kind], vdd, thresholds
+        self.cases = cases(description, pin, kind)
+        text = "\n".join(preamble + body(cell, description, driver_ports, pin, kind, self.cases[0]) + [".end", ""])
+        self.session = Session(text, folder)
+        self.zero: dict = {}
+
+    def close(self) -> float:
+        return self.session.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        self.close()
+
+    def clock_time(self, segment: float) -> float:
+        if self.kind.clock == "rise":
+            return (5 + self.thresholds.delay("rise")) * segment
+        return (JUDGE + 1 - self.thresholds.delay("fall")) * segment
+
+    def run(self, case: Case, segment: float, load: float, move: float) -> Outcome:
+        low, high = self.kind.reach
+        if not low * segment - 1e-15 <= move <= high * segment + 1e-15:
+            raise OutOfReach(f"{self.kind.name} of {self.pin}: the drive cannot move by {move * 1e9:.4g} ns"
+                             f" at a {segment * 1e9:g} ns segment")
+        parameters = {"seg": segment, "load": load, "move": move}
+        for pair, values in case.values:
+            parameters.update({f"v{period}_{pair.lower()}": value for period, value in enumerate(values)})
+        judged = JUDGE * segment
+        measures = [f"meas tran level_{output.lower()} find v({output.lower()}) at={judged:.9g}"
+                    for output, _ in case.expected]
+        ideal = self.kind.name == "hold_falling"
+        if not ideal:
+            share = self.thresholds.delay(self.kind.data)
+            measures.append(f"meas tran data when v({self.pin.lower()})={share * self.vdd:.6g}"
+                            f" {self.kind.data}=1 td={4 * segment:.9g}")
+        # the old output of a late setup, and the low output while a hold_falling edge meets the recovery
+        if self.kind.name == "setup_rising":
+            measures.append(f"meas tran peak max v({case.old.lower()}) from={5 * segment:.9g} to={judged:.9g}")
+            stop = max((JUDGE + 0.05) * segment, 5.5 * segment + move)
+        elif ideal:
+            low = next(output for output, value in case.expected if not value)
+            measures.append(f"meas tran peak max v({low.lower()}) from={judged:.9g} to={(JUDGE + 1) * segment:.9g}")
+            stop = (JUDGE + 1.01) * segment
+        else:
+            stop = (JUDGE + 0.01) * segment
+        values = self.session.transient(parameters, stop, STEP_SHARE * segment, measures)
+
+        levels = {output: values[f"level_{output.lower()}"] for output, _ in case.expected}
+        data = (8 * segment - move + self.thresholds.delay("rise") * segment) if ideal else values["data"]
+        clock = self.clock_time(segment)
+        entry = clock - data if self.kind.name == "setup_rising" else data - clock
+        peak = values["peak"] / self.vdd if "peak" in values else None
+        return Outcome(works(levels, dict(case.expected), self.vdd), entry, peak)
+
+    def search(self, segment: float, loads: list[float], steps: int) -> Found:
+        """The worst entry over side states and loads at one segment."""
+        end = self.kind.search * segment
+        found = []
+        for case in self.cases:
+            for load in loads:
+                outcomes: dict[float, Outcome] = {}
+
+                def passes(move):
+                    if move not in outcomes:
+                        outcomes[move] = self.run(case, segment, load, move)
+                    return outcomes[move].works
+
+                if passes(end):
+                    found.append((outcomes[end], end, load, case, True))
+                    continue
+                good, _ = bisect(passes, 0.0, end, steps)
+                found.append((outcomes[good], good, load, case, False))
+        wholes = sum(item[4] for item in found)
+        if wholes == len(found):
+            raise CharError(f"{self.kind.name} of {self.pin} at {segment * 1e9:g} ns: the cell works over the"
+                            f" whole search in every side state and load")
+        entry = worst([outcome.entry for outcome, *_ in found])
+        outcome, _, load, case, _ = next(item for item in found if item[0].entry == entry)
+        return Found(segment, entry, end / 2 ** steps, load, case.side, outcome.peak, wholes)
+
+    def place(self, case: Case, segment: float, load: float, target: float) -> Outcome:
+        """A run with the data edge at the entry `target`. The stage before is moved by the
+        difference from its normal place, then once more by what remains."""
+        if self.kind.name == "hold_falling":
+            zero = (8 + self.thresholds.delay("rise")) * segment - self.clock_time(segment)
+            return self.run(case, segment, load, zero - target)
+        key = (case, segment, load)
+        if key not in self.zero:
+            self.zero[key] = self.run(case, segment, load, 0.0).entry
+        move = self.zero[key] - target
+        tolerance = PLACED * segment
+        for _ in range(4):
+            outcome = self.run(case, segment, load, move)
+            if abs(outcome.entry - target) <= tolerance:
+                return outcome
+            move += outcome.entry - target
+        raise CharError(f"{self.kind.name} of {self.pin}: the data edge does not settle at {target * 1e9:.4g} ns")
+
+    def check(self, entry: float, segment: float, loads: list[float], steps: int) -> str:
+        """'' when the cell works at the entry in every side state and load, and fails in one
+        of them once the edge moves toward the failing side, else what went wrong."""
+        step = self.kind.search * segment / 2 ** steps
+
+        def passes(target):
+            return all(self.place(case, segment, load, target).works for case in self.cases for load in loads)
+
+        try:
+            return judge(entry, step, passes)
+        except OutOfReach as error:
+            return str(error)
+
