@@ -280,16 +280,19 @@ class Family:
             move += outcome.entry - target
         raise CharError(f"{self.kind.name} of {self.pin}: the data edge does not settle at {target * 1e9:.4g} ns")
 
-    def check(self, entry: float, segment: float, loads: list[float], steps: int) -> str:
+    def check(self, entry: float, segment: float, loads: list[float], steps: int) -> tuple[str, list[Outcome]]:
         """'' when the cell works at the entry in every side state and load, and fails in one
-        of them once the edge moves toward the failing side, else what went wrong."""
+        of them once the edge moves toward the failing side, else what went wrong; with the
+        runs at the entry."""
         step = self.kind.search * segment / 2 ** steps
+        seen: dict[float, list[Outcome]] = {}
 
         def passes(target):
-            return all(self.place(case, segment, load, target).works for case in self.cases for load in loads)
+            seen[target] = [self.place(case, segment, load, target) for case in self.cases for load in loads]
+            return all(outcome.works for outcome in seen[target])
 
         try:
-            return judge(entry, step, passes)
+            problem = judge(entry, step, passes)
         except OutOfReach as error:
-            return str(error)
-
+            problem = str(error)
+        return problem, seen.get(entry, [])
