@@ -51,6 +51,34 @@ def subcircuits(netlist: Path) -> set[str]:
             if line.lower().startswith(".subckt") and len(line.split()) > 1}
 
 
+def check_cell(cell: str, description: dict, driver_ports: list[str], written: dict, preamble: list[str],
+               folder: Path, vdd: float, thresholds, settings, only=None) -> tuple[int, list[str], dict]:
+    """Misses of one cell's entries, a line for each, and the output peaks at the entries."""
+    segment = settings.nominal_segment
+    loads = [settings.loads[0], settings.loads[-1]]
+    wanted = constraint_families(description)
+    absent = [f"{pin} {kind}" for pin, kind in wanted if (pin, kind) not in written]
+    if absent:
+        raise CharError(f"{cell} has no {', '.join(absent)}")
+    misses, lines, peaks = 0, [], {}
+    for pin, kind in wanted:
+        if only and (pin, kind) not in only:
+            continue
+        entry = written[pin, kind]
+        title = [f"* {cell} {kind} of {pin}"]
+        with Family(cell, description, driver_ports, pin, kind, title + preamble, folder / cell / f"{kind}_{pin}",
+                    vdd, thresholds) as family:
+            problem, outcomes = family.check(entry, segment, loads, settings.bisection_steps)
+        step = KINDS[kind].search * segment / 2 ** settings.bisection_steps
+        verdict = problem or f"works at it and fails at {disturbed(entry, step) * 1e9:.3f} ns"
+        lines.append(f"{cell} {pin} {kind} {entry * 1e9:.3f} ns at a {segment * 1e9:g} ns segment: {verdict}")
+        misses += bool(problem)
+        found = [outcome.peak for outcome in outcomes if outcome.peak is not None]
+        if found:
+            peaks.setdefault(kind, []).append(max(found))
+    return misses, lines, peaks
+
+
 def main() -> int:
     corner_name = os.environ["SIGNOFF_CORNER"]
     folder = Path(os.environ["SIGNOFF_DIR"])
@@ -62,42 +90,27 @@ def main() -> int:
     settings = load_settings(SETTINGS)
     library = parse(Path(corner.lib).read_text())
     thresholds = read_thresholds(library)
-    segment = settings.nominal_segment
-    loads = [settings.loads[0], settings.loads[-1]]
-    step_count = settings.bisection_steps
 
     defined = subcircuits(netlist)
     missing = [cell for cell in cells + [DRIVER] if cell.lower() not in defined]
     if missing:
         raise CharError(f"{netlist} defines no {', '.join(missing)}")
-    written = {cell: entries(library, cell, thresholds, segment) for cell in cells}
+    written = {cell: entries(library, cell, thresholds, settings.nominal_segment) for cell in cells}
     if not any(written.values()):
         raise CharError(f"{corner.lib} has no setup or hold")
     driver_ports = list(tomllib.loads(Path(f"cells/{DRIVER}/cell.toml").read_text())["ports"])
+    preamble = [f".include {header.resolve()}", f".include {netlist.resolve()}"]
 
     misses = 0
     peaks: dict[str, list[float]] = {}
     for cell in cells:
         description = tomllib.loads(Path(f"cells/{cell}/cell.toml").read_text())
-        wanted = constraint_families(description)
-        absent = [f"{pin} {kind}" for pin, kind in wanted if (pin, kind) not in written[cell]]
-        if absent:
-            raise CharError(f"{corner.lib}: {cell} has no {', '.join(absent)}")
-        for pin, kind in wanted:
-            entry = written[cell][pin, kind]
-            preamble = [f"* {cell} {kind} of {pin} at {corner_name}", f".include {header.resolve()}",
-                        f".include {netlist.resolve()}"]
-            with Family(cell, description, driver_ports, pin, kind, preamble, folder / cell / f"{kind}_{pin}", vdd,
-                        thresholds) as family:
-                problem, outcomes = family.check(entry, segment, loads, step_count)
-            step = KINDS[kind].search * segment / 2 ** step_count
-            moved = disturbed(entry, step)
-            verdict = problem or f"works at it and fails at {moved * 1e9:.3f} ns"
-            print(f"{cell} {pin} {kind} {entry * 1e9:.3f} ns at a {segment * 1e9:g} ns segment: {verdict}")
-            misses += bool(problem)
-            found = [outcome.peak for outcome in outcomes if outcome.peak is not None]
-            if found:
-                peaks.setdefault(kind, []).append(max(found))
+        found, lines, cell_peaks = check_cell(cell, description, driver_ports, written[cell], preamble, folder, vdd,
+                                              thresholds, settings)
+        print("\n".join(lines))
+        misses += found
+        for kind, values in cell_peaks.items():
+            peaks.setdefault(kind, []).extend(values)
 
     print(f"misses = {misses}")
     # not limited by the specification, printed for the timing model's record

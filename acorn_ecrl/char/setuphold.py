@@ -71,6 +71,11 @@ class Found:
     whole: int          # side states and loads that work over the whole search
 
 
+def within_reach(kind: Kind, segment: float, move: float) -> bool:
+    low, high = kind.reach
+    return low * segment - 1e-15 <= move <= high * segment + 1e-15
+
+
 def pairs(description: dict) -> list[tuple[str, str]]:
     """Dual-rail input pairs as (true pin, false pin)."""
     inputs = [port for port, kind in description["ports"].items() if kind == "input"]
@@ -202,8 +207,7 @@ class Family:
         return (JUDGE + 1 - self.thresholds.delay("fall")) * segment
 
     def run(self, case: Case, segment: float, load: float, move: float) -> Outcome:
-        low, high = self.kind.reach
-        if not low * segment - 1e-15 <= move <= high * segment + 1e-15:
+        if not within_reach(self.kind, segment, move):
             raise OutOfReach(f"{self.kind.name} of {self.pin}: the drive cannot move by {move * 1e9:.4g} ns"
                              f" at a {segment * 1e9:g} ns segment")
         parameters = {"seg": segment, "load": load, "move": move}

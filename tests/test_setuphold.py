@@ -1,0 +1,250 @@
+import importlib.util
+import os
+import re
+import string
+import subprocess
+import sys
+import tomllib
+
+import pytest
+
+from acorn_ecrl.char import CharError, characterise, decks, liberty, ngspice, setuphold
+from acorn_ecrl.char.constraints import works
+from acorn_ecrl.char.settings import load_corners, load_settings
+from conftest import ROOT
+
+CASES = ROOT / "tests" / "cases" / "constraints"
+TYPICAL = ROOT / "lib" / "acorn_ecrl_typ_1p20V_25C.lib"
+NETLIST = ROOT / "build" / "extracted" / "ecrl_buf_1.spice"
+CELL = "ecrl_buf_1"
+SETTINGS = load_settings(ROOT / "tech" / "char.toml")
+TYP = load_corners(ROOT / "signoff" / "ecrl.limits.toml", ["typ"])[0]
+SEGMENT = SETTINGS.nominal_segment
+LOADS = [SETTINGS.loads[0], SETTINGS.loads[-1]]
+
+spec = importlib.util.spec_from_file_location("constraint_bench", ROOT / "benches" / "constraints.py")
+bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(bench)
+
+
+def description(cell=CELL):
+    return tomllib.loads((ROOT / "cells" / cell / "cell.toml").read_text())
+
+
+def typical_library(text=None):
+    return liberty.parse(text if text is not None else TYPICAL.read_text())
+
+
+def typical_entries(text=None):
+    library = typical_library(text)
+    return bench.entries(library, CELL, liberty.read_thresholds(library), SEGMENT)
+
+
+# side states
+
+def test_buffer_has_one_case_per_pin_and_kind():
+    (case,) = setuphold.cases(description(), "A", "setup_rising")
+    assert dict(case.values) == {"A": (0, 1, 1)}
+    assert dict(case.expected) == {"Y": 1, "Y_N": 0} and case.old == "Y_N"
+    (case,) = setuphold.cases(description(), "A_N", "hold_falling")
+    assert dict(case.values) == {"A": (0, 1, 0)}
+    assert dict(case.expected) == {"Y": 1, "Y_N": 0}
+
+
+@pytest.mark.parametrize("pin", ["A", "A_N", "B", "B_N"])
+def test_and_gate_pin_decides_only_with_the_other_input_high(pin):
+    (case,) = setuphold.cases(description("ecrl_and2_1"), pin, "setup_rising")
+    other = "B" if pin.startswith("A") else "A"
+    assert dict(case.values)[other] == (1, 1, 1)
+
+
+def test_static_input_is_refused():
+    data = description()
+    data["ports"] = {"A": "input", "Y": "output", "Y_N": "output", "VCLK": "clock"}
+    with pytest.raises(CharError, match="partner"):
+        setuphold.pairs(data)
+
+
+# the drive's reach
+
+@pytest.mark.parametrize("kind, share, inside", [
+    ("setup_rising", 3.0, True), ("setup_rising", 3.0001, False), ("setup_rising", -1.0001, False),
+    ("hold_rising", 2.0, True), ("hold_rising", 2.0001, False), ("hold_rising", -0.5001, False),
+    ("hold_falling", 5.0, True), ("hold_falling", -1.0001, False),
+])
+def test_reach_of_the_drive(kind, share, inside):
+    assert setuphold.within_reach(setuphold.KINDS[kind], SEGMENT, share * SEGMENT) == inside
+
+
+# the search takes the worst side state and load
+
+class Scripted(setuphold.Family):
+    """A family whose cell works while the move stays below a limit for each load."""
+
+    def __init__(self, limits, cases=1):
+        self.kind = setuphold.KINDS["setup_rising"]
+        self.pin = "A"
+        self.cases = setuphold.cases(description(), "A", "setup_rising") * cases
+        self.limits = limits
+        self.zero = {}
+
+    def run(self, case, segment, load, move):
+        if not setuphold.within_reach(self.kind, segment, move):
+            raise setuphold.OutOfReach("out of reach")
+        # the entry falls one for one as the stage before lags
+        return setuphold.Outcome(move <= self.limits[load], 1e-9 - move, 0.5)
+
+
+@pytest.mark.parametrize("limits", [{LOADS[0]: 4e-9, LOADS[1]: 2e-9}, {LOADS[0]: 2e-9, LOADS[1]: 4e-9}])
+def test_search_takes_the_largest_entry_in_either_order(limits):
+    found = Scripted(limits).search(SEGMENT, LOADS, 7)
+    decider = min(limits, key=limits.get)
+    assert found.load == decider
+    assert 1e-9 - limits[decider] <= found.entry < 1e-9 - limits[decider] + found.step
+    assert found.step == pytest.approx(2.5 * SEGMENT / 128)
+
+
+def test_search_that_never_fails_is_an_error():
+    with pytest.raises(CharError, match="whole search"):
+        Scripted({LOADS[0]: 1.0, LOADS[1]: 1.0}).search(SEGMENT, LOADS, 7)
+
+
+def test_check_needs_every_load_at_the_entry():
+    family = Scripted({LOADS[0]: 4e-9, LOADS[1]: 2e-9})
+    assert family.check(1e-9 - 2e-9, SEGMENT, LOADS, 7)[0] == ""
+    assert "fails at its entry" in family.check(1e-9 - 3e-9, SEGMENT, LOADS, 7)[0]
+    assert "still works" in family.check(1e-9 - 1e-9, SEGMENT, LOADS, 7)[0]
+
+
+def test_entry_the_drive_cannot_place_is_a_miss():
+    family = Scripted({LOADS[0]: 4e-9, LOADS[1]: 2e-9})
+    problem, _ = family.check(1e-9 - 3.2 * SEGMENT, SEGMENT, LOADS, 7)
+    assert "cannot move" in problem or "out of reach" in problem
+
+
+# the Liberty tables
+
+def test_typical_liberty_has_every_entry_of_the_buffer():
+    written = typical_entries()
+    assert set(written) == set(characterise.constraint_families(description()))
+
+
+def test_liberty_without_constraints_is_refused(tmp_path):
+    text = re.sub(r"      timing \(\) \{\n        related_pin : \"VCLK\";\n        timing_type : (setup|hold)_\w+;"
+                  r".*?\n      \}\n", "", TYPICAL.read_text(), flags=re.DOTALL)
+    assert "timing_type : setup" not in text and "cell_rise" in text
+    library = typical_library(text)
+    assert bench.entries(library, CELL, liberty.read_thresholds(library), SEGMENT) == {}
+    with pytest.raises(CharError, match="has no"):
+        bench.check_cell(CELL, description(), list(description()["ports"]), {}, [], tmp_path, TYP.vdd,
+                         liberty.read_thresholds(library), SETTINGS)
+
+
+SETUP_TABLE = re.compile(r'(timing_type : setup_rising;\s*rise_constraint \(\w+\) \{\s*index_1 \(")([^"]*)'
+                         r'("\);\s*values \(")([^"]*)(")')
+
+
+def edit_setup_table(index=None, values=None):
+    """The typical Liberty with the first setup table's index or values rewritten."""
+    def rewrite(found):
+        return (found[1] + (index(found[2]) if index else found[2]) + found[3]
+                + (values(found[4]) if values else found[4]) + found[5])
+    text, count = SETUP_TABLE.subn(rewrite, TYPICAL.read_text(), count=1)
+    assert count == 1 and text != TYPICAL.read_text()
+    return text
+
+
+def second(values):
+    return [value.strip() for value in values.split(",")][1]
+
+
+@pytest.mark.parametrize("text, message", [
+    (lambda: edit_setup_table(values=lambda values: values.replace(second(values), second(values)[:3] + "#")),
+     "numbers"),
+    (lambda: edit_setup_table(values=lambda values: values.split(",", 1)[1]), "fit"),
+    (lambda: edit_setup_table(index=lambda index: index.replace("1.5", "1.6")), "no entry"),
+    (lambda: TYPICAL.read_text().replace("cell (ecrl_buf_1)", "cell (ecrl_buf_2)"), "no cell"),
+])
+def test_garbled_constraint_tables_are_errors(text, message):
+    with pytest.raises(CharError, match=message):
+        typical_entries(text())
+
+
+def test_index_just_off_the_nominal_segment_is_an_error():
+    assert typical_entries(edit_setup_table(index=lambda index: index.replace("1.5", "1.500001")))
+    with pytest.raises(CharError, match="no entry"):
+        typical_entries(edit_setup_table(index=lambda index: index.replace("1.5", "1.50001")))
+
+
+def test_bench_error_prints_no_figure(tmp_path):
+    environment = dict(os.environ, SIGNOFF_CORNER="nokit", SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.2",
+                       SIGNOFF_HEADER=str(tmp_path / "header.spice"), SIGNOFF_NETLIST=str(NETLIST),
+                       PYTHONPATH=str(ROOT))
+    done = subprocess.run([sys.executable, "benches/constraints.py"], cwd=ROOT, env=environment,
+                          capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "misses" not in done.stdout and "no corner nokit" in done.stderr
+
+
+# simulated
+
+def preamble(corner=TYP, netlist=NETLIST):
+    return decks.header(CELL, "test", corner, netlist, {})
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("factor", [1, 2, 0.5])
+def test_setup_of_a_moved_by_a_factor_of_two_is_caught(tmp_path, factor):
+    # setup_rising of A at typ and 2.5 ns is about -2.39 ns, some 49 bisection steps of 48.8 ps
+    entry = typical_entries()["A", "setup_rising"]
+    assert abs(entry) > 20 * 2.5 * SEGMENT / 2 ** SETTINGS.bisection_steps
+    with setuphold.Family(CELL, description(), list(description()["ports"]), "A", "setup_rising", preamble(),
+                          tmp_path, TYP.vdd, liberty.read_thresholds(typical_library())) as family:
+        problem, _ = family.check(entry * factor, SEGMENT, LOADS, SETTINGS.bisection_steps)
+    assert (problem == "") == (factor == 1), problem
+
+
+@pytest.mark.ngspice
+def test_ngspice_failure_is_an_error(tmp_path):
+    broken = tmp_path / "broken.spice"
+    broken.write_text(NETLIST.read_text().replace("sg13_lv_nmos", "nokit_nmos"))
+    with pytest.raises(CharError):
+        with setuphold.Family(CELL, description(), list(description()["ports"]), "A", "hold_rising",
+                              preamble(netlist=broken), tmp_path / "run", TYP.vdd,
+                              liberty.read_thresholds(typical_library())) as family:
+            family.search(SEGMENT, LOADS, 7)
+
+
+def sweep(folder, lags, load):
+    """Levels of Y and Y_N at the end of the hold, and A's half-way time, for each lag of the stage before."""
+    text = string.Template((CASES / "setup_a.sp").read_text()).substitute(
+        models=ngspice.kit_ngspice() / "models", netlist=NETLIST, process=TYP.process, temp=f"{TYP.temp:g}",
+        vdd=f"{TYP.vdd:g}", half=f"{TYP.vdd / 2:g}", load=f"{load:g}", lags=" ".join(f"{lag:g}" for lag in lags))
+    ngspice.run_deck(text, folder, [])
+    printed = (folder / "deck.out").read_text()
+    runs, current = [], {}
+    for name, value in re.findall(r"(?m)^(y_end|y_n_end|a_half|lag)\s*=\s*(\S+)", printed):
+        current[name] = float(value)
+        if name == "lag":
+            runs.append(current)
+            current = {}
+    assert len(runs) == len(lags)
+    return runs
+
+
+@pytest.mark.ngspice
+def test_setup_of_a_against_a_hand_built_sweep(tmp_path):
+    """The stage before lags in 25 ps steps on a deck written apart from the characteriser's,
+    and the typical entry must lie between the last lag that works and the first that fails."""
+    entry = typical_entries()["A", "setup_rising"]
+    step = 2.5 * SEGMENT / 2 ** SETTINGS.bisection_steps
+    lags = [4.25e-9 + 25e-12 * index for index in range(19)]
+    runs = sweep(tmp_path, lags, 40e-15)
+    setup = [13.75e-9 - run["a_half"] for run in runs]
+    working = [works({"Y": run["y_end"], "Y_N": run["y_n_end"]}, {"Y": 1, "Y_N": 0}, TYP.vdd) for run in runs]
+    assert working[0] and not working[-1]
+    first_failing = working.index(False)
+    assert all(working[:first_failing]) and not any(working[first_failing:])
+    print(f"setup of A at typ, 2.5 ns, 40 fF: works at {setup[first_failing - 1] * 1e9:.3f} ns, fails at"
+          f" {setup[first_failing] * 1e9:.3f} ns; Liberty {entry * 1e9:.3f} ns")
+    assert setup[first_failing] < entry <= setup[first_failing - 1] + step
