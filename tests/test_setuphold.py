@@ -248,3 +248,47 @@ def test_setup_of_a_against_a_hand_built_sweep(tmp_path):
     print(f"setup of A at typ, 2.5 ns, 40 fF: works at {setup[first_failing - 1] * 1e9:.3f} ns, fails at"
           f" {setup[first_failing] * 1e9:.3f} ns; Liberty {entry * 1e9:.3f} ns")
     assert setup[first_failing] < entry <= setup[first_failing - 1] + step
+
+
+class GivesUp:
+    """A session whose first `failures` transients give up on their time step."""
+
+    def __init__(self, failures):
+        self.failures = failures
+        self.steps = []
+
+    def transient(self, parameters, stop, step, measures):
+        self.steps.append(step)
+        if len(self.steps) <= self.failures:
+            raise ngspice.StepError("timestep too small")
+        return {"level_y": TYP.vdd, "level_y_n": 0.0, "data": 12e-9, "peak": TYP.vdd}
+
+
+@pytest.mark.parametrize("failures, runs", [(0, 1), (1, 2)])
+def test_transient_that_gives_up_runs_once_more_with_a_shorter_step(failures, runs):
+    family = setuphold.Family.__new__(setuphold.Family)
+    family.kind, family.pin, family.vdd = setuphold.KINDS["setup_rising"], "A", TYP.vdd
+    family.thresholds = liberty.read_thresholds(typical_library())
+    family.session = GivesUp(failures)
+    (case,) = setuphold.cases(description(), "A", "setup_rising")
+    assert family.run(case, SEGMENT, LOADS[0], 0.0).works
+    assert family.session.steps == [setuphold.STEP_SHARE * SEGMENT, setuphold.STEP_SHARE / 4 * SEGMENT][:runs]
+
+
+def test_second_give_up_is_an_error():
+    family = setuphold.Family.__new__(setuphold.Family)
+    family.kind, family.pin, family.vdd = setuphold.KINDS["setup_rising"], "A", TYP.vdd
+    family.thresholds = liberty.read_thresholds(typical_library())
+    family.session = GivesUp(2)
+    (case,) = setuphold.cases(description(), "A", "setup_rising")
+    with pytest.raises(CharError, match="timestep"):
+        family.run(case, SEGMENT, LOADS[0], 0.0)
+
+
+def test_session_reports_a_step_that_gives_up(tmp_path):
+    printed = "doAnalyses: TRAN:  Timestep too small; time = 2.3e-08\nlevel_y = 1.2\n"
+    session = ngspice.Session.__new__(ngspice.Session)
+    session.folder, session.transients = tmp_path, 0
+    session.send = lambda commands: printed
+    with pytest.raises(ngspice.StepError):
+        session.transient({"seg": 1e-9}, 1e-8, 1e-11, ["meas tran level_y find v(y) at=1e-9"])

@@ -273,6 +273,7 @@ def characterise(root: Path, cells: list[str], corners: list[Corner], settings: 
         raise CharError("\n".join(problems))
     usage = {"decks": len(jobs) + len(families), "searches": len(families),
              "transients": sum(transients for _, _, transients in searched),
+             "search_seconds": sum(seconds for _, seconds, _ in searched),
              "cpu_seconds": sum(seconds for _, seconds in outcomes) + sum(seconds for _, seconds, _ in searched)}
     return results, usage
 

@@ -102,6 +102,10 @@ def run_deck(text: str, folder: Path, names: list[str]) -> tuple[dict[str, float
 PROMPT = re.compile(r"^ngspice \d+ -> ")
 
 
+class StepError(CharError):
+    pass
+
+
 class Session:
     """One ngspice process in pipe mode, so that a search can run many transients on one deck
     and choose each next one from the last."""
@@ -152,6 +156,8 @@ class Session:
         commands += measures + ["destroy all"]
         self.transients += 1
         printed = self.send(commands)
+        if "timestep too small" in printed.lower():
+            raise StepError(f"{self.folder}, transient {self.transients}: timestep too small")
         names = [measure.split()[2] for measure in measures]
         try:
             return read_measures(printed, names)

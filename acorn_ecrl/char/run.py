@@ -44,6 +44,7 @@ def characterise_library(root: Path, cells: list[str], corner_names: list[str] |
     for result in results:
         lines += result.report
     lines.append(f"characterised {len(cells)} cells at {len(corners)} corners: {usage['decks']} decks"
-                 f" ({usage['searches']} of them setup and hold searches, {usage['transients']} transients),"
-                 f" {usage['cpu_seconds']:.1f} CPU seconds, {time.monotonic() - start:.1f} s wall")
+                 f" ({usage['searches']} of them setup and hold searches of {usage['transients']} transients),"
+                 f" {usage['cpu_seconds']:.1f} CPU seconds ({usage['search_seconds']:.1f} in the searches),"
+                 f" {time.monotonic() - start:.1f} s wall")
     return lines

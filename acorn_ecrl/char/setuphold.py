@@ -8,7 +8,7 @@ from pathlib import Path
 from . import CharError
 from .constraints import bisect, judge, works, worst
 from .decks import DATA_EDGE, instance
-from .ngspice import Session
+from .ngspice import Session, StepError
 from .settings import Thresholds
 
 # the stage that drives every input pair, one phase ahead
@@ -16,7 +16,7 @@ DRIVER = "ecrl_buf_1"
 # end of the hold that is judged, in segments
 JUDGE = 7.0
 # time step, and how close a placed data edge must come to its entry, as shares of the segment
-STEP_SHARE = 0.02
+STEP_SHARE = 0.04
 PLACED = 0.001
 
 
@@ -231,7 +231,12 @@ class Family:
             stop = (JUDGE + 1.01) * segment
         else:
             stop = (JUDGE + 0.01) * segment
-        values = self.session.transient(parameters, stop, STEP_SHARE * segment, measures)
+        # A breakpoint of the moved clock can land where the long step gives up; that
+        # transient runs again with a quarter of the step.
+        try:
+            values = self.session.transient(parameters, stop, STEP_SHARE * segment, measures)
+        except StepError:
+            values = self.session.transient(parameters, stop, STEP_SHARE / 4 * segment, measures)
 
         levels = {output: values[f"level_{output.lower()}"] for output, _ in case.expected}
         data = (8 * segment - move + self.thresholds.delay("rise") * segment) if ideal else values["data"]
