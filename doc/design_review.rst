@@ -60,7 +60,8 @@ Review of the plan
      - Budgets in core-minutes, 5 x 4 grids, 7 bisection steps, one process per arc family.
        Each landing records the wall time of every .ci/run step.
      - the closing note of each landing; ``make lib`` prints the deck count and CPU seconds
-       (10 decks, about 60 CPU seconds for ecrl_buf_1 at typ and slow)
+       (for ecrl_buf_1 at typ and slow, 10 arc decks of about 46 CPU seconds and 12 setup and
+       hold searches of 47 to 59 CPU seconds, 3 workers)
    * - R6
      - Metal1 follow-pins alone leave each VDD rail in its own NWell band, so LVS of a block
        fails and the extracted rails are unpowered.
@@ -207,8 +208,8 @@ the plan before this landing, and the locked specification carries the rows.
      - high
      - Setup and hold on every data input of every clocked cell, both edges of a static
        input held to the low clock; our own constraint bench checks each entry.
-     - ``plan:char:constraints``, ``ecrl:spec:constraint_misses``, ``plan:cell:cmos2ecrl_1``;
-       the definition in tests/test_constraints.py
+     - the constraint bench, row constraint_misses (no miss at typ and slow for ecrl_buf_1);
+       ``plan:cell:cmos2ecrl_1``; the definition in tests/test_constraints.py
    * - S3
      - A residue of 0.45 to 0.7 V lets only one of two 50% falling arcs exist at each load.
      - high
@@ -241,7 +242,7 @@ Verilog simulator. Each finding changed what the characteriser builds.
        steps, whichever is larger; working means both outputs end the hold within 0.1 of the
        peak of their rails (doc/timing_model.rst).
      - tests/test_constraints.py (negative, positive and near-zero entries, both orders); the
-       bench itself is ``ecrl:spec:constraint_misses``
+       constraint bench, row constraint_misses; ``test_setup_of_a_moved_by_a_factor_of_two_is_caught``
    * - D2
      - A characteriser driving the side inputs as a pipeline does (falling in the hold) gives
        a falling delay 9 to 35% shorter than signoff's static re-simulation.
@@ -311,7 +312,10 @@ not run. Cases that held are listed too.
      - The data arc stays the swap of a legal pair, which is how signoff would drive it. The
        constraint bench takes the late input from 0/0 with the clock rising and must bound
        the old output's peak.
-     - ``plan:char:constraints``, ``ecrl:spec:constraint_misses``
+     - the setup searches and the constraint bench start the late input from 0/0 with the clock
+       rising and print the old output's peak at the entry: 0.97 to 1.00 of the peak at typ, 0.66
+       to 1.00 at slow (``make views`` of the constraints landing), bench figure ``old_peak``. No
+       row limits it (Timing model, Constraints).
    * - T4
      - The moving-input drive of the D2 test pulls the inputs to 0 V, while a stage before
        only recovers to its residue (0.30 to 0.59 of the peak). In a real ring the falling
@@ -320,7 +324,9 @@ not run. Cases that held are listed too.
      - doc/timing_model.rst no longer calls that drive a pipeline's. The test keeps it, since
        it is there to show that a change of drive is seen. The constraint bench will drive
        the cell from a real stage.
-     - ``test_pipeline_drive_moves_the_recovery_delay``; ``plan:char:constraints``
+     - ``test_pipeline_drive_moves_the_recovery_delay``; the constraint searches and bench drive
+       every pair from an extracted ecrl_buf_1 one phase ahead, except the early rising input of
+       ``hold_falling`` (Timing model, Constraints); ``test_setup_of_a_against_a_hand_built_sweep``
    * - T5
      - Clock arcs against the ring at 100 and 166 MHz, typ and slow, 1.5 to 40 fF: rise delay
        -2.5 to +1.3% of the table, fall delay -5 to +1%, fall slew within 2%, residue equal,

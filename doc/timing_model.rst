@@ -207,7 +207,8 @@ ps with the moving inputs, 22% shorter, which signoff's 5% would not accept. The
 is also the higher one, so the residue check is made on the safe side. That drive is harsher
 than a real one, since the stage before only recovers to its residue: in a ring of four the
 falling delay was 2 to 5% below the table at typ and slow (design review T4). The chain benches
-(doc/chain.rst) drive each stage from a real one, and the constraint bench will too.
+(doc/chain.rst) drive each stage from a real one, and so do the constraint searches and bench
+(see Constraints).
 
 Pin capacitance
 ---------------
@@ -250,35 +251,190 @@ after the clock has fallen (hold to the falling clock), and may fall only once t
 is over (hold to the rising clock). A static input, such as A of cmos2ecrl_1, drives both
 trees through its inverter, so both of its edges are held to the low clock.
 
-A cell works when both outputs end the hold within 0.1 of the peak of their rails. An entry is
-right when the cell works at it and fails once the data edge moves toward the failing side by
-30% of the entry or two bisection steps, whichever is larger. Entries may be negative, because
-a stage is open while its clock is high: on the extracted ecrl_buf_1 a rising A may reach 50%
-up to about 2.5 ns after the clock's 50% point at typ with 10 fF. The hold of a falling input
-is close to zero, below anything that 30% alone could resolve, which is why two steps are the
-floor. Setup and hold are both written so that a smaller entry brings the data edge closer to
-the clock, so the disturbed entry is always the smaller one, and the entry of a point measured
-in several side states is the largest. acorn_ecrl/char/constraints.py holds this definition
-and tests/test_constraints.py its cases.
+.. list-table::
+   :header-rows: 1
 
-The Liberty of ecrl_buf_1 has no setup or hold yet. They come with the constraint bench, which
-checks every entry at typ and slow (row constraint_misses), and until then both stand on
-signoff/pending.
+   * - Liberty group on the input pin
+     - Table
+     - Data edge
+     - Clock edge, index_1
+     - Entry
+   * - ``setup_rising``
+     - ``rise_constraint``
+     - rising, 50%
+     - rising, 50%, ecrl_clock_rise_5
+     - clock crossing minus data crossing
+   * - ``hold_rising``
+     - ``fall_constraint``
+     - falling, 80%
+     - rising, 50%, ecrl_clock_rise_5
+     - data crossing minus clock crossing
+   * - ``hold_falling``
+     - ``rise_constraint``
+     - rising, 50%
+     - falling, 80%, ecrl_clock_fall_5
+     - data crossing minus clock crossing
+
+Each table has five entries, one for each segment of the grid, indexed by the clock's
+transition by the thresholds of its own edge, as the delay tables are. Crossings are taken at
+the header's delay thresholds. A cell works when both outputs end the hold within 0.1 of the
+peak of their rails. An entry is right when the cell works at it and fails once the data edge
+moves toward the failing side by 30% of the entry or two bisection steps, whichever is larger.
+Setup and hold are both written so that a smaller entry brings the data edge closer to the
+clock, so the failing side is always the smaller one. acorn_ecrl/char/constraints.py holds
+this definition and tests/test_constraints.py its cases.
+
+Drive
+~~~~~
+
+The cell is driven as a pipeline drives it. Every input pair comes from an extracted ecrl_buf_1
+on its own trapezoid one quarter period ahead, whose inputs switch in the middle of its wait.
+Its outputs rise with its clock and recover to their residue, and its tree pulls the residue to
+0 V once its next value arrives. The transient runs one period of the other value and then the
+measured period, whose hold is judged. Both outputs carry the load, and the other pairs sit in
+every side state in which the tested pin decides the output (for ecrl_and2_1, A only counts
+with B high). To move the data edge, the stage before moves its clock in the measured period.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kind
+     - What moves
+     - Search (segments)
+   * - ``setup_rising``
+     - the stage before's whole pulse, later. The pair sits at 0/0 while the clock rises and the
+       late input then comes up from 0 V.
+     - 0 to 2.5
+   * - ``hold_rising``
+     - the stage before's fall, earlier, until its hold is gone, then its whole pulse. It takes its
+       next value, the other one, as soon as its clock is down.
+     - 0 to 2
+   * - ``hold_falling``
+     - a straight edge over one segment from 0 V, earlier, into the hold before
+     - 0 to 3
+
+A rising input that comes too early cannot come from a real stage. Its clock would have to fall
+early too, which takes the other rail of the same pair down inside the hold that is judged, and
+the search would find that rail's hold instead. ``hold_falling`` therefore drives the tested pin
+with an ideal edge while its partner still comes from the stage before.
+
+The search is a bisection of 7 steps over the range above (a step of 48.8 ps for a setup at the
+2.5 ns segment) for each side state and for loads of 1 and 40 fF. The entry is the largest. A
+side state and load that still works at the far end of the range counts with the entry found
+there, and a point where none fails is an error. Each pin and kind is one ngspice process in pipe mode, which the
+search drives one transient at a time, in its own folder under
+build/char/CELL/CORNER/KIND_PIN. The time step is a 25th of the segment. When ngspice gives
+up on the step at a corner of the moved clock, that transient runs again with a quarter of it.
+
+Figures
+~~~~~~~
+
+The figures below are those of the Liberty that ``make views`` wrote for this landing (the report
+of ``acorn-ecrl char --all --workers 3``), ecrl_buf_1 at the 2.5 ns segment.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Kind
+     - typ (ns)
+     - slow (ns)
+     - Decided at
+   * - A
+     - ``setup_rising``
+     - -2.389
+     - -1.852
+     - 40 fF
+   * - A_N
+     - ``setup_rising``
+     - -2.542
+     - -2.088
+     - 40 fF
+   * - A
+     - ``hold_rising``
+     - -0.060
+     - 0.346
+     - 40 fF
+   * - A_N
+     - ``hold_rising``
+     - -0.534
+     - -0.092
+     - 40 fF
+   * - A
+     - ``hold_falling``
+     - -0.559
+     - -0.617
+     - 1 fF
+   * - A_N
+     - ``hold_falling``
+     - -0.559
+     - -0.617
+     - 1 fF
+
+A setup is negative because a stage is open while its clock is high. At typ a rising A may reach
+50% up to 2.39 ns after VCLK's 50% point, 1.14 ns into the hold, and still pull the outputs over
+by its end. In a ring at 100 MHz the data reaches 50% about 2.1 ns before that point, so the
+margin is some 4.5 ns. The hold to the rising clock says how long a falling input must stay up.
+At slow A must stay above 80% until 0.35 ns after VCLK's 50% point, because with A high P2, the
+narrower PMOS, has to lift Y. A_N, whose rise is helped by the wider P1, may leave
+earlier. The residue that a real stage leaves keeps the tree conducting for a while, which is
+why these entries are short. Over the grid, setups run from -0.61 ns (slow, 1.5 ns segment) to
+-12.5 ns (typ, 10 ns segment), ``hold_rising`` from 0.43 to -4.70 ns and ``hold_falling`` from
+-0.34 to -2.47 ns.
+
+Two levels are printed beside the entries, and no row of the specification limits them:
+
+- The old output's peak at the setup entry. While the late input is still at 0 V, the output that
+  was high in the period before rises with the clock, and the late input then pulls it down. At
+  the setup entries it reaches 0.97 to 1.00 of the peak at typ and 0.66 to 1.00 at slow before it
+  falls. The stage after evaluates in this hold and sees both of its inputs high until the old
+  output has come down.
+- The low output's peak in the recovery at the ``hold_falling`` entry. The definition judges the
+  end of the hold, so a rising input may arrive as early as the end of the hold. It then flips
+  the stage while its clock falls, and the output that ended the hold low rises to 0.63 to 0.85 of
+  the peak at typ (0.44 to 0.85 at slow) while the stage after is still in its hold. A pipeline
+  whose inputs rise in the wait is far from this, but a stage fed near its ``hold_falling`` entry
+  must be checked with the stage after it, as the chain benches do.
+
+The constraint bench (``constraints`` in signoff/ecrl.toml, benches/constraints.py) checks
+every entry of the corner's Liberty at the 2.5 ns segment on the netlists that signoff supplies,
+at the entry and moved, both loads and every side state, and prints ``misses``. It places the
+data edge by moving the stage before, measuring where the edge landed and moving again by the
+difference. The edge lands a few picoseconds off where the time steps fall differently, so the
+entry is tried within 0.4% of the segment on its working side and the moved entry within as
+much on its failing side. An entry that the drive cannot place is a miss. Run on all five
+segments instead of the 2.5 ns one, every entry of ecrl_buf_1 at typ and slow behaved (60 of
+60, a run from a scratch script on this landing's Liberty). A
+Liberty with no setup or hold, a cell of ``library.cells`` that the Liberty or the netlist
+lacks, and any ngspice failure stop the bench with no figure. It also prints the two levels above
+as ``old_peak`` and ``recovery_low_peak``. Row constraint_misses held at typ and slow with no
+miss (``signoff run``, this landing).
+
+``test_setup_of_a_against_a_hand_built_sweep`` compares the setup of A with a deck written by
+hand (tests/cases/constraints/setup_a.sp), which lags the stage before in 25 ps steps at typ,
+2.5 ns and 40 fF. A works at -2.370 ns and fails at -2.395 ns there, and the Liberty's -2.389 ns
+lies between. ``test_setup_of_a_moved_by_a_factor_of_two_is_caught`` halves and doubles the
+same entry, and the bench's check finds both.
+
+The searches add 12 processes and about 1080 transients for ecrl_buf_1 at two corners, 47 to
+59 CPU seconds, to the 10 decks and about 46 CPU seconds of the arcs (3 workers).
 
 What signoff checks
 -------------------
 
 With data moving only while the clock is low, signoff simulates the rising arcs from VCLK and
 the input capacitance, and lists the data arcs and the falling arcs from VCLK as not simulated.
-The steps after a recovery are marked ``?`` and not compared, because the output then holds its
-residue, and signoff says so in its notes. Our own tests stand in for what it leaves:
+It does not simulate setup and hold once ``vectors`` are given, so the constraint bench stands
+in for it. The steps after a recovery are marked ``?`` and not compared, because the output then
+holds its residue, and signoff says so in its notes. Our own tests stand in for what it leaves:
 tests/test_char_second.py simulates the data arcs, the falling arc, the residue and the output
 capacitance a second way and compares them with the typical Liberty.
 
 The Verilog delays are the typical Liberty's entries at the 100 MHz segment and 4 fF, the
 ``[nominal]`` point of tech/char.toml. With them (Icarus Verilog ``-gspecify``), the crossed
-ring toggles with no miss at a 2.5 ns quarter. The Liberty has no power or leakage groups yet.
-They come with the energy study.
+ring toggles with no miss at a 2.5 ns quarter. The models carry no timing checks, since the
+generator skips the setup and hold groups of the Liberty and signoff's liberty check asks for
+none. The Liberty has no power or leakage groups yet. They come with the energy study.
 
 Power-up is not judged. The run of ``vectors`` starts in a hold, and in the ring of
 doc/chain.rst stage 1 ends its first hold with Y at 0.39 (typ) to 0.43 (slow) of the peak,

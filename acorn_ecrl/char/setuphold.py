@@ -15,9 +15,9 @@ from .settings import Thresholds
 DRIVER = "ecrl_buf_1"
 # end of the hold that is judged, in segments
 JUDGE = 7.0
-# time step, and how close a placed data edge must come to its entry, as shares of the segment
+# time step, and the window in which a placed data edge must land, as shares of the segment
 STEP_SHARE = 0.04
-PLACED = 0.001
+PLACED = 0.004
 
 
 @dataclass(frozen=True)
@@ -130,9 +130,10 @@ def body(cell: str, description: dict, driver_ports: list[str], pin: str, kind: 
     """The cell on a trapezoid clock with its input pairs driven by real stages one phase ahead.
 
     The tested pair's stage moves its clock: later for a setup, and for the hold of a falling
-    input first an earlier fall, then, once its hold is gone, the whole pulse earlier. A rising input that comes too early cannot come from a stage whose clock
-    still carries the other rail down, so in hold_falling the tested pin is a straight edge
-    over one segment, like a stage output following its clock."""
+    input first an earlier fall, then, once its hold is gone, the whole pulse earlier. A rising
+    input that comes too early cannot come from a stage whose clock still carries the other
+    rail down, so in hold_falling the tested pin is a straight edge over one segment, like a
+    stage output following its clock."""
     found = pairs(description)
     tested = next(pair for pair in found if pin in pair)
     ideal = kind == "hold_falling"
@@ -271,22 +272,28 @@ class Family:
         outcome, _, load, case, _ = next(item for item in found if item[0].entry == entry)
         return Found(segment, entry, end / 2 ** steps, load, case.side, outcome.peak, wholes)
 
-    def place(self, case: Case, segment: float, load: float, target: float) -> Outcome:
-        """A run with the data edge at the entry `target`. The stage before is moved by the
-        difference from its normal place, then once more by what remains."""
+    def place(self, case: Case, segment: float, load: float, target: float, side: int) -> Outcome:
+        """A run with the data edge within PLACED of the entry `target`, on its working side
+        (side 1) or its failing side (side -1).
+
+        The stage before is moved by the difference from its normal place and then by what
+        remains. The edge moves with the stage before one for one, but by a few picoseconds
+        more or less where the time steps fall differently, so the later corrections are
+        halved to keep them from swinging over the window."""
+        window = PLACED * segment
+        aim = target + side * window / 2
         if self.kind.name == "hold_falling":
             zero = (8 + self.thresholds.delay("rise")) * segment - self.clock_time(segment)
-            return self.run(case, segment, load, zero - target)
+            return self.run(case, segment, load, zero - aim)
         key = (case, segment, load)
         if key not in self.zero:
             self.zero[key] = self.run(case, segment, load, 0.0).entry
-        move = self.zero[key] - target
-        tolerance = PLACED * segment
-        for _ in range(4):
+        move = self.zero[key] - aim
+        for attempt in range(8):
             outcome = self.run(case, segment, load, move)
-            if abs(outcome.entry - target) <= tolerance:
+            if abs(outcome.entry - aim) <= window / 2:
                 return outcome
-            move += outcome.entry - target
+            move += (outcome.entry - aim) * (1 if attempt < 2 else 0.5)
         raise CharError(f"{self.kind.name} of {self.pin}: the data edge does not settle at {target * 1e9:.4g} ns")
 
     def check(self, entry: float, segment: float, loads: list[float], steps: int) -> tuple[str, list[Outcome]]:
@@ -296,8 +303,10 @@ class Family:
         step = self.kind.search * segment / 2 ** steps
         seen: dict[float, list[Outcome]] = {}
 
+        # the entry is tried on its working side and the moved entry on its failing side
         def passes(target):
-            seen[target] = [self.place(case, segment, load, target) for case in self.cases for load in loads]
+            side = 1 if target == entry else -1
+            seen[target] = [self.place(case, segment, load, target, side) for case in self.cases for load in loads]
             return all(outcome.works for outcome in seen[target])
 
         try:
