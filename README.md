@@ -10,7 +10,7 @@ kit's KLayout deck. No kit cell is copied.
 
 | Cell | Function | Area | State |
 |---|---|---|---|
-| ecrl_buf_1 | Y = A, Y_N = !A on VCLK | 1.92 x 7.56 um (14.52 um2) | passes drc, abutment, lvs, pex, lef, original, logic, liberty and arcs at typ and slow, and the chain rows |
+| ecrl_buf_1 | Y = A, Y_N = !A on VCLK | 1.92 x 7.56 um (14.52 um2) | passes drc, abutment, lvs, pex, lef, original, logic, liberty and arcs at typ and slow, and the chain and constraint rows |
 
 The figures come from `signoff run signoff/ecrl.toml`. What is not built or not met yet is
 listed in signoff/pending.
@@ -29,7 +29,7 @@ Energy against the kit is the energy study's (step 7 of the plan), not measured 
 | `make` | installs the package in .venv, builds every cell and view under build/, and runs `signoff run signoff/ecrl.toml` |
 | `make test` | the same build, then pytest and `signoff run signoff/ecrl.toml`; .ci/run calls this |
 | `make drc`, `make lvs`, `make pex` | `signoff run signoff/ecrl.toml --only ...` on freshly built cells |
-| `make lib` | extracts every cell with `signoff extract` and characterises it at typ and slow into build/lib, printing the deck count and CPU seconds |
+| `make lib` | extracts every cell with `signoff extract` and characterises it at typ and slow into build/lib, setup and hold included, printing the deck count and CPU seconds; `WORKERS=N` caps the ngspice runs at once |
 | `make verilog` | writes the Verilog models with delays from the typical Liberty into build/verilog |
 | `make views` | copies the built LEF, Liberty and Verilog over the committed ones |
 | `make rules` | dumps the kit's DRC deck into rules/sg13g2.toml |
