@@ -300,10 +300,10 @@ coordinates). A and B share the 0.96 track, so both pads reach the 0.48 track as
      - 0.40 / 0.13
    * - N1
      - Y_N A STACK VSS
-     - 0.90 / 0.13
+     - 0.75 / 0.13
    * - N2
      - STACK B VSS VSS
-     - 0.90 / 0.13
+     - 0.75 / 0.13
    * - N3
      - Y A_N VSS VSS
      - 0.90 / 0.13
@@ -311,15 +311,45 @@ coordinates). A and B share the 0.96 track, so both pads reach the 0.48 track as
      - Y B_N VSS VSS
      - 0.90 / 0.13
 
-The PMOS pair is that of ecrl_buf_1, for the same reasons. The series stack was swept on the
-schematic in the gate bench (doc/gate.rst) at the slow corner with 40 fF on both outputs. It
-holds both levels from 0.30 um up, the highest low output falls from 0.091 of the peak at
-0.30 um to 0.0066 at 0.90 um, and 1.2 or 1.5 um gain less than 1e-4. We keep 0.90 um, the
-NMOS width of ecrl_buf_1, so that an input of either cell is the same load for the stage
-before, and leave a narrower stack to the energy study. N1 and N2 cannot be wider than 0.90
-um in this drawing: the stacked pads and the cross wire need the room above the row, and the
-generator stops when the cross wire no longer fits under P1. It also refuses N1 and N2 of
-different widths, since they share one diffusion.
+The PMOS pair is that of ecrl_buf_1, for the same reasons. P1 wider than P2 decides the
+power-up only while the two outputs carry similar loads: with 1 fF on Y and 40 fF on Y_N the
+cell settles to Y = 1 at typ and slow, and a block then needs its first legal pair to set it
+(design review A2).
+
+The series stack carries the sizing question, because its gates are the load of the stage
+before. The levels alone would let it be narrow. On the schematic the gate bench
+(doc/gate.rst) at the slow corner with 40 fF on both outputs holds both levels from 0.30 um up,
+and on the extracted cell a 0.45 um stack gave a lowest high of 0.9989 and a highest low of
+0.020. What binds it is the data arc. While VCLK is high the stage is open, and a pair that
+swaps then must pull Y_N down through both NMOS against P1, whose gate (Y) is at 0 V. The
+characteriser's data deck to Y at slow, with the stack width edited in the extracted netlist
+(wiring kept), ends the swap at these levels, the lowest over the grid:
+
+.. list-table::
+   :header-rows: 1
+
+   * - N1 = N2 (um)
+     - Y after a swap, share of the peak
+   * - 0.45
+     - 0.001 (the stage does not flip)
+   * - 0.60
+     - 0.896
+   * - 0.65
+     - 0.975
+   * - 0.70
+     - 0.991
+   * - 0.75
+     - 0.995
+   * - 0.90
+     - 0.999
+
+We draw 0.75 um, one step past the knee, so that mismatch has room before the 0.9 check. The
+generator draws the stack up to 0.95 um, and stops when the cross wire no longer fits under P1.
+It refuses N1 and N2 of different widths, since they share one diffusion, and P1 no wider than
+P2. As A_N and B_N drop together in the hold, Y is kicked to -0.19 of the peak at slow and
+-0.23 at typ (a review run with the 0.90 um stack), against -0.12 for ecrl_buf_1. That kick
+leaks away over a long wait, which is why the rising arcs are also run after one
+(doc/timing_model.rst).
 
 .. list-table::
    :header-rows: 1

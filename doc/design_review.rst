@@ -390,3 +390,85 @@ not run. Cases that held are listed too.
      - holds
      - The fast corner and mismatch must keep the check.
      - the characteriser's residue check; ``test_residue_against_the_characteriser``
+
+Review of ecrl_and2_1
+---------------------
+
+One reader with the requirements of the second cell and the plan worked cases on the extracted
+ecrl_and2_1 (series stack at 0.90 um then), in the gate bench and in the generator, and ran
+``signoff run --only drc,abutment,lvs,pex,lef,logic,liberty,arcs,spec`` on a copy. Every
+evaluation it ran gave the right value. Rows A5 and A6 were found while building the cell, and
+A7 and A8 by the constraint searches. The constraint entries of ecrl_and2_1 and the fast corner were
+not in the reader's copy and were not reviewed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - A1
+     - The series stack stayed at 0.90 um, the buffer's NMOS, while the requirement asks for no
+       more width than the level needs, since those gates load the stage before. At 0.45 um
+       the gate bench still gave 0.99890 and 0.0199 at slow with 40 fF.
+     - medium
+     - The stack is now 0.75 um. It is bound by the data arcs (A5), not by the levels.
+     - doc/cells.rst (ecrl_and2_1); the gate rows; the characteriser's level check
+   * - A2
+     - From all nodes at 0 V with both pairs at 0/0, 1 fF on Y and 40 fF on Y_N, the cell
+       settles to Y = 1 at typ and slow, against the model's IQ = 0, and Y_N sits at 0.155 of
+       the peak for four holds at slow. With the loads swapped it settles to Y = 0.
+     - low
+     - None in the cell. P1 wider than P2 decides power-up only for similar loads on the two
+       outputs, which doc/cells.rst now says. A block reaches a legal state once a legal pair
+       arrives, which startup_periods bounds for the chain.
+     - the reader's power-up decks; row startup_periods
+   * - A3
+     - The generators drew P1 equal to P2 (0.40 and 0.50 um) without an error, which breaks
+       the power-up rule.
+     - low
+     - Both layout scripts refuse P1 no wider than P2.
+     - ``test_equal_pmos_refused`` in tests/test_and2_layout.py
+   * - A4
+     - Y is kicked to -0.19 of the peak (slow, 1 fF) and -0.23 (typ) as A_N and B_N drop
+       together, below the -0.12 of the plan's Power-up section. No harm was seen.
+     - low
+     - Written down in doc/cells.rst. The long wait of A6 covers its effect on the arcs.
+     - the reader's run of signoff's logic vectors
+   * - A5
+     - With a 0.45 um stack the data arc to Y fails at slow: a pair that swaps while VCLK is
+       high must pull Y_N down through the stack against P1 fully on, and Y stayed at -0.02 to
+       0.35 of the peak at every grid point. At 0.60 um it reached 0.896.
+     - high
+     - The stack is 0.75 um (0.995 of the peak at the worst grid point).
+     - the characteriser's level check on the data decks; the sweep in doc/cells.rst
+   * - A6
+     - signoff rebuilt VCLK to Y rise after its own wait of about 11 ns, in which the
+       below-ground kick of A4 leaks away: its slew read 376 ps at slow, 2.5 ns segment, 1 fF,
+       against 346 ps in our table after one segment (-8.1%).
+     - high
+     - The rising clock arcs are run after a wait of one segment and after 20 ns, and each
+       table keeps the slower. The table then gave 379 ps.
+     - signoff arcs; ``test_each_state_runs_after_both_waits``
+   * - A7
+     - The locked "works" judges only the end of the hold, so a rising input at its
+       hold_falling entry may arrive so late that the output that should be low rises to 0.63
+       to 0.85 of the peak (typ, ecrl_buf_1) during the recovery, while the next stage holds.
+     - medium
+     - None in the specification, which we cannot change. The bench prints the peak as
+       ``recovery_low_peak`` and doc/timing_model.rst says what it is; a row for it is a
+       question for the specification's owner.
+     - the constraint bench's figures
+   * - A8
+     - The hold of a rising A or B of ecrl_and2_1 to the falling clock never binds. With the
+       rising input as early as the start of the evaluation, the other input of the series
+       pair, driven by a real stage, has fallen before A_N or B_N lets go, so the stack never
+       conducts, at every segment, load and both corners. The search finds no failing end.
+     - medium
+     - The entry is the end of the search (-4.25 ns at the 2.5 ns segment), the earliest edge a
+       legal pair allows, and the constraint bench counts these four entries as misses. How the
+       Liberty should state a hold that never binds is open, and the row stands on
+       signoff/pending.
+     - the constraint bench (2 misses at typ, 2 at slow); ``test_search_that_never_fails_ends_at_the_search_end``

@@ -111,28 +111,35 @@ lag, and when the file is missing, short or holds anything but numbers.
 
 A pair that reads the wrong value, or no value, is counted by wrong_values even where a level
 row would catch it too, so an inverted or OR-like gate fails its own row. The rows are in
-signoff/ecrl.toml. They stand on signoff/pending until ecrl_and2_1 has a layout, because
-signoff judges a row on the extracted netlist.
+signoff/ecrl.toml, and signoff judges them on the extracted netlists.
 
 Results
 -------
 
-The figures below come from ``signoff sim signoff/ecrl.toml gate --schematic --corner typ``
-and the same with ``--corner slow``, on the schematics of ecrl_buf_1 and ecrl_and2_1 with
-40 fF. There is no extracted ecrl_and2_1 yet, so wiring capacitance is not included.
+The figures below come from ``signoff run signoff/ecrl.toml`` on the extracted cells, with the
+series stack at 0.75 um (doc/cells.rst), and from ``signoff sim ... --schematic`` on the
+schematics as first drawn, with the stack at 0.90 um. There is 40 fF on Y and Y_N.
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
+   * - Netlist, corner
      - high_frac
      - low_frac
      - wrong_values
-   * - typ (tt, 1.20 V, 25 C)
+   * - extracted, typ (tt, 1.20 V, 25 C)
+     - 0.99977
+     - 0.00663
+     - 0
+   * - extracted, slow (ss, 1.08 V, 125 C)
+     - 0.99929
+     - 0.00802
+     - 0
+   * - schematic, typ
      - 0.99979
      - 0.00508
      - 0
-   * - slow (ss, 1.08 V, 125 C)
+   * - schematic, slow
      - 0.99933
      - 0.00659
      - 0
@@ -150,7 +157,7 @@ within 1e-4 of the supply. Run once from a scratch folder, the measures gave 0.9
 Stack width
 -----------
 
-N1 and N2 of ecrl_and2_1 are 0.90 um, as the NMOS of ecrl_buf_1. We swept both together on
+N1 and N2 of ecrl_and2_1 were 0.90 um when we swept both together on
 copies of the typ and slow decks that ``signoff sim ... --schematic`` wrote, with the PMOS
 pair and N3 and N4 as drawn, and read the figures with gate.py. The cell's files were not
 changed. wrong_values was 0 in every run.
@@ -217,13 +224,13 @@ changed. wrong_values was 0 in every run.
 The stack only has to discharge Y_N from its residue while VCLK3 rises, and a narrow stack
 leaves Y_N up and lets Y lag, so pair 11 is the worst case in every run up to 0.75 um. At slow,
 0.30 um is the narrowest width in the sweep that meets both levels, with low_frac only 0.009
-under its limit, and 0.45 um keeps 0.08 of margin. The 0.90 um stack meets both levels with
-wide margin, so it needs no widening for the level that loaded_high asks of the chain. Wider
-stacks gain less than 1e-4 and add gate load on the buffers in front, although at 100 MHz that
-load moved the buffers' high level at the end of hold by less than 1e-4 (0.99978 at slow for
-both 0.90 and 1.50 um). The sweep reads 0.15 um better than 0.20 um at slow, which we have not
-looked into. Note that the ecrl_buf_1 generator refuses NMOS wider than 0.96 um because of
-NW.d, and the gate's layout may have a similar bound.
+under its limit, and 0.45 um keeps 0.08 of margin. Wider stacks gain less than 1e-4 and add
+gate load on the buffers in front, although at 100 MHz that load moved the buffers' high level
+at the end of hold by less than 1e-4 (0.99978 at slow for both 0.90 and 1.50 um). The sweep
+reads 0.15 um better than 0.20 um at slow, which we have not looked into. The levels are
+therefore not what sets the stack. The data arcs are, and doc/cells.rst gives the sweep that
+put it at 0.75 um.
 
-Not run: the extracted gate, mismatch samples, the fast corner, loads other than 40 fF,
-and frequencies other than 100 MHz. The buffers in front were not fed from more buffers.
+Not run: mismatch samples, the fast corner, loads other than 40 fF, frequencies other than
+100 MHz, and the width sweep on the extracted cell. The buffers in front were not fed from
+more buffers.

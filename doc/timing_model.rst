@@ -340,7 +340,8 @@ with an ideal edge while its partner still comes from the stage before.
 The search is a bisection of 7 steps over the range above (a step of 48.8 ps for a setup at the
 2.5 ns segment) for each side state and for loads of 1 and 40 fF. The entry is the largest. A
 side state and load that still works at the far end of the range counts with the entry found
-there, and a point where none fails is an error. Each pin and kind is one ngspice process in pipe mode, which the
+there. Where none fails, the entry is that far end, and the constraint bench counts it as a
+miss, because no move of the edge can make the cell fail. Each pin and kind is one ngspice process in pipe mode, which the
 search drives one transient at a time, in its own folder under
 build/char/CELL/CORNER/KIND_PIN. The time step is a 25th of the segment. When ngspice gives
 up on the step at a corner of the moved clock, that transient runs again with a quarter of it.
@@ -434,6 +435,64 @@ hand (tests/cases/constraints/setup_a.sp), which lags the stage before in 25 ps 
 2.5 ns and 40 fF. A works at -2.370 ns and fails at -2.395 ns there, and the Liberty's -2.389 ns
 lies between. ``test_setup_of_a_moved_by_a_factor_of_two_is_caught`` halves and doubles the
 same entry, and the bench's check finds both.
+
+ecrl_and2_1 has the same kinds on A, A_N, B and B_N, each searched in the side state where
+the pin decides (B = 1 for A and A_N, A = 1 for B and B_N). At the 2.5 ns segment (the same
+run of ``make views``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Kind
+     - typ (ns)
+     - slow (ns)
+   * - A
+     - ``setup_rising``
+     - -0.788
+     - -0.651
+   * - B
+     - ``setup_rising``
+     - -0.775
+     - -0.627
+   * - A_N, B_N
+     - ``setup_rising``
+     - -2.539
+     - -2.084
+   * - A
+     - ``hold_rising``
+     - 0.136
+     - 0.621
+   * - B
+     - ``hold_rising``
+     - 0.407
+     - 0.539
+   * - A_N
+     - ``hold_rising``
+     - -0.495
+     - -0.093
+   * - B_N
+     - ``hold_rising``
+     - -0.651
+     - -0.171
+   * - A, B
+     - ``hold_falling``
+     - -4.250 (end of the search)
+     - -4.250 (end of the search)
+   * - A_N, B_N
+     - ``hold_falling``
+     - -0.559
+     - -0.617
+
+The setup of A is a third of the buffer's, because B comes from a real stage as well and falls
+in the same hold, so a late A finds the series stack half open. For the same reason a rising A
+or B cannot upset the stage at all: with A rising as early as the start of the evaluation (the
+earliest a legal pair allows), B has already fallen by the time A_N lets go, and the stack never
+conducts. No side state and load fails over the whole search, at any segment and at both
+corners, so the entry is the end of the search and the constraint bench counts these four
+entries (A and B, typ and slow) as misses. The row stands on signoff/pending with that reason.
+A hold that never binds is the right physics for the pipeline, and a Liberty form for it (no
+entry, or a conditional one) is an open question of the timing model (design review A8).
 
 The searches add 12 processes and about 1080 transients for ecrl_buf_1 at two corners, 47 to
 59 CPU seconds, to the 10 decks and about 46 CPU seconds of the arcs (3 workers).

@@ -68,3 +68,13 @@ def test_too_wide_series_pair_refused(cells, rules, template):
 def test_width_is_four_sites(cells, rules, template):
     canvas = and2(cells, rules, template)
     assert canvas.width == pytest.approx(4 * template.site_width)
+
+
+@pytest.mark.parametrize("cell", ["ecrl_buf_1", "ecrl_and2_1"])
+@pytest.mark.parametrize("p1, p2", [(0.4, 0.4), (0.45, 0.5), (0.5, 0.45)])
+def test_equal_pmos_refused(cells, rules, template, cell, p1, p2):
+    if p1 > p2:
+        cells[cell].draw(rules, template, widths={"P1": p1, "P2": p2})
+    else:
+        with pytest.raises(LayoutError, match="P1 must be wider than P2"):
+            cells[cell].draw(rules, template, widths={"P1": p1, "P2": p2})

@@ -270,9 +270,12 @@ def test_verilog_delays_off_the_grid_fail(settings, change):
 
 
 def test_liberty_without_cell_fall_fails(tmp_path, settings):
-    text, count = re.subn(r"        cell_fall \(\w+\) \{.*?\n        \}\n", "", TYPICAL.read_text(), count=1,
+    whole = TYPICAL.read_text()
+    start = whole.index(f"cell ({CELL})")
+    tail, count = re.subn(r"        cell_fall \(\w+\) \{.*?\n        \}\n", "", whole[start:], count=1,
                           flags=re.DOTALL)
     assert count == 1
+    text = whole[:start] + tail
     path = tmp_path / "typical.lib"
     path.write_text(text)
     with pytest.raises(CharError):

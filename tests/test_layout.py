@@ -145,9 +145,9 @@ def test_nmos_width_sweep(cells, rules, template, width):
 @pytest.mark.parametrize("width", [round(0.30 + 0.10 * step, 2) for step in range(10)])
 def test_pmos_width_sweep(cells, rules, template, width):
     try:
-        canvas = buffer(cells, rules, template, P1=width, P2=min(width, 0.4))
+        canvas = buffer(cells, rules, template, P1=width, P2=min(round(width - 0.05, 2), 0.4))
     except LayoutError as error:
-        assert "no room" in str(error) or "pSD" in str(error)
+        assert "no room" in str(error) or "pSD" in str(error) or "no contact fits" in str(error)
         return
     assert net_spacing(canvas, "Metal1", rules.value("M1.b")) == []
 

@@ -104,9 +104,17 @@ def test_search_takes_the_largest_entry_in_either_order(limits):
     assert found.step == pytest.approx(2.5 * SEGMENT / 128)
 
 
-def test_search_that_never_fails_is_an_error():
-    with pytest.raises(CharError, match="whole search"):
-        Scripted({LOADS[0]: 1.0, LOADS[1]: 1.0}).search(SEGMENT, LOADS, 7)
+def test_search_that_never_fails_ends_at_the_search_end():
+    found = Scripted({LOADS[0]: 1.0, LOADS[1]: 1.0}).search(SEGMENT, LOADS, 7)
+    assert found.whole == 2
+    assert found.entry == pytest.approx(1e-9 - 2.5 * SEGMENT)
+
+
+def test_search_end_entry_is_a_miss_of_the_check():
+    family = Scripted({LOADS[0]: 1.0, LOADS[1]: 1.0})
+    found = family.search(SEGMENT, LOADS, 7)
+    problem, _ = family.check(found.entry, SEGMENT, LOADS, 7)
+    assert "still works" in problem or "out of reach" in problem
 
 
 def test_check_needs_every_load_at_the_entry():
@@ -145,13 +153,16 @@ SETUP_TABLE = re.compile(r'(timing_type : setup_rising;\s*rise_constraint \(\w+\
 
 
 def edit_setup_table(index=None, values=None):
-    """The typical Liberty with the first setup table's index or values rewritten."""
+    """The typical Liberty with the first setup table of the cell rewritten in its index or values."""
     def rewrite(found):
         return (found[1] + (index(found[2]) if index else found[2]) + found[3]
                 + (values(found[4]) if values else found[4]) + found[5])
-    text, count = SETUP_TABLE.subn(rewrite, TYPICAL.read_text(), count=1)
-    assert count == 1 and text != TYPICAL.read_text()
-    return text
+    # the first table of ecrl_buf_1, whatever cells come before it
+    whole = TYPICAL.read_text()
+    start = whole.index(f"cell ({CELL})")
+    tail, count = SETUP_TABLE.subn(rewrite, whole[start:], count=1)
+    assert count == 1 and tail != whole[start:]
+    return whole[:start] + tail
 
 
 def second(values):

@@ -264,10 +264,9 @@ class Family:
                     continue
                 good, _ = bisect(passes, 0.0, end, steps)
                 found.append((outcomes[good], good, load, case, False))
+        # Where no side state or load fails within the search, the entry is the search's end, the
+        # earliest edge tried. The constraint bench then counts it, since no move can fail it.
         wholes = sum(item[4] for item in found)
-        if wholes == len(found):
-            raise CharError(f"{self.kind.name} of {self.pin} at {segment * 1e9:g} ns: the cell works over the"
-                            f" whole search in every side state and load")
         entry = worst([outcome.entry for outcome, *_ in found])
         outcome, _, load, case, _ = next(item for item in found if item[0].entry == entry)
         return Found(segment, entry, end / 2 ** steps, load, case.side, outcome.peak, wholes)

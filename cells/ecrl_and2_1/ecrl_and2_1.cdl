@@ -6,8 +6,8 @@
 MP1 Y_N Y VCLK VDD sg13_lv_pmos m=1 w=500.00n l=130.00n ng=1
 MP2 Y Y_N VCLK VDD sg13_lv_pmos m=1 w=400.00n l=130.00n ng=1
 * tree on Y_N: N1 in series with N2
-MN1 Y_N A STACK VSS sg13_lv_nmos m=1 w=900.00n l=130.00n ng=1
-MN2 STACK B VSS VSS sg13_lv_nmos m=1 w=900.00n l=130.00n ng=1
+MN1 Y_N A STACK VSS sg13_lv_nmos m=1 w=750.00n l=130.00n ng=1
+MN2 STACK B VSS VSS sg13_lv_nmos m=1 w=750.00n l=130.00n ng=1
 * tree on Y: N3 parallel to N4
 MN3 Y A_N VSS VSS sg13_lv_nmos m=1 w=900.00n l=130.00n ng=1
 MN4 Y B_N VSS VSS sg13_lv_nmos m=1 w=900.00n l=130.00n ng=1

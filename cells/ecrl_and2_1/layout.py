@@ -15,11 +15,13 @@ from acorn_ecrl.layout.primitives import (clock_pin, clock_tap, contact_to_gate,
                                           via_half_width)
 
 # device widths in um; P1 is wider than P2 so that a stage with both inputs low powers up to Y = 0
-WIDTHS = {"P1": 0.50, "P2": 0.40, "N1": 0.90, "N2": 0.90, "N3": 0.90, "N4": 0.90}
+WIDTHS = {"P1": 0.50, "P2": 0.40, "N1": 0.75, "N2": 0.75, "N3": 0.90, "N4": 0.90}
 
 
 def draw(rules, template, widths=None) -> Canvas:
     sizes = dict(WIDTHS, **(widths or {}))
+    if sizes["P1"] <= sizes["P2"]:
+        raise LayoutError("ecrl_and2_1: P1 must be wider than P2, so that the cell powers up to Y = 0")
     if abs(sizes["N1"] - sizes["N2"]) > 1e-9:
         raise LayoutError("ecrl_and2_1: N1 and N2 share their diffusion, so they must be equally wide")
     canvas = Canvas("ecrl_and2_1", 0.0, rules, template)

@@ -20,6 +20,8 @@ UPPER = {"nmos": "N2", "pmos": "P2", "data": "A_N", "output": "Y", "cross": "Y_N
 
 def draw(rules, template, widths=None) -> Canvas:
     sizes = dict(WIDTHS, **(widths or {}))
+    if sizes["P1"] <= sizes["P2"]:
+        raise LayoutError("ecrl_buf_1: P1 must be wider than P2, so that the cell powers up to Y = 0")
     canvas = Canvas("ecrl_buf_1", 0.0, rules, template)
     rule = canvas.rule
     snap_up = template.snap_up

@@ -11,7 +11,7 @@ kit's KLayout deck. No kit cell is copied.
 | Cell | Function | Area | State |
 |---|---|---|---|
 | ecrl_buf_1 | Y = A, Y_N = !A on VCLK | 1.92 x 7.56 um (14.52 um2) | passes drc, abutment, lvs, pex, lef, original, logic, liberty and arcs at typ and slow, and the chain and constraint rows |
-| ecrl_and2_1 | Y = A & B, Y_N = !(A & B) on VCLK | 1.92 x 7.56 um (14.52 um2) | passes drc, abutment, lvs, pex, lef, original, logic, liberty and arcs at typ and slow, and the gate and constraint rows |
+| ecrl_and2_1 | Y = A & B, Y_N = !(A & B) on VCLK | 1.92 x 7.56 um (14.52 um2) | passes drc, abutment, lvs, pex, lef, original, logic, liberty and arcs at typ and slow, and the gate rows; two of its constraint entries miss at each corner (signoff/pending) |
 
 The figures come from `signoff run signoff/ecrl.toml`. What is not built or not met yet is
 listed in signoff/pending.
@@ -24,7 +24,7 @@ listed in signoff/pending.
 | Against the kit | ecrl_and2_1 | sg13g2_and2_1 and sg13g2_nand2_1 |
 |---|---|---|
 | area | 14.52 um2 for Y and Y_N | 9.07 + 7.26 = 16.33 um2 |
-| delay, typ, 10 fF | VCLK to Y rise 0.74 ns (50% to 50%), falling event 0.084 ns (80% to 80%), 2.5 ns clock segment | A to X of sg13g2_and2_1 0.13 ns rise and 0.11 ns fall at 0.097 ns input transition, read from the kit's typical Liberty between its 1 and 23.4 fF columns |
+| delay, typ, 10 fF | VCLK to Y rise 0.74 ns (50% to 50%), VCLK to Y_N rise 0.64 ns, falling event 0.084 ns on Y and 0.066 ns on Y_N (80% to 80%), 2.5 ns clock segment | A to X of sg13g2_and2_1 0.13 ns rise and 0.11 ns fall at 0.097 ns input transition, read from the kit's typical Liberty between its 1 and 23.4 fF columns |
 
 The ECRL delays come from one run of the characteriser's clock decks at 10 fF on the extracted cells
 (10 fF is between the grid's 4 and 12 fF columns). As for the buffer, an ECRL output is
