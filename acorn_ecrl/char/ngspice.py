@@ -73,8 +73,8 @@ def readable_values(text: str) -> dict[str, float]:
     return values
 
 
-def run_deck(text: str, folder: Path, names: list[str]) -> tuple[dict[str, float], float]:
-    """Measures and CPU seconds of one ngspice run in `folder`."""
+def prepare(text: str, folder: Path) -> str:
+    """A fresh run folder with the deck and its .spiceinit; the path of ngspice."""
     ngspice = shutil.which("ngspice")
     if not ngspice:
         raise CharError("ngspice is not on PATH")
@@ -83,6 +83,12 @@ def run_deck(text: str, folder: Path, names: list[str]) -> tuple[dict[str, float
     folder.mkdir(parents=True)
     (folder / "deck.sp").write_text(text)
     (folder / ".spiceinit").write_text(spiceinit())
+    return ngspice
+
+
+def run_deck(text: str, folder: Path, names: list[str]) -> tuple[dict[str, float], float]:
+    """Measures and CPU seconds of one ngspice run in `folder`."""
+    ngspice = prepare(text, folder)
     environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     with open(folder / "deck.out", "w") as output:
         process = subprocess.Popen([ngspice, "-b", "deck.sp"], cwd=folder, stdout=output,
@@ -111,14 +117,7 @@ class Session:
     and choose each next one from the last."""
 
     def __init__(self, text: str, folder: Path):
-        ngspice = shutil.which("ngspice")
-        if not ngspice:
-            raise CharError("ngspice is not on PATH")
-        if folder.exists():
-            shutil.rmtree(folder)
-        folder.mkdir(parents=True)
-        (folder / "deck.sp").write_text(text)
-        (folder / ".spiceinit").write_text(spiceinit())
+        ngspice = prepare(text, folder)
         self.folder = folder
         self.log = open(folder / "deck.out", "w")
         self.batches = 0

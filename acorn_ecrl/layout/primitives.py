@@ -250,6 +250,38 @@ def mos_row(canvas: Canvas, kind: str, x_first: float, y_bottom: float, width: f
     return MosRow(kind, columns, list(terminals), list(gates), activ, length, contacts, strips)
 
 
+def crossing_pitches(canvas: Canvas) -> tuple[float, float]:
+    """The contact-to-gate pitch, and the gate-to-source pitch at which the other half's gate passes
+    the shared source diffusion by Gat.d."""
+    rule = canvas.rule
+    pitch = largest(contact_to_gate(canvas, "n"), contact_to_gate(canvas, "p"))
+    beside = largest(pitch, canvas.template.snap_up(gate_length(canvas, "p") / 2 + rule("Gat.d")
+                                                    + diffusion_half(canvas)))
+    return pitch, beside
+
+
+def centre_columns(canvas: Canvas, centre_least: float) -> tuple:
+    """Sets the width to the fewest sites that leave centre_least either side of the centre, and
+    returns the PMOS columns: drain, own gate, shared source on the centre, the other half's gate."""
+    pitch, beside = crossing_pitches(canvas)
+    site = canvas.template.site_width
+    canvas.width = round(math.ceil(round(2 * centre_least / site, 6)) * site, 6)
+    centre = round(canvas.width / 2, 6)
+    return (round(centre - beside - pitch, 6), round(centre - beside, 6), centre, round(centre + beside, 6))
+
+
+def crossing_frame(canvas: Canvas, columns: tuple):
+    """The frame, with the well tie cut where both PMOS gates and the source diffusion pass under VDD."""
+    rule = canvas.rule
+    template = canvas.template
+    half = diffusion_half(canvas)
+    centre = columns[2]
+    bridge_psd = half + rule("pSD.c")
+    gap_low = smallest(columns[1] - gate_length(canvas, "p") / 2 - rule("Gat.d"), centre - half - rule("Act.b"),
+                       centre - bridge_psd - rule("pSD.d1"))
+    frame(canvas, tie_gaps=[(template.snap_down(gap_low), template.snap_up(canvas.width - gap_low))])
+
+
 def frame(canvas: Canvas, tie_gaps: list | None = None):
     """Rails, ties, the NWell band and the PMOS pSD of both halves.
 

@@ -9,10 +9,10 @@ The series pair sits in the upper half, which has no power-clock tap, because it
 import math
 
 from acorn_ecrl.layout.canvas import Canvas, LayoutError
-from acorn_ecrl.layout.primitives import (clock_pin, clock_tap, contact_to_gate, diffusion_half, frame,
-                                          gate_length, largest, mos_row, pin, poly_contact, poly_pad_half,
-                                          nearest_track, row_limits, smallest, track_after, track_span, via_half_length,
-                                          via_half_width)
+from acorn_ecrl.layout.primitives import (centre_columns, clock_pin, clock_tap, crossing_frame, crossing_pitches,
+                                          diffusion_half, gate_length, largest, mos_row, nearest_track, pin,
+                                          poly_contact, poly_pad_half, row_limits, smallest, track_after,
+                                          track_span, via_half_length, via_half_width)
 
 # device widths in um; P1 is wider than P2 so that a stage with both inputs low powers up to Y = 0
 WIDTHS = {"P1": 0.50, "P2": 0.40, "N1": 0.75, "N2": 0.75, "N3": 0.90, "N4": 0.90}
@@ -26,28 +26,13 @@ def draw(rules, template, widths=None) -> Canvas:
         raise LayoutError("ecrl_and2_1: N1 and N2 share their diffusion, so they must be equally wide")
     canvas = Canvas("ecrl_and2_1", 0.0, rules, template)
     rule = canvas.rule
-    snap_up = template.snap_up
-    length = gate_length(canvas, "p")
-    half = diffusion_half(canvas)
 
-    # columns about the cell centre: PMOS drain, own gate, shared source, the other half's gate
-    pitch = largest(contact_to_gate(canvas, "n"), contact_to_gate(canvas, "p"))
-    beside = largest(pitch, snap_up(length / 2 + rule("Gat.d") + half))
-    series = snap_up(gate_length(canvas, "n") + rule("Gat.b"))
-    edge = rule("Act.b") / 2 + half
     # PMOS drains, the parallel pair about the centre, the series stack right of a drain
-    centre_least = largest(edge + pitch + beside, edge + 2 * pitch, edge + pitch + series - beside)
-    site = template.site_width
-    canvas.width = round(math.ceil(round(2 * centre_least / site, 6)) * site, 6)
-    centre = round(canvas.width / 2, 6)
-    columns = (round(centre - beside - pitch, 6), round(centre - beside, 6), centre, round(centre + beside, 6))
-
-    # well tie cut where both gates and the source diffusion pass under VDD
-    bridge_psd = half + rule("pSD.c")
-    gap_low = smallest(columns[1] - length / 2 - rule("Gat.d"), centre - half - rule("Act.b"),
-                       centre - bridge_psd - rule("pSD.d1"))
-    gap = (template.snap_down(gap_low), snap_up(canvas.width - gap_low))
-    frame(canvas, tie_gaps=[gap])
+    pitch, beside = crossing_pitches(canvas)
+    series = template.snap_up(gate_length(canvas, "n") + rule("Gat.b"))
+    edge = rule("Act.b") / 2 + diffusion_half(canvas)
+    columns = centre_columns(canvas, largest(edge + pitch + beside, edge + 2 * pitch, edge + pitch + series - beside))
+    crossing_frame(canvas, columns)
 
     draw_parallel(canvas, columns, sizes)
     with canvas.turn():

@@ -7,9 +7,10 @@ under the rail in GatPoly to its drive in the other half, so no metal above Meta
 import math
 
 from acorn_ecrl.layout.canvas import Canvas, LayoutError
-from acorn_ecrl.layout.primitives import (clock_pin, clock_tap, contact_to_gate, diffusion_half, frame,
-                                          gate_length, largest, mos_row, pin, poly_contact, poly_pad_half,
-                                          row_limits, smallest, track_after, track_span, via_half_length, via_half_width)
+from acorn_ecrl.layout.primitives import (centre_columns, clock_pin, clock_tap, crossing_frame, crossing_pitches,
+                                          diffusion_half, largest, mos_row, pin, poly_contact, poly_pad_half,
+                                          row_limits, smallest, track_after, track_span, via_half_length,
+                                          via_half_width)
 
 # device widths in um; P1 is wider than P2 so that a stage with both inputs low powers up to Y = 0
 WIDTHS = {"P1": 0.50, "P2": 0.40, "N1": 0.90, "N2": 0.90}
@@ -23,26 +24,11 @@ def draw(rules, template, widths=None) -> Canvas:
     if sizes["P1"] <= sizes["P2"]:
         raise LayoutError("ecrl_buf_1: P1 must be wider than P2, so that the cell powers up to Y = 0")
     canvas = Canvas("ecrl_buf_1", 0.0, rules, template)
-    rule = canvas.rule
-    snap_up = template.snap_up
-    length = gate_length(canvas, "p")
-    half = diffusion_half(canvas)
 
     # columns: drain, gate, shared source on the cell centre, and the other half's gate beside the source
-    pitch = largest(contact_to_gate(canvas, "n"), contact_to_gate(canvas, "p"))
-    beside = largest(pitch, snap_up(length / 2 + rule("Gat.d") + half))
-    centre_least = rule("Act.b") / 2 + half + pitch + beside
-    site = template.site_width
-    canvas.width = round(math.ceil(round(2 * centre_least / site, 6)) * site, 6)
-    centre = round(canvas.width / 2, 6)
-    columns = (round(centre - beside - pitch, 6), round(centre - beside, 6), centre, round(centre + beside, 6))
-
-    # well tie cut where both gates and the source diffusion pass under VDD
-    bridge_psd = half + rule("pSD.c")
-    gap_low = smallest(columns[1] - length / 2 - rule("Gat.d"), centre - half - rule("Act.b"),
-                       centre - bridge_psd - rule("pSD.d1"))
-    gap = (template.snap_down(gap_low), snap_up(canvas.width - gap_low))
-    frame(canvas, tie_gaps=[gap])
+    pitch, beside = crossing_pitches(canvas)
+    columns = centre_columns(canvas, canvas.rule("Act.b") / 2 + diffusion_half(canvas) + pitch + beside)
+    crossing_frame(canvas, columns)
 
     draw_half(canvas, columns, sizes, LOWER)
     with canvas.turn():
