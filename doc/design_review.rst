@@ -60,8 +60,9 @@ Review of the plan
      - Budgets in core-minutes, 5 x 4 grids, 7 bisection steps, one process per arc family.
        Each landing records the wall time of every .ci/run step.
      - the closing note of each landing; ``make lib`` prints the deck count and CPU seconds
-       (for ecrl_buf_1 at typ and slow, 10 arc decks of about 46 CPU seconds and 12 setup and
-       hold searches of 47 to 59 CPU seconds, 3 workers)
+       (ecrl_buf_1 and ecrl_and2_1 at typ and slow: 56 decks, 36 of them setup and hold
+       searches, 695.5 CPU seconds, 118 s wall on 8 cores, in the ``make views`` of the
+       ecrl_and2_1 landing)
    * - R6
      - Metal1 follow-pins alone leave each VDD rail in its own NWell band, so LVS of a block
        fails and the extracted rails are unpowered.
