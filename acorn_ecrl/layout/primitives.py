@@ -282,6 +282,66 @@ def crossing_frame(canvas: Canvas, columns: tuple):
     frame(canvas, tie_gaps=[(template.snap_down(gap_low), template.snap_up(canvas.width - gap_low))])
 
 
+def pmos_half(canvas: Canvas, columns: tuple, width: float, device: str, output: str, cross: str,
+              tap: bool) -> tuple:
+    """The PMOS row of a half against the pSD edge under VDD, its gate on under the rail, the source
+    diffusion on to the rail centre, and the power-clock tap where `tap`. Returns the row and the
+    highest centre that the cross wire below it may take."""
+    rule = canvas.rule
+    template = canvas.template
+    drain, gate, source, _ = columns
+    rail = template["rails"]["vdd"][0]
+    pitch = round(gate - drain, 6)
+    beside = round(source - gate, 6)
+    _, p_top = row_limits(canvas, "p")
+    p_bottom = round(p_top - width, 6)
+    row = mos_row(canvas, "p", drain, p_bottom, width, [output, "VCLK"], [(device, cross)],
+                  pitches=[pitch, beside], contacted={0, 1} if tap else {0}, grow={0: "down", 1: "down"})
+    canvas.rect("GatPoly", gate - row.length / 2, p_top, gate + row.length / 2, rail, cross)
+
+    half = diffusion_half(canvas)
+    canvas.rect("Activ", source - half, p_top, source + half, rail, "VCLK")
+    psd_high = template["devices"]["pmos_psd"][1]
+    bridge_psd = half + rule("pSD.c")
+    canvas.rect("pSD", source - bridge_psd, psd_high, source + bridge_psd, rail)
+
+    # highest centre of the cross wire, under the PMOS row and its power-clock tap
+    contact = rule("Cnt.a")
+    wire_half = rule("M1.a") / 2
+    clock_bottom = p_bottom
+    if tap:
+        y_via = row.contacts[1][-1]
+        clock_bottom = min(row.strips[1][0], y_via - via_half_length(canvas, "Via1", "Metal1"))
+        clock_tap(canvas, source, y_via, 1, "VCLK")
+    room = smallest(p_bottom - rule("Gat.d") - poly_pad_half(canvas), p_bottom - rule("Cnt.e") - contact / 2,
+                    clock_bottom - rule("M1.b") - wire_half)
+    return row, room
+
+
+def cross_wire(canvas: Canvas, columns: tuple, row_p: MosRow, y_cross: float, x_contact: float, output: str,
+               room: float):
+    """The other half's gate, contacted at y_cross (jogged to x_contact), and the output wire to it."""
+    rule = canvas.rule
+    drain, _, _, other = columns
+    if y_cross > room + 1e-9:
+        raise LayoutError(f"{canvas.name}: no room under the PMOS row for the gate contact of {output} "
+                          f"(needs y = {y_cross:.3f}, has {room:.3f})")
+    rail = canvas.template["rails"]["vdd"][0]
+    pad = poly_pad_half(canvas)
+    strip = rule("Cnt.a") / 2 + rule("M1.c")
+    wire_half = rule("M1.a") / 2
+    poly_contact(canvas, x_contact, y_cross, output)
+    if x_contact > other + 1e-9:
+        # the jog leaves the gate line at its centre, so that no corner of the line nears the pad beside it
+        canvas.rect("GatPoly", other - row_p.length / 2, y_cross - row_p.length / 2, other + row_p.length / 2,
+                    rail, output)
+        canvas.rect("GatPoly", other, y_cross - pad, x_contact, y_cross + pad, output)
+    else:
+        canvas.rect("GatPoly", other - row_p.length / 2, y_cross, other + row_p.length / 2, rail, output)
+    canvas.rect("Metal1", drain - strip, y_cross - wire_half, x_contact + rule("Cnt.a") / 2 + rule("M1.c1"),
+                y_cross + wire_half, output)
+
+
 def frame(canvas: Canvas, tie_gaps: list | None = None):
     """Rails, ties, the NWell band and the PMOS pSD of both halves.
 

@@ -9,10 +9,10 @@ The series pair sits in the upper half, which has no power-clock tap, because it
 import math
 
 from acorn_ecrl.layout.canvas import Canvas, LayoutError
-from acorn_ecrl.layout.primitives import (centre_columns, clock_pin, clock_tap, crossing_frame, crossing_pitches,
+from acorn_ecrl.layout.primitives import (centre_columns, clock_pin, cross_wire, crossing_frame, crossing_pitches,
                                           diffusion_half, gate_length, largest, mos_row, nearest_track, pin,
-                                          poly_contact, poly_pad_half, row_limits, smallest, track_after,
-                                          track_span, via_half_length, via_half_width)
+                                          pmos_half, poly_contact, poly_pad_half, row_limits, track_after,
+                                          track_span, via_half_width)
 
 # device widths in um; P1 is wider than P2 so that a stage with both inputs low powers up to Y = 0
 WIDTHS = {"P1": 0.50, "P2": 0.40, "N1": 0.75, "N2": 0.75, "N3": 0.90, "N4": 0.90}
@@ -69,63 +69,6 @@ def data_pad(canvas, gate_x, gate_top, x, y, net, second_track=False):
     return pin(canvas, "Metal1", x0, y - metal, x1, y + metal, net)
 
 
-def pmos_half(canvas, columns, width, device, output, cross, tap) -> tuple:
-    """The PMOS row of a half against the pSD edge under VDD, its gate on under the rail, and the source
-    diffusion on to the rail centre. Returns the row and the lowest y that the cross wire may reach."""
-    rule = canvas.rule
-    template = canvas.template
-    drain, gate, source, _ = columns
-    rail = template["rails"]["vdd"][0]
-    pitch = round(gate - drain, 6)
-    beside = round(source - gate, 6)
-    _, p_top = row_limits(canvas, "p")
-    p_bottom = round(p_top - width, 6)
-    row = mos_row(canvas, "p", drain, p_bottom, width, [output, "VCLK"], [(device, cross)],
-                  pitches=[pitch, beside], contacted={0, 1} if tap else {0}, grow={0: "down", 1: "down"})
-    canvas.rect("GatPoly", gate - row.length / 2, p_top, gate + row.length / 2, rail, cross)
-
-    half = diffusion_half(canvas)
-    canvas.rect("Activ", source - half, p_top, source + half, rail, "VCLK")
-    psd_high = template["devices"]["pmos_psd"][1]
-    bridge_psd = half + rule("pSD.c")
-    canvas.rect("pSD", source - bridge_psd, psd_high, source + bridge_psd, rail)
-
-    # highest centre of the cross wire, under the PMOS row and its power-clock tap
-    contact = rule("Cnt.a")
-    wire_half = rule("M1.a") / 2
-    clock_bottom = p_bottom
-    if tap:
-        y_via = row.contacts[1][-1]
-        clock_bottom = min(row.strips[1][0], y_via - via_half_length(canvas, "Via1", "Metal1"))
-        clock_tap(canvas, source, y_via, 1, "VCLK")
-    room = smallest(p_bottom - rule("Gat.d") - poly_pad_half(canvas), p_bottom - rule("Cnt.e") - contact / 2,
-                    clock_bottom - rule("M1.b") - wire_half)
-    return row, room
-
-
-def cross_wire(canvas, columns, row_p, y_cross, x_contact, output, room):
-    """The other half's gate, contacted at y_cross (jogged to x_contact), and the output wire to it."""
-    rule = canvas.rule
-    drain, _, _, other = columns
-    if y_cross > room + 1e-9:
-        raise LayoutError(f"{canvas.name}: no room under the PMOS row for the gate contact of {output} "
-                          f"(needs y = {y_cross:.3f}, has {room:.3f})")
-    rail = canvas.template["rails"]["vdd"][0]
-    pad = poly_pad_half(canvas)
-    strip = rule("Cnt.a") / 2 + rule("M1.c")
-    wire_half = rule("M1.a") / 2
-    poly_contact(canvas, x_contact, y_cross, output)
-    if x_contact > other + 1e-9:
-        # the jog leaves the gate line at its centre, so that no corner of the line nears the pad beside it
-        canvas.rect("GatPoly", other - row_p.length / 2, y_cross - row_p.length / 2, other + row_p.length / 2,
-                    rail, output)
-        canvas.rect("GatPoly", other, y_cross - pad, x_contact, y_cross + pad, output)
-    else:
-        canvas.rect("GatPoly", other - row_p.length / 2, y_cross - pad, other + row_p.length / 2, rail, output)
-    canvas.rect("Metal1", drain - strip, y_cross - wire_half, x_contact + rule("Cnt.a") / 2 + rule("M1.c1"),
-                y_cross + wire_half, output)
-
-
 def vss_strap(canvas, x, strip_top):
     strip = canvas.rule("Cnt.a") / 2 + canvas.rule("M1.c")
     canvas.rect("Metal1", x - strip, 0, x + strip, strip_top, "VSS")
@@ -155,7 +98,6 @@ def draw_parallel(canvas, columns, sizes) -> None:
         vss_strap(canvas, row_n.columns[2 * index], row_n.strips[index][1])
 
     # output on the centre track, gate pads either side of it
-    _, p_top = row_limits(canvas, "p")
     y_cross = snap_up(largest(y_data + metal + rule("M1.b") + wire_half, y_data + pad + rule("Gat.b") + pad))
     x0, x1 = track_span(canvas, source - strip, source + strip)
     pin(canvas, "Metal1", x0, row_n.strips[1][0], x1, y_cross + wire_half, "Y")

@@ -7,10 +7,9 @@ under the rail in GatPoly to its drive in the other half, so no metal above Meta
 import math
 
 from acorn_ecrl.layout.canvas import Canvas, LayoutError
-from acorn_ecrl.layout.primitives import (centre_columns, clock_pin, clock_tap, crossing_frame, crossing_pitches,
-                                          diffusion_half, largest, mos_row, pin, poly_contact, poly_pad_half,
-                                          row_limits, smallest, track_after, track_span, via_half_length,
-                                          via_half_width)
+from acorn_ecrl.layout.primitives import (centre_columns, clock_pin, cross_wire, crossing_frame, crossing_pitches,
+                                          diffusion_half, largest, mos_row, pin, pmos_half, poly_contact,
+                                          poly_pad_half, row_limits, track_after, track_span, via_half_width)
 
 # device widths in um; P1 is wider than P2 so that a stage with both inputs low powers up to Y = 0
 WIDTHS = {"P1": 0.50, "P2": 0.40, "N1": 0.90, "N2": 0.90}
@@ -47,7 +46,6 @@ def draw_half(canvas, columns, sizes, names) -> None:
     pad = poly_pad_half(canvas)
     strip = contact / 2 + rule("M1.c")
     wire_half = rule("M1.a") / 2
-    rail = template["rails"]["vdd"][0]
     pitch = round(gate - drain, 6)
     beside = round(source - gate, 6)
     output = names["output"]
@@ -72,42 +70,13 @@ def draw_half(canvas, columns, sizes, names) -> None:
     x1 = max(x1, track_after(canvas, data_x) + via_half_width(canvas, "Via1", "Metal1"))
     pin(canvas, "Metal1", x0, y_data - pad_metal / 2, x1, y_data + pad_metal / 2, names["data"])
 
-    # PMOS row against the pSD edge under VDD; its gate runs on under the rail to the other half
-    _, p_top = row_limits(canvas, "p")
-    p_bottom = round(p_top - sizes[names["pmos"]], 6)
-    row_p = mos_row(canvas, "p", drain, p_bottom, sizes[names["pmos"]], [output, "VCLK"],
-                    [(names["pmos"], names["cross"])], pitches=[pitch, beside],
-                    contacted={0, 1} if names["tap"] else {0}, grow={0: "down", 1: "down"})
-    canvas.rect("GatPoly", gate - row_p.length / 2, p_top, gate + row_p.length / 2, rail, names["cross"])
-
-    # source diffusion on to the rail centre, where the other half's bridge meets it
-    half = diffusion_half(canvas)
-    canvas.rect("Activ", source - half, p_top, source + half, rail, "VCLK")
-    psd_high = template["devices"]["pmos_psd"][1]
-    bridge_psd = half + rule("pSD.c")
-    canvas.rect("pSD", source - bridge_psd, psd_high, source + bridge_psd, rail)
-
-    # the other half's gate, contacted below the PMOS row by the output wire
+    # PMOS row, its gate on under the rail, and the other half's gate contacted below it by the output wire
+    row_p, room = pmos_half(canvas, columns, sizes[names["pmos"]], names["pmos"], output, names["cross"],
+                            names["tap"])
     y_cross = snap_up(largest(y_data + pad_metal / 2 + rule("M1.b") + wire_half,
                               y_data + pad + rule("Gat.b") + pad))
-    clock_bottom = p_bottom
-    if names["tap"]:
-        y_via = row_p.contacts[1][-1]
-        clock_bottom = min(row_p.strips[1][0], y_via - via_half_length(canvas, "Via1", "Metal1"))
-    room = smallest(p_bottom - rule("Gat.d") - pad, p_bottom - rule("Cnt.e") - contact / 2,
-                    clock_bottom - rule("M1.b") - wire_half)
-    if y_cross > room + 1e-9:
-        raise LayoutError(f"{canvas.name}: no room between {names['nmos']} ({sizes[names['nmos']]:.3f} um) and "
-                          f"{names['pmos']} ({sizes[names['pmos']]:.3f} um) for the gate contact of {output}")
-    poly_contact(canvas, other_gate, y_cross, output)
-    canvas.rect("GatPoly", other_gate - row_p.length / 2, y_cross, other_gate + row_p.length / 2, rail, output)
-    canvas.rect("Metal1", drain - strip, y_cross - wire_half, other_gate + contact / 2 + rule("M1.c1"),
-                y_cross + wire_half, output)
+    cross_wire(canvas, columns, row_p, y_cross, other_gate, output, room)
 
     # drain column from the NMOS drain to the PMOS drain, widened onto a track as the output pin
     x0, x1 = track_span(canvas, drain - strip, drain + strip)
     pin(canvas, "Metal1", x0, row_n.strips[0][0], x1, row_p.strips[0][1], output)
-
-    # power-clock tap on the PMOS source
-    if names["tap"]:
-        clock_tap(canvas, source, y_via, 1, "VCLK")
