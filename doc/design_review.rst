@@ -124,7 +124,7 @@ too.
      - medium
      - Only a power clock on PMOS sources may cross in Activ, under pSD by pSD.c and inside
        the NWell; every other net crosses in GatPoly (doc/cells.rst).
-     - ``test_only_a_power_clock_crosses_vdd_in_activ``; fault buffer_bridge_cut, caught by lvs
+     - ``test_only_a_power_clock_crosses_vdd_in_activ``; fault bridge_cut, caught by lvs
    * - B2
      - The crossing adds junction on VCLK: 0.621 um2 of VCLK P+ in all, 0.22 to 0.29 fF from
        the bridge. Crossed-ring energy with ideal clocks was unchanged (5.465 fJ per stage,
