@@ -10,6 +10,8 @@ CELLS := $(notdir $(patsubst %/layout.py,%,$(wildcard cells/*/layout.py)))
 TYPICAL = build/lib/acorn_ecrl_typ_1p20V_25C.lib
 # ngspice runs at once for `make lib` (default the number of cores)
 WORKERS ?=
+# `make views ONLY=ecrl_buf_1` characterises the cells named and takes the others from lib/
+ONLY ?=
 # the shell's default kit is another one
 export PDK := ihp-sg13g2
 
@@ -35,7 +37,8 @@ extracted: cells
 	for cell in $(CELLS); do signoff extract signoff/ecrl.toml $$cell || exit 1; done
 
 lib: extracted
-	$(ACORN) char --all --out build $(if $(WORKERS),--workers $(WORKERS))
+	$(ACORN) char $(if $(ONLY),$(ONLY) --base lib,--all) --out build --extracted build/extracted --lef build/lef \
+		$(if $(WORKERS),--workers $(WORKERS))
 
 verilog: lib
 	$(ACORN) verilog --all --liberty $(TYPICAL) --out build

@@ -5,9 +5,11 @@ import shutil
 import tomllib
 from pathlib import Path
 
+from .description import load_description
 from .rules import RuleTable
 from .template import Template
 from .views.lef import cell_lef, site_lef
+from .views.verilog import liberty_cells, write_models
 
 LEF_PORTS = {
     "input": ("INPUT", "SIGNAL"),
@@ -49,10 +51,21 @@ def draw(root: Path, name: str, rules: RuleTable, template: Template):
     return canvas
 
 
-def build(root: Path, names: list[str], out: Path, rules_path: Path | None = None) -> list[Path]:
+def typical_liberty(root: Path) -> Path:
+    """The committed Liberty of the typical corner, as the locked specification names it."""
+    limits = tomllib.loads((root / "signoff" / "ecrl.limits.toml").read_text())
+    for corner in limits.get("corner", []):
+        if corner.get("name") == "typ" and len(corner.get("lib", [])) == 1:
+            return root / corner["lib"][0]
+    raise BuildError("signoff/ecrl.limits.toml names no Liberty for the corner typ")
+
+
+def build(root: Path, names: list[str], out: Path, rules_path: Path | None = None) -> tuple[list[Path], list[str]]:
+    """Every view of the cells under `out`, and a note for each model that has no delays."""
     # every name is checked before anything is written
     for name in names:
         check_cell(root, name)
+    descriptions = {name: load_description(root, name) for name in names}
     rules = RuleTable.load(rules_path or root / "rules" / "sg13g2.toml")
     template = Template.load(root / "tech" / "template.toml")
     canvases = [draw(root, name, rules, template) for name in names]
@@ -65,12 +78,7 @@ def build(root: Path, names: list[str], out: Path, rules_path: Path | None = Non
     written.append(site)
     for name, canvas in zip(names, canvases):
         cell = root / "cells" / name
-        description = tomllib.loads((cell / "cell.toml").read_text())
-        ports = {}
-        for port, kind in description["ports"].items():
-            if kind not in LEF_PORTS:
-                raise BuildError(f"cells/{name}/cell.toml: port {port} has unknown kind {kind}")
-            ports[port] = LEF_PORTS[kind]
+        ports = {port: LEF_PORTS[kind] for port, kind in descriptions[name].ports.items()}
         targets = {
             "gds": out / "gds" / f"{name}.gds",
             "lef": out / "lef" / f"{name}.lef",
@@ -80,4 +88,11 @@ def build(root: Path, names: list[str], out: Path, rules_path: Path | None = Non
         targets["lef"].write_text(cell_lef(canvas, ports, f"cells/{name}/layout.py"))
         shutil.copyfile(cell / f"{name}.cdl", targets["cdl"])
         written += list(targets.values())
-    return written
+
+    # Verilog delays come from the committed typical Liberty
+    liberty = typical_liberty(root)
+    present = liberty_cells(liberty) if liberty.is_file() else set()
+    notes = [f"{out / 'verilog' / (name + '.v')}: no delays, since {liberty.relative_to(root)} has no {name}"
+             for name in names if name not in present]
+    written += write_models(root, names, liberty, out, missing_ok=True)
+    return written, notes

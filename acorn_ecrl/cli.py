@@ -23,6 +23,12 @@ def main(argv=None) -> int:
     cell_arguments(char)
     char.add_argument("--corners", nargs="*", help="corner names (default every corner of the specification)")
     char.add_argument("--workers", type=int, help="ngspice runs at once (default the number of cores)")
+    char.add_argument("--extracted", type=Path, default=Path("build/extracted"),
+                      help="folder of the netlists that `signoff extract` wrote (default build/extracted)")
+    char.add_argument("--lef", type=Path, default=Path("build/lef"),
+                      help="folder of the built LEF, for the cell areas (default build/lef)")
+    char.add_argument("--base", type=Path,
+                      help="folder of Liberty files whose other cells the new files take over unchanged")
     char.set_defaults(handler=run_char)
 
     verilog = commands.add_parser("verilog", help="write Verilog models with delays from a Liberty file")
@@ -36,10 +42,12 @@ def main(argv=None) -> int:
     except Exception as error:
         from .build import BuildError
         from .char import CharError
+        from .description import DescriptionError
         from .layout.canvas import LayoutError
         from .rules import RuleError
         from .template import TemplateError
-        if isinstance(error, (BuildError, CharError, LayoutError, RuleError, TemplateError, FileNotFoundError)):
+        if isinstance(error, (BuildError, CharError, DescriptionError, LayoutError, RuleError, TemplateError,
+                              FileNotFoundError)):
             print(f"acorn-ecrl: {error}", file=sys.stderr)
             return 1
         raise
@@ -62,8 +70,11 @@ def named_cells(root, arguments) -> list[str]:
 def run_build(arguments) -> int:
     from .build import build
     root = project_root()
-    for path in build(root, named_cells(root, arguments), arguments.out, arguments.rules):
+    written, notes = build(root, named_cells(root, arguments), arguments.out, arguments.rules)
+    for path in written:
         print(path)
+    for note in notes:
+        print(note)
     return 0
 
 
@@ -71,7 +82,7 @@ def run_char(arguments) -> int:
     from .char.run import characterise_library
     root = project_root()
     for line in characterise_library(root, named_cells(root, arguments), arguments.corners, arguments.out,
-                                     arguments.workers):
+                                     arguments.extracted, arguments.lef, arguments.workers, arguments.base):
         print(line)
     return 0
 

@@ -3,6 +3,7 @@
 import bisect
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -147,22 +148,46 @@ def chain_figures(waves, peak):
     }
 
 
-def sweep_figures(folder, peak):
-    """The levels at each frequency, and the highest frequency up to which every one passes."""
+def deck_frequencies(deck):
+    """The frequencies in MHz that the sweep deck's foreach loop names, in its order."""
+    deck = Path(deck)
+    if not deck.is_file():
+        raise ChainError(f"{deck}: no such file")
+    loops = re.findall(r"(?m)^\s*foreach\s+mhz\s+(.+?)\s*$", deck.read_text())
+    if len(loops) != 1:
+        raise ChainError(f"{deck}: {len(loops)} loops over mhz, not one")
+    try:
+        named = [float(word) for word in loops[0].split()]
+    except ValueError:
+        raise ChainError(f"{deck}: not a frequency in '{loops[0]}'") from None
+    if len(named) < 2 or named != sorted(set(named)):
+        raise ChainError(f"{deck}: the sweep must name two or more frequencies, rising")
+    return named
+
+
+def sweep_figures(folder, peak, named):
+    """The levels at each frequency that the deck names, and the highest frequency up to which
+    every one passes. A frequency without its run means the sweep stopped early."""
+    if len(named) < 2:
+        raise ChainError(f"fewer than two frequencies named: {named}")
+    files = {path.name: path for path in Path(folder).glob("chain_sweep_*")}
+    expected = [f"chain_sweep_{mhz:g}" for mhz in named]
+    if missing := [name for name in expected if name not in files]:
+        raise ChainError(f"{folder}: the sweep stopped early, no {', '.join(missing)}")
+    if extra := sorted(set(files) - set(expected)):
+        raise ChainError(f"{folder}: {', '.join(extra)} is not a frequency of the deck")
     runs = []
-    for path in Path(folder).glob("chain_sweep_*"):
-        waves = read_waves(path)
+    for mhz, name in zip(named, expected):
+        waves = read_waves(files[name])
         period, _ = hold_ends(waves, peak)
-        runs.append((1e-6 / period, chain_figures(waves, peak)))
-    runs.sort(key=lambda run: run[0])
-    if len(runs) < 2:
-        raise ChainError(f"{folder}: fewer than two chain_sweep_* files")
-    frequencies = [mhz for mhz, _ in runs]
-    if abs(frequencies[0] - 100) > 1:
-        raise ChainError(f"the sweep starts at {frequencies[0]:.4g} MHz, not at the 100 MHz of the chain rows")
-    step = frequencies[1] - frequencies[0]
-    if any(abs(later - earlier - step) > 0.01 * step for earlier, later in zip(frequencies, frequencies[1:])):
-        raise ChainError(f"the sweep's frequencies are not evenly spaced: {', '.join(f'{mhz:.4g}' for mhz in frequencies)}")
+        if abs(1e-6 / period - mhz) > 0.01 * mhz:
+            raise ChainError(f"{name} runs at {1e-6 / period:.4g} MHz")
+        runs.append((mhz, chain_figures(waves, peak)))
+    if abs(named[0] - 100) > 1:
+        raise ChainError(f"the sweep starts at {named[0]:.4g} MHz, not at the 100 MHz of the chain rows")
+    step = named[1] - named[0]
+    if any(abs(later - earlier - step) > 0.01 * step for earlier, later in zip(named, named[1:])):
+        raise ChainError(f"the sweep's frequencies are not evenly spaced: {', '.join(f'{mhz:.4g}' for mhz in named)}")
     figures, highest, failed = {}, 0, False
     for mhz, run in runs:
         name = f"{round(mhz)}mhz"
@@ -187,12 +212,12 @@ def main(argv):
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         raise ChainError("SIGNOFF_DIR is not set")
-    if argv == ["--sweep"]:
-        figures = sweep_figures(folder, supply())
+    if len(argv) == 2 and argv[0] == "--sweep":
+        figures = sweep_figures(folder, supply(), deck_frequencies(argv[1]))
     elif not argv:
         figures = chain_figures(read_waves(Path(folder) / "chain.txt"), supply())
     else:
-        raise ChainError(f"unknown arguments {' '.join(argv)}; the only one is --sweep")
+        raise ChainError(f"unknown arguments {' '.join(argv)}; the only one is --sweep DECK")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -463,13 +463,114 @@ not in the reader's copy and were not reviewed.
        question for the specification's owner.
      - the constraint bench's figures
    * - A8
-     - The hold of a rising A or B of ecrl_and2_1 to the falling clock never binds. With the
-       rising input as early as the start of the evaluation, the other input of the series
-       pair, driven by a real stage, has fallen before A_N or B_N lets go, so the stack never
-       conducts, at every segment, load and both corners. The search finds no failing end.
+     - The hold of a rising A or B of ecrl_and2_1 to the falling clock never bound while the
+       other input of the series pair came from a real stage, because that input falls in the
+       same hold before A_N or B_N lets go, so the stack never conducts. The search found no
+       failing end and the entry was its end, -4.25 ns at the 2.5 ns segment.
      - medium
-     - The entry is the end of the search (-4.25 ns at the 2.5 ns segment), the earliest edge a
-       legal pair allows, and the constraint bench counts these four entries as misses. How the
-       Liberty should state a hold that never binds is open, and the row stands on
-       signoff/pending.
-     - the constraint bench (2 misses at typ, 2 at slow); ``test_search_that_never_fails_ends_at_the_search_end``
+     - Settled by E2. With the other input held high, as a tied input is, the hold binds at
+       -0.734 ns (typ) and -0.793 ns (slow) at the 2.5 ns segment, and the search takes the
+       worse of the two drives. No entry of ecrl_and2_1 is the end of its search any more.
+     - the characteriser's report of ``make views`` (hold_falling_A, side B=1 held); the
+       constraint bench, 0 misses at typ and slow; ``test_search_that_never_fails_ends_at_the_search_end``
+
+Third review
+------------
+
+After the landings of the characteriser and ecrl_and2_1, the project was re-measured on
+independent decks, routed among kit cells and read, and one reader worked cases through the
+plan for ecrl_srff_1 and ecrl_jkff_1. E1 to E4, E7 and E8 were repaired in the characteriser,
+its constraint searches and benches. E3 also binds the sizing of ecrl_srff_1, and E5 and E6 are
+for ecrl_jkff_1, which is not built yet (plan:cell:ecrl_jkff_1).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - E1
+     - ecrl_and2_1 hold_falling of A at the Liberty's -4.25 ns (2.5 ns segment, typ, 40 fF):
+       Y_N, which must be high, starts the hold at 0.164 of the peak and reaches 0.9 only at
+       0.63 of it, but ends the hold high once B has fallen, so an end-of-hold judgement called
+       it working while the next stage evaluated.
+     - high
+     - A run is judged over the hold: each output must stay within 0.1 of the peak of its rail
+       from the later of the hold's start and the unmoved reference's settling time to the end
+       of the hold (``works_over`` in acorn_ecrl/char/constraints.py). The settling time is
+       compared to 0.4% of the segment, the window in which the bench places an edge, and the
+       search's time step is 1% of the segment (see doc/timing_model.rst).
+     - ``test_dip_in_the_middle_of_the_hold_fails``,
+       ``test_settling_one_step_after_the_reference_fails`` and the other cases of
+       tests/test_constraints.py; the constraint bench
+   * - E2
+     - With B held high, ecrl_and2_1 hold_falling of A binds at about -0.77 ns (typ) and -0.84
+       ns (slow), while with B falling as a pipeline drives it, it never binds, so the Liberty
+       held the end of its search. A static side input is legal (the counter's T0 is tied).
+     - high
+     - Every side state is searched twice, with the other pairs driven by real stages and held
+       as static sources, and the entry is the worse. The new entries are -0.734 ns (typ) and
+       -0.793 ns (slow), with B held.
+     - ``test_held_side_input_is_a_static_source``,
+       ``test_and_gate_pin_decides_only_with_the_other_input_high``; the report of
+       ``make views``
+   * - E3
+     - The whole-hold rule alone fails a nominal ecrl_srff_1 set at slow with a 1.5 ns segment
+       and 40 fF: with 0.15 um NMOS, Q_N peaks at 0.118 to 0.127 of the peak 0.1 ns into the
+       hold while P1 fights N1, so no edge move could work.
+     - high
+     - The settling time is taken from the reference for the low output as well as the high
+       one, so an output that is still settling in the unmoved run is judged from where it
+       settled. A reference that never settles is an error. ecrl_srff_1 is sized against this
+       definition when it is drawn.
+     - ``test_reference_that_never_settles_is_an_error`` (both files); ecrl_srff_1's searches
+       when it lands (plan:cell:ecrl_srff_1)
+   * - E4
+     - A reference run one segment on the safe side cannot be built for a setup: moving the
+       stage before a segment earlier makes it fall during this stage's evaluation, and a set
+       then ended at 0.17 of the peak (schematic ecrl_srff_1, slow, 1.5 ns, 40 fF).
+     - high
+     - The reference is the unmoved pipeline drive for every kind, run for every side state,
+       drive, segment and load of the search.
+     - ``test_reference_works_against_itself``; every search runs its reference first
+   * - E5
+     - A JK state model that sets IQ to J·!IQ3 + !K·IQ3 while VCLK1 is high reads the 0/0 that J
+       and K drop to in the hold as a hold of IQ3 and undoes each toggle, and a Verilog counter
+       built on it printed 0001 0000 0001 0000.
+     - high
+     - For ecrl_jkff_1: each stage's state follows its own trees and holds when neither
+       conducts.
+     - not built yet; plan:cell:ecrl_jkff_1
+   * - E6
+     - With four phases one clock falls in every quarter, and signoff's ``?`` covers a whole
+       step, so a logic vector that spans a quarter leaves some stage in its residue and cannot
+       be judged.
+     - medium
+     - For ecrl_jkff_1: each quarter split into a rise step and a fall step, the fall steps
+       marked ``?``, and the periods that keep the state left to the toggle bench.
+     - not built yet; plan:cell:ecrl_jkff_1
+   * - E7
+     - The constraint bench checked one column (2.5 ns) of each five-column table, and the chain
+       sweep accepted a folder that stopped at 250 MHz as meeting the 250 MHz stretch row.
+     - medium
+     - The bench checks every column of every table at both corners, each at the segment its
+       index names. The sweep reads the frequencies from its deck's ``foreach`` line and stops
+       with an error when a run is missing, extra or at another frequency.
+     - ``test_every_column_is_checked_at_its_own_segment``,
+       ``test_sweep_that_stopped_early_fails`` and the sweep deck tests in tests/test_chain.py
+   * - E8
+     - The characteriser read stage 0 only and refused single-rail inputs, parsed cell.toml in
+       four places and passed the checkout root eight calls deep, so ecrl_srff_1 and
+       ecrl_jkff_1 could not be characterised without changing every function.
+     - high
+     - One cell description (acorn_ecrl/description.py: ports, stages with clock and phase,
+       pairs, single-rail inputs) is loaded once and taken by every part. Shared types are in
+       acorn_ecrl/char/results.py, which imports none of the modules that use it. Run folders
+       go under OUT/char and netlists come from the folder named by ``--extracted``. Single-rail
+       inputs and further stages come with ecrl_srff_1 and ecrl_jkff_1.
+     - the Liberty of both cells equal before and after the change (``acorn-ecrl char --all``
+       into a fresh folder, compared with ``diff``);
+       ``test_two_runs_with_their_own_out_folders_keep_apart``

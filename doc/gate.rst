@@ -151,8 +151,8 @@ Second method
 tt with a ``.meas tran ... find ... at=`` line for Y and Y_N at each end of hold, at the times
 worked out by hand (n T + 5T/4 for period n), and takes the figures from those values with the
 expected value of each period from the sequence table above. The test requires agreement
-within 1e-4 of the supply. Run once from a scratch folder, the measures gave 0.9997933 and
-0.0050753 with no wrong value, and the script gave the same figures to within 1e-9.
+within 1e-4 of the supply. In one run of that test the measures gave 0.9997933 and 0.0050753
+with no wrong value, and the script gave the same figures to within 1e-9.
 
 Stack width
 -----------

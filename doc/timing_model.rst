@@ -296,12 +296,36 @@ trees through its inverter, so both of its edges are held to the low clock.
 
 Each table has five entries, one for each segment of the grid, indexed by the clock's
 transition by the thresholds of its own edge, as the delay tables are. Crossings are taken at
-the header's delay thresholds. A cell works when both outputs end the hold within 0.1 of the
-peak of their rails. An entry is right when the cell works at it and fails once the data edge
-moves toward the failing side by 30% of the entry or two bisection steps, whichever is larger.
-Setup and hold are both written so that a smaller entry brings the data edge closer to the
-clock, so the failing side is always the smaller one. acorn_ecrl/char/constraints.py holds
-this definition and tests/test_constraints.py its cases.
+the header's delay thresholds. Setup and hold are both written so that a smaller entry brings
+the data edge closer to the clock, so the failing side is always the smaller one.
+
+When a cell works
+~~~~~~~~~~~~~~~~~
+
+The next stage evaluates during this stage's hold, so the outputs are judged over the whole
+hold, not only at its end. Every case is first run with the normal pipeline drive, unmoved: the
+reference. For each output, the reference's settling time is the earliest time after which it
+stays within 0.1 of the peak of its rail up to the end of the hold. A run works when each
+output stays within 0.1 of the peak of its rail from the later of the hold's start and that
+settling time to the end of the hold. A reference whose output never settles is an error, so
+the reference works at every point that a search or the bench visits.
+
+An output can still be settling as the hold begins. With 40 fF on a 2.5 ns segment, Y of
+ecrl_buf_1 enters its band 282 ps into the hold at typ in the reference of the setup of A, and
+the constraint is then set by how much a moved edge delays that entry. We compare settling
+times to a resolution of 0.4% of the segment, the window in which the bench places a data edge,
+because two runs whose edges differ by a few picoseconds settle apart from the time steps
+alone. With a time step of 4% of the segment, Y_N in the hold of A_N (ecrl_buf_1, typ, 2.5 ns,
+40 fF) settled 135.3 to 140.4 ps into the hold over moves of -60 to 70 ps in no order, and with
+1% it stayed within 134.1 to 134.5 ps. The searches therefore run at 1% of the segment.
+``tools/settling.py ecrl_buf_1 A_N hold_rising typ 2.5 --step 0.04`` prints that sweep.
+
+An entry is right when the cell works at it and fails once the data edge moves toward the
+failing side by 30% of the entry or two bisection steps, whichever is larger.
+acorn_ecrl/char/constraints.py holds this definition and tests/test_constraints.py its cases:
+a waveform that dips in the middle of the hold and recovers fails, an output that settles one
+bisection step after the reference fails, one that settles just within the resolution works and
+one just past it fails, and a reference that never settles is an error.
 
 Drive
 ~~~~~
@@ -310,9 +334,11 @@ The cell is driven as a pipeline drives it. Every input pair comes from an extra
 on its own trapezoid one quarter period ahead, whose inputs switch in the middle of its wait.
 Its outputs rise with its clock and recover to their residue, and its tree pulls the residue to
 0 V once its next value arrives. The transient runs one period of the other value and then the
-measured period, whose hold is judged. Both outputs carry the load, and the other pairs sit in
+measured period, whose hold is judged. Both outputs carry the load. The other pairs sit in
 every side state in which the tested pin decides the output (for ecrl_and2_1, A only counts
-with B high). To move the data edge, the stage before moves its clock in the measured period.
+with B high), and each side state is run twice: driven by a real stage, which falls in the
+hold, and held as static sources, as a tied input is (the counter's T0). The entry is the worse
+of the two. To move the data edge, the stage before moves its clock in the measured period.
 
 .. list-table::
    :header-rows: 1
@@ -337,165 +363,120 @@ early too, which takes the other rail of the same pair down inside the hold that
 the search would find that rail's hold instead. ``hold_falling`` therefore drives the tested pin
 with an ideal edge while its partner still comes from the stage before.
 
+The constraints hold for a data edge from a real ECRL stage, which rises with its clock and
+recovers to its residue. A straight edge of the same 20-80% time turns the tree on later, and in
+the third review the earlier Liberty's setup of ecrl_buf_1's A failed by 0.33 ns (typ) and 0.43
+ns (slow) when a straight edge drove it at 40 fF. A static driver, such as cmos2ecrl_1 or a
+bench's own source, must therefore not be checked against these entries. cmos2ecrl_1 gets setup
+and hold of its own static A to its low clock (plan:cell:cmos2ecrl_1), and a bench source must
+put its edge where a real stage would, as the chain benches do by using real stages.
+
 The search is a bisection of 7 steps over the range above (a step of 48.8 ps for a setup at the
-2.5 ns segment) for each side state and for loads of 1 and 40 fF. The entry is the largest. A
-side state and load that still works at the far end of the range counts with the entry found
-there. Where none fails, the entry is that far end, and the constraint bench counts it as a
-miss, because no move of the edge can make the cell fail. Each pin and kind is one ngspice process in pipe mode, which the
-search drives one transient at a time, in its own folder under
-build/char/CELL/CORNER/KIND_PIN. The time step is a 25th of the segment. When ngspice gives
+2.5 ns segment) for each side state, each drive and loads of 1 and 40 fF. The entry is the
+largest. A side state and load that still works at the far end of the range counts with the
+entry found there. Where none fails, the entry is that far end, and the constraint bench counts
+it as a miss, because no move of the edge can make the cell fail. Each pin and kind is one
+ngspice process in pipe mode for each drive, which the search drives one transient at a time,
+in its own folder under OUT/char/CELL/CORNER/KIND_PIN (and ``held`` below it). When ngspice gives
 up on the step at a corner of the moved clock, that transient runs again with a quarter of it.
 
 Figures
 ~~~~~~~
 
-The figures below are those of the Liberty that ``make views`` wrote for this landing (the report
-of ``acorn-ecrl char --all --workers 3``), ecrl_buf_1 at the 2.5 ns segment.
+The figures below are those of the Liberty that ``make views`` wrote for this landing (its
+report, printed by ``acorn-ecrl char --all``), at the 2.5 ns segment. Every entry was decided at
+40 fF, except ``hold_falling``, which was decided at 1 fF.
 
 .. list-table::
    :header-rows: 1
 
-   * - Pin
-     - Kind
-     - typ (ns)
-     - slow (ns)
-     - Decided at
-   * - A
-     - ``setup_rising``
-     - -2.389
-     - -1.852
-     - 40 fF
-   * - A_N
-     - ``setup_rising``
-     - -2.542
-     - -2.088
-     - 40 fF
-   * - A
-     - ``hold_rising``
-     - -0.060
-     - 0.346
-     - 40 fF
-   * - A_N
-     - ``hold_rising``
-     - -0.534
-     - -0.092
-     - 40 fF
-   * - A
-     - ``hold_falling``
-     - -0.559
-     - -0.617
-     - 1 fF
-   * - A_N
-     - ``hold_falling``
-     - -0.559
-     - -0.617
-     - 1 fF
+   * - Cell
+     - Pin
+     - ``setup_rising`` typ / slow (ns)
+     - ``hold_rising`` typ / slow (ns)
+     - ``hold_falling`` typ / slow (ns)
+   * - ecrl_buf_1
+     - A
+     - 0.174 / 0.267
+     - 0.721 / 1.282
+     - -0.559 / -0.617
+   * - ecrl_buf_1
+     - A_N
+     - 0.225 / 0.279
+     - 0.404 / 0.962
+     - -0.559 / -0.617
+   * - ecrl_and2_1
+     - A
+     - 0.423 / 0.614
+     - 0.916 / 1.437
+     - -0.734 / -0.793
+   * - ecrl_and2_1
+     - A_N
+     - 0.228 / 0.283
+     - 0.403 / 1.001
+     - -0.559 / -0.617
+   * - ecrl_and2_1
+     - B
+     - 0.396 / 0.543
+     - 0.915 / 1.436
+     - -0.676 / -0.793
+   * - ecrl_and2_1
+     - B_N
+     - 0.229 / 0.284
+     - 0.442 / 1.001
+     - -0.559 / -0.617
 
-A setup is negative because a stage is open while its clock is high. At typ a rising A may reach
-50% up to 2.39 ns after VCLK's 50% point, 1.14 ns into the hold, and still pull the outputs over
-by its end. In a ring at 100 MHz the data reaches 50% about 2.1 ns before that point, so the
-margin is some 4.5 ns. The hold to the rising clock says how long a falling input must stay up.
-At slow A must stay above 80% until 0.35 ns after VCLK's 50% point, because with A high P2, the
-narrower PMOS, has to lift Y. A_N, whose rise is helped by the wider P1, may leave
-earlier. The residue that a real stage leaves keeps the tree conducting for a while, which is
-why these entries are short. Over the grid, setups run from -0.61 ns (slow, 1.5 ns segment) to
--12.5 ns (typ, 10 ns segment), ``hold_rising`` from 0.43 to -4.70 ns and ``hold_falling`` from
--0.34 to -2.47 ns.
+With the whole hold judged, a setup is positive at 100 MHz. At 40 fF the reference's output is
+still rising when the hold starts, so any later input delays that and fails: the entry lies
+within a bisection step of where the stage before puts its edge. A pipeline therefore meets its
+setup and hold at 100 MHz with 40 fF and little to spare, which the chain and gate benches show
+with real stages at both corners. With longer segments the output settles before the hold and
+the entries fall: over the grid, setups run from -2.69 ns (typ, 10 ns segment) to 0.61 ns (slow,
+2.5 ns, ecrl_and2_1's A), ``hold_rising`` from -5.17 to 1.65 ns and ``hold_falling`` from -3.17
+to -0.34 ns.
+
+``hold_falling`` of ecrl_and2_1's A and B now binds. With B driven by a real stage, B falls in
+the same hold before A_N lets go, so the stack never conducts and no rising A can upset the
+stage. With B tied high it can, and the entry (-0.734 ns at typ) is set by that drive. Before
+this repair the search took the driven B only and the entry was the end of its range (design
+review A8 and E2).
 
 Two levels are printed beside the entries, and no row of the specification limits them:
 
 - The old output's peak at the setup entry. While the late input is still at 0 V, the output that
   was high in the period before rises with the clock, and the late input then pulls it down. At
-  the setup entries it reaches 0.97 to 1.00 of the peak at typ and 0.66 to 1.00 at slow before it
-  falls. The stage after evaluates in this hold and sees both of its inputs high until the old
-  output has come down.
+  the setup entries it reaches 0.41 to 0.70 of the peak at typ and 0.42 to 0.58 at slow before
+  it falls, in the evaluation, before the hold that is judged.
 - The low output's peak in the recovery at the ``hold_falling`` entry. The definition judges the
-  end of the hold, so a rising input may arrive as early as the end of the hold. It then flips
-  the stage while its clock falls, and the output that ended the hold low rises to 0.63 to 0.85 of
-  the peak at typ (0.44 to 0.85 at slow) while the stage after is still in its hold. A pipeline
-  whose inputs rise in the wait is far from this, but a stage fed near its ``hold_falling`` entry
-  must be checked with the stage after it, as the chain benches do.
+  hold, so a rising input may arrive as early as the end of the hold. It then flips the stage
+  while its clock falls, and the output that ended the hold low rises to 0.51 to 0.87 of the
+  peak at typ and 0.27 to 0.87 at slow over the grid while the stage after is still in its hold
+  (design review A7). A stage fed near its ``hold_falling`` entry must be checked with the stage
+  after it, as the chain benches do.
 
-The constraint bench (``constraints`` in signoff/ecrl.toml, benches/constraints.py) checks
-every entry of the corner's Liberty at the 2.5 ns segment on the netlists that signoff supplies,
-at the entry and moved, both loads and every side state, and prints ``misses``. It places the
-data edge by moving the stage before, measuring where the edge landed and moving again by the
-difference. The edge lands a few picoseconds off where the time steps fall differently, so the
-entry is tried within 0.4% of the segment on its working side and the moved entry within as
-much on its failing side. An entry that the drive cannot place is a miss. Run on all five
-segments instead of the 2.5 ns one, every entry of ecrl_buf_1 at typ and slow behaved (60 of
-60, a run from a scratch script on this landing's Liberty). A
-Liberty with no setup or hold, a cell of ``library.cells`` that the Liberty or the netlist
-lacks, and any ngspice failure stop the bench with no figure. It also prints the two levels above
-as ``old_peak`` and ``recovery_low_peak``. Row constraint_misses held at typ and slow with no
-miss (``signoff run``, this landing).
+The constraint bench (``constraints`` in signoff/ecrl.toml, benches/constraints.py) checks every
+entry of every table of the corner's Liberty, all five columns, each at the segment its index
+names, on the netlists that signoff supplies, at the entry and moved, both loads, every side
+state and both drives, and prints ``misses``. It places the data edge by moving the stage
+before, measuring where the edge landed and moving again by the difference. The edge lands a few
+picoseconds off where the time steps fall differently, so the entry is tried within 0.4% of the
+segment on its working side and the moved entry within as much on its failing side. An entry
+that the drive cannot place is a miss. A Liberty with no setup or hold, a cell of
+``library.cells`` that the Liberty or the netlist lacks, a garbled table and any ngspice failure
+stop the bench with no figure. It also prints the two levels above as ``old_peak`` and
+``recovery_low_peak``, and a line with its entries, tables, transients and CPU seconds.
 
 ``test_setup_of_a_against_a_hand_built_sweep`` compares the setup of A with a deck written by
-hand (tests/cases/constraints/setup_a.sp), which lags the stage before in 25 ps steps at typ,
-2.5 ns and 40 fF. A works at -2.370 ns and fails at -2.395 ns there, and the Liberty's -2.389 ns
-lies between. ``test_setup_of_a_moved_by_a_factor_of_two_is_caught`` halves and doubles the
-same entry, and the bench's check finds both.
+hand (tests/cases/constraints/setup_a.sp), which lags the stage before in 10 ps steps at typ,
+2.5 ns and 40 fF and judges each run over the hold with ngspice's own measures (the last
+crossing of each band edge in the unmoved run, then the least high and most low output from
+there). A works at 0.138 ns and fails at 0.128 ns there, and the Liberty's 0.174 ns lies on the
+safe side within a bisection step. ``test_setup_of_a_moved_by_a_factor_of_two_is_caught`` halves
+and doubles the same entry, and the bench's check finds both.
 
-ecrl_and2_1 has the same kinds on A, A_N, B and B_N, each searched in the side state where
-the pin decides (B = 1 for A and A_N, A = 1 for B and B_N). At the 2.5 ns segment (the same
-run of ``make views``):
-
-.. list-table::
-   :header-rows: 1
-
-   * - Pin
-     - Kind
-     - typ (ns)
-     - slow (ns)
-   * - A
-     - ``setup_rising``
-     - -0.788
-     - -0.651
-   * - B
-     - ``setup_rising``
-     - -0.775
-     - -0.627
-   * - A_N, B_N
-     - ``setup_rising``
-     - -2.539
-     - -2.084
-   * - A
-     - ``hold_rising``
-     - 0.136
-     - 0.621
-   * - B
-     - ``hold_rising``
-     - 0.407
-     - 0.539
-   * - A_N
-     - ``hold_rising``
-     - -0.495
-     - -0.093
-   * - B_N
-     - ``hold_rising``
-     - -0.651
-     - -0.171
-   * - A, B
-     - ``hold_falling``
-     - -4.250 (end of the search)
-     - -4.250 (end of the search)
-   * - A_N, B_N
-     - ``hold_falling``
-     - -0.559
-     - -0.617
-
-The setup of A is a third of the buffer's, because B comes from a real stage as well and falls
-in the same hold, so a late A finds the series stack half open. For the same reason a rising A
-or B cannot upset the stage at all: with A rising as early as the start of the evaluation (the
-earliest a legal pair allows), B has already fallen by the time A_N lets go, and the stack never
-conducts. No side state and load fails over the whole search, at any segment and at both
-corners, so the entry is the end of the search and the constraint bench counts these four
-entries (A and B, typ and slow) as misses. The row stands on signoff/pending with that reason.
-A hold that never binds is the right physics for the pipeline, and a Liberty form for it (no
-entry, or a conditional one) is an open question of the timing model (design review A8).
-
-The searches add 12 processes and about 1080 transients for ecrl_buf_1 at two corners, 47 to
-59 CPU seconds, to the 10 decks and about 46 CPU seconds of the arcs (3 workers).
+In the run of ``make views`` for this landing the searches covered 36 tables (18 at each corner)
+in 60 ngspice sessions, since ecrl_and2_1 has a second session for its held side input, with
+3240 transients and 521 CPU seconds of the 952 that the whole characterisation took.
 
 What signoff checks
 -------------------

@@ -222,8 +222,12 @@ def sweep_folder(tmp_path, waves, passing):
     return tmp_path
 
 
+def sweep(tmp_path, waves, passing, named=None):
+    return chain.sweep_figures(sweep_folder(tmp_path, waves, passing), PEAK, named or list(passing))
+
+
 def test_sweep_every_frequency_passes(tmp_path, waves):
-    figures = chain.sweep_figures(sweep_folder(tmp_path, waves, {100: True, 150: True, 200: True}), PEAK)
+    figures = sweep(tmp_path, waves, {100: True, 150: True, 200: True})
     assert figures["highest_mhz"] == pytest.approx(200)
     assert figures["high_frac_at_150mhz"] == pytest.approx(0.999982, abs=1e-6)
 
@@ -234,7 +238,7 @@ def test_sweep_every_frequency_passes(tmp_path, waves):
     ({100: False, 150: True, 200: True}, 0),
 ])
 def test_sweep_stops_at_first_failure(tmp_path, waves, passing, highest):
-    assert chain.sweep_figures(sweep_folder(tmp_path, waves, passing), PEAK)["highest_mhz"] == pytest.approx(highest)
+    assert sweep(tmp_path, waves, passing)["highest_mhz"] == pytest.approx(highest)
 
 
 @pytest.mark.parametrize("passing, message", [
@@ -244,21 +248,80 @@ def test_sweep_stops_at_first_failure(tmp_path, waves, passing, highest):
 ])
 def test_sweep_gaps_fail(tmp_path, waves, passing, message):
     with pytest.raises(chain.ChainError, match=message):
-        chain.sweep_figures(sweep_folder(tmp_path, waves, passing), PEAK)
+        sweep(tmp_path, waves, passing)
+
+
+def test_sweep_that_stopped_early_fails(tmp_path, waves):
+    """Runs up to 250 MHz all pass, but the deck names frequencies up to 500 MHz."""
+    named = chain.deck_frequencies(ROOT / "benches" / "chain_sweep.sp")
+    assert named[-1] == 500
+    with pytest.raises(chain.ChainError, match="stopped early, no chain_sweep_300"):
+        sweep(tmp_path, waves, {100: True, 150: True, 200: True, 250: True}, named)
+
+
+def test_sweep_run_that_the_deck_does_not_name_fails(tmp_path, waves):
+    with pytest.raises(chain.ChainError, match="chain_sweep_250 is not a frequency"):
+        sweep(tmp_path, waves, {100: True, 150: True, 200: True, 250: True}, [100, 150, 200])
+
+
+def test_sweep_run_at_another_frequency_fails(tmp_path, waves):
+    sweep_folder(tmp_path, waves, {100: True, 150: True})
+    (tmp_path / "chain_sweep_150").rename(tmp_path / "chain_sweep_200")
+    shutil.copy(tmp_path / "chain_sweep_200", tmp_path / "chain_sweep_150")
+    with pytest.raises(chain.ChainError, match="chain_sweep_200 runs at 150"):
+        chain.sweep_figures(tmp_path, PEAK, [100, 150, 200])
+
+
+def test_deck_frequencies_of_the_sweep_deck():
+    assert chain.deck_frequencies(ROOT / "benches" / "chain_sweep.sp") == [100, 150, 200, 250, 300, 350, 400, 450,
+                                                                            500]
+
+
+@pytest.mark.parametrize("text, message", [
+    ("foreach mhz 100 150\nforeach mhz 200 250\n", "2 loops"),
+    ("tran 1n 10n\n", "0 loops"),
+    ("foreach mhz 100 1#0\n", "not a frequency"),
+    ("foreach mhz 150 100\n", "rising"),
+    ("foreach mhz 100\n", "two or more"),
+])
+def test_garbled_sweep_deck_fails(tmp_path, text, message):
+    deck = tmp_path / "sweep.sp"
+    deck.write_text("title\n" + text)
+    with pytest.raises(chain.ChainError, match=message):
+        chain.deck_frequencies(deck)
+
+
+def test_missing_sweep_deck_fails(tmp_path):
+    with pytest.raises(chain.ChainError, match="no such file"):
+        chain.deck_frequencies(tmp_path / "none.sp")
+
+
+def write_deck(tmp_path, named):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\nforeach mhz " + " ".join(str(mhz) for mhz in named) + "\n")
+    return str(deck)
 
 
 def test_sweep_with_garbled_run_fails(tmp_path, waves):
     sweep_folder(tmp_path, waves, {100: True, 150: True})
     shutil.copy(CASES / "garbled.txt", tmp_path / "chain_sweep_200")
-    done = run_script(tmp_path, "1.2", "--sweep")
+    deck = write_deck(tmp_path, [100, 150, 200])
+    done = run_script(tmp_path, "1.2", "--sweep", deck)
     assert done.returncode != 0
     assert "highest_mhz" not in done.stdout
 
 
 def test_script_sweep_prints_highest(tmp_path, waves):
-    done = run_script(sweep_folder(tmp_path, waves, {100: True, 150: True, 200: False}), "1.2", "--sweep")
+    deck = write_deck(tmp_path, [100, 150, 200])
+    done = run_script(sweep_folder(tmp_path, waves, {100: True, 150: True, 200: False}), "1.2", "--sweep", deck)
     assert done.returncode == 0
     assert "highest_mhz = 150" in done.stdout.split("\n")
+
+
+def test_script_sweep_without_deck_fails(tmp_path, waves):
+    done = run_script(sweep_folder(tmp_path, waves, {100: True, 150: True}), "1.2", "--sweep")
+    assert done.returncode != 0
+    assert "--sweep DECK" in done.stderr
 
 
 # second method: ngspice measures at hand-computed times, on the schematic at tt

@@ -5,8 +5,10 @@ import numpy
 import pytest
 
 from acorn_ecrl.char import CharError, characterise, decks, liberty, ngspice
+from acorn_ecrl.char.results import TABLES, CellResult
 from acorn_ecrl.char.run import SOURCE
 from acorn_ecrl.char.settings import Thresholds, load_corners, load_settings
+from acorn_ecrl.description import load_description
 from acorn_ecrl.views.verilog import specify_delays
 from conftest import ROOT
 
@@ -29,7 +31,7 @@ def typical():
 
 @pytest.fixture(scope="module")
 def description():
-    return characterise.description(ROOT, CELL)
+    return load_description(ROOT, CELL)
 
 
 @pytest.fixture(scope="module")
@@ -39,9 +41,10 @@ def written(typical, settings):
     return dataclasses.replace(settings, thresholds=liberty.read_thresholds(liberty.parse(header)))
 
 
-def y_deck(description, corner, settings, points, drive="held", char=None):
-    return decks.clock_deck(CELL, list(description["ports"]), description["stage"][0], char or description["char"],
-                            "Y", corner, settings, NETLIST, drive=drive, points=points)
+def y_deck(description, corner, settings, points, drive="held", states=None):
+    if states:
+        description = dataclasses.replace(description, set_states=states["set"], reset_states=states["reset"])
+    return decks.clock_deck(description, "Y", corner, settings, NETLIST, drive=drive, points=points)
 
 
 def timing_table(library, output, related, name):
@@ -132,7 +135,7 @@ def test_slowest_of_nothing_fails():
 
 @pytest.mark.parametrize("first, second", [(3e-10, 4e-10), (4e-10, 3e-10)])
 def test_table_takes_the_slower_side_state(description, typical, settings, first, second):
-    deck = y_deck(description, typical, settings, [(2, 1)], char=TWO_SET_STATES)
+    deck = y_deck(description, typical, settings, [(2, 1)], states=TWO_SET_STATES)
     values = {measure.name: 1e-10 for measure in deck.measures}
     values.update({"rd_2_1_0": first, "rd_2_1_1": second, "fs_2_1_0": second, "fs_2_1_1": first})
     tables = characterise.gather(deck, values, settings)
@@ -151,7 +154,7 @@ def test_point_without_measures_is_refused(description, typical, settings):
 
 @pytest.mark.parametrize("first, second", [(1.10, 1.15), (1.15, 1.10)])
 def test_summary_reports_the_lowest_level(description, typical, settings, first, second):
-    deck = y_deck(description, typical, settings, [(2, 1)], char=TWO_SET_STATES)
+    deck = y_deck(description, typical, settings, [(2, 1)], states=TWO_SET_STATES)
     values = {measure.name: 1.2 if measure.kind == "level" else 0.3 for measure in deck.measures}
     # runs 0 and 2 are the two states after a wait of one segment
     values.update({"level_2_1_0": first, "level_2_1_2": second})
@@ -166,9 +169,7 @@ def pin_values(deck):
 
 @pytest.fixture(scope="module")
 def pins(description, typical, settings):
-    stage = description["stage"][0]
-    return decks.pin_deck(CELL, list(description["ports"]), stage, description["char"], ["A", "A_N"],
-                          ["Y", "Y_N"], typical, settings, NETLIST)
+    return decks.pin_deck(description, typical, settings, NETLIST)
 
 
 @pytest.mark.parametrize("first, second", [(-8.15804e-15, -6.55115e-15), (-6.55115e-15, -8.15804e-15)])
@@ -288,12 +289,12 @@ def test_verilog_delays_on_a_grid_with_tripled_segment(tmp_path, typical, settin
     tables = {}
     for output in ("Y", "Y_N"):
         for related in ("A", "A_N", "VCLK"):
-            for offset, name in enumerate(characterise.TABLES.values()):
+            for offset, name in enumerate(TABLES.values()):
                 tables[output, related, name] = numpy.array([[1.0 + offset], [2.0 + offset]]) * 1e-9
     capacitance = {port: {"capacitance": 1e-15, "rise_capacitance": 1e-15, "fall_capacitance": 1e-15}
-                   for port in description["ports"]}
-    result = characterise.CellResult(CELL, typical, 1.0, description,
-                                     characterise.arcs_of(tables, characterise.senses(description)), capacitance, [])
+                   for port in description.ports}
+    result = CellResult(CELL, typical, 1.0, description,
+                        characterise.arcs_of(tables, characterise.senses(description)), capacitance, [])
     path = tmp_path / "tripled.lib"
     path.write_text(liberty.library(typical, grid, [result], SOURCE))
     delays = {(related, output): (rise, fall) for related, output, rise, fall in specify_delays(CELL, path, grid)}

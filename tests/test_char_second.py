@@ -5,6 +5,7 @@ import pytest
 
 from acorn_ecrl.char import characterise, decks, liberty, ngspice
 from acorn_ecrl.char.settings import load_corners, load_settings
+from acorn_ecrl.description import load_description
 from conftest import ROOT
 
 CASES = ROOT / "tests" / "cases" / "char"
@@ -127,9 +128,7 @@ def residues(tmp_path_factory):
 @pytest.mark.parametrize("name", ["typ", "slow"])
 def test_residue_against_the_characteriser(tmp_path, residues, name):
     corner = CORNERS[name]
-    description = characterise.description(ROOT, CELL)
-    deck = decks.clock_deck(CELL, list(description["ports"]), description["stage"][0], description["char"], "Y",
-                            corner, SETTINGS, NETLIST, points=[(0, 3)])
+    deck = decks.clock_deck(load_description(ROOT, CELL), "Y", corner, SETTINGS, NETLIST, points=[(0, 3)])
     values, _ = ngspice.run_deck(deck.text, tmp_path, [measure.name for measure in deck.measures])
     limit = min(SETTINGS.thresholds.slew("fall"))
     print(f"{name} residue of Y at 1.5 ns, 40 fF: {residues[name]:.4f} V ({residues[name] / corner.vdd:.3f} of the"

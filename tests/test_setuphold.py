@@ -1,16 +1,19 @@
+import dataclasses
 import importlib.util
 import os
 import re
 import string
 import subprocess
 import sys
-import tomllib
 
+import numpy
 import pytest
 
 from acorn_ecrl.char import CharError, characterise, decks, liberty, ngspice, setuphold
 from acorn_ecrl.char.constraints import works
+from acorn_ecrl.char.results import KINDS
 from acorn_ecrl.char.settings import load_corners, load_settings
+from acorn_ecrl.description import load_description
 from conftest import ROOT
 
 CASES = ROOT / "tests" / "cases" / "constraints"
@@ -28,7 +31,7 @@ spec.loader.exec_module(bench)
 
 
 def description(cell=CELL):
-    return tomllib.loads((ROOT / "cells" / cell / "cell.toml").read_text())
+    return load_description(ROOT, cell)
 
 
 def typical_library(text=None):
@@ -37,7 +40,13 @@ def typical_library(text=None):
 
 def typical_entries(text=None):
     library = typical_library(text)
-    return bench.entries(library, CELL, liberty.read_thresholds(library), SEGMENT)
+    return bench.entries(library, CELL, liberty.read_thresholds(library))
+
+
+def nominal(columns):
+    """The entry of a table at the 100 MHz segment."""
+    (entry,) = [entry for segment, entry in columns if segment == pytest.approx(SEGMENT, rel=1e-6)]
+    return entry
 
 
 # side states
@@ -53,14 +62,28 @@ def test_buffer_has_one_case_per_pin_and_kind():
 
 @pytest.mark.parametrize("pin", ["A", "A_N", "B", "B_N"])
 def test_and_gate_pin_decides_only_with_the_other_input_high(pin):
-    (case,) = setuphold.cases(description("ecrl_and2_1"), pin, "setup_rising")
+    found = setuphold.cases(description("ecrl_and2_1"), pin, "setup_rising")
     other = "B" if pin.startswith("A") else "A"
-    assert dict(case.values)[other] == (1, 1, 1)
+    assert [dict(case.values)[other] for case in found] == [(1, 1, 1), (1, 1, 1)]
+    # the other input both from a stage and tied, as the counter's T0 is
+    assert [case.held for case in found] == [False, True]
+    assert [case.side for case in found] == [f"{other}=1 pipeline", f"{other}=1 held"]
+
+
+def test_held_side_input_is_a_static_source():
+    and2 = description("ecrl_and2_1")
+    pipeline, held = setuphold.cases(and2, "A", "hold_falling")
+    driven = "\n".join(setuphold.body(and2, description(), "A", "hold_falling", pipeline))
+    tied = "\n".join(setuphold.body(and2, description(), "A", "hold_falling", held))
+    assert "xdrive_b " in driven and "vheld_b " not in driven
+    assert "xdrive_b " not in tied
+    assert "vheld_b b 0 {v1_b*vdd}" in tied and "vheld_b_n b_n 0 {(1-v1_b)*vdd}" in tied
+    # the tested pair still comes from a stage
+    assert "xdrive_a " in tied
 
 
 def test_static_input_is_refused():
-    data = description()
-    data["ports"] = {"A": "input", "Y": "output", "Y_N": "output", "VCLK": "clock"}
+    data = dataclasses.replace(description(), ports={"A": "input", "Y": "output", "Y_N": "output", "VCLK": "clock"})
     with pytest.raises(CharError, match="partner"):
         setuphold.pairs(data)
 
@@ -73,7 +96,7 @@ def test_static_input_is_refused():
     ("hold_falling", 5.0, True), ("hold_falling", -1.0001, False),
 ])
 def test_reach_of_the_drive(kind, share, inside):
-    assert setuphold.within_reach(setuphold.KINDS[kind], SEGMENT, share * SEGMENT) == inside
+    assert setuphold.within_reach(KINDS[kind], SEGMENT, share * SEGMENT) == inside
 
 
 # the search takes the worst side state and load
@@ -82,7 +105,7 @@ class Scripted(setuphold.Family):
     """A family whose cell works while the move stays below a limit for each load."""
 
     def __init__(self, limits, cases=1):
-        self.kind = setuphold.KINDS["setup_rising"]
+        self.kind = KINDS["setup_rising"]
         self.pin = "A"
         self.cases = setuphold.cases(description(), "A", "setup_rising") * cases
         self.limits = limits
@@ -92,7 +115,7 @@ class Scripted(setuphold.Family):
         if not setuphold.within_reach(self.kind, segment, move):
             raise setuphold.OutOfReach("out of reach")
         # the entry falls one for one as the stage before lags
-        return setuphold.Outcome(move <= self.limits[load], 1e-9 - move, 0.5)
+        return setuphold.Outcome(1e-9 - move, {}, 0.5, move <= self.limits[load])
 
 
 @pytest.mark.parametrize("limits", [{LOADS[0]: 4e-9, LOADS[1]: 2e-9}, {LOADS[0]: 2e-9, LOADS[1]: 4e-9}])
@@ -135,6 +158,8 @@ def test_entry_the_drive_cannot_place_is_a_miss():
 def test_typical_liberty_has_every_entry_of_the_buffer():
     written = typical_entries()
     assert set(written) == set(characterise.constraint_families(description()))
+    for columns in written.values():
+        assert [segment for segment, _ in columns] == pytest.approx(list(SETTINGS.segments), rel=1e-6)
 
 
 def test_liberty_without_constraints_is_refused(tmp_path):
@@ -142,9 +167,9 @@ def test_liberty_without_constraints_is_refused(tmp_path):
                   r".*?\n      \}\n", "", TYPICAL.read_text(), flags=re.DOTALL)
     assert "timing_type : setup" not in text and "cell_rise" in text
     library = typical_library(text)
-    assert bench.entries(library, CELL, liberty.read_thresholds(library), SEGMENT) == {}
+    assert bench.entries(library, CELL, liberty.read_thresholds(library)) == {}
     with pytest.raises(CharError, match="has no"):
-        bench.check_cell(CELL, description(), list(description()["ports"]), {}, [], tmp_path, TYP.vdd,
+        bench.check_cell(description(), description(), {}, [], tmp_path, TYP.vdd,
                          liberty.read_thresholds(library), SETTINGS)
 
 
@@ -173,7 +198,8 @@ def second(values):
     (lambda: edit_setup_table(values=lambda values: values.replace(second(values), second(values)[:3] + "#")),
      "numbers"),
     (lambda: edit_setup_table(values=lambda values: values.split(",", 1)[1]), "fit"),
-    (lambda: edit_setup_table(index=lambda index: index.replace("1.5", "1.6")), "no entry"),
+    (lambda: edit_setup_table(index=lambda index: index.replace("0.9", "0")), "index"),
+    (lambda: edit_setup_table(index=lambda index: index.replace("0.9", "-0.9")), "index"),
     (lambda: TYPICAL.read_text().replace("cell (ecrl_buf_1)", "cell (ecrl_buf_2)"), "no cell"),
 ])
 def test_garbled_constraint_tables_are_errors(text, message):
@@ -181,10 +207,10 @@ def test_garbled_constraint_tables_are_errors(text, message):
         typical_entries(text())
 
 
-def test_index_just_off_the_nominal_segment_is_an_error():
-    assert typical_entries(edit_setup_table(index=lambda index: index.replace("1.5", "1.500001")))
-    with pytest.raises(CharError, match="no entry"):
-        typical_entries(edit_setup_table(index=lambda index: index.replace("1.5", "1.50001")))
+def test_every_column_is_checked_at_its_own_segment():
+    # a rising clock's 20-80% transition is 0.6 of its segment
+    columns = typical_entries(edit_setup_table(index=lambda index: index.replace("1.5", "1.6")))["A", "setup_rising"]
+    assert [segment * 1e9 for segment, _ in columns] == pytest.approx([1.5, 1.6 / 0.6, 4.0, 6.5, 10.0])
 
 
 def test_bench_error_prints_no_figure(tmp_path):
@@ -206,10 +232,10 @@ def preamble(corner=TYP, netlist=NETLIST):
 @pytest.mark.ngspice
 @pytest.mark.parametrize("factor", [1, 2, 0.5])
 def test_setup_of_a_moved_by_a_factor_of_two_is_caught(tmp_path, factor):
-    # setup_rising of A at typ and 2.5 ns is about -2.39 ns, some 49 bisection steps of 48.8 ps
-    entry = typical_entries()["A", "setup_rising"]
-    assert abs(entry) > 20 * 2.5 * SEGMENT / 2 ** SETTINGS.bisection_steps
-    with setuphold.Family(CELL, description(), list(description()["ports"]), "A", "setup_rising", preamble(),
+    # setup_rising of A at typ and 2.5 ns is about 0.17 ns, over three bisection steps of 48.8 ps
+    entry = nominal(typical_entries()["A", "setup_rising"])
+    assert abs(entry) > 3 * 2.5 * SEGMENT / 2 ** SETTINGS.bisection_steps
+    with setuphold.Family(description(), description(), "A", "setup_rising", preamble(),
                           tmp_path, TYP.vdd, liberty.read_thresholds(typical_library())) as family:
         problem, _ = family.check(entry * factor, SEGMENT, LOADS, SETTINGS.bisection_steps)
     assert (problem == "") == (factor == 1), problem
@@ -220,21 +246,25 @@ def test_ngspice_failure_is_an_error(tmp_path):
     broken = tmp_path / "broken.spice"
     broken.write_text(NETLIST.read_text().replace("sg13_lv_nmos", "nokit_nmos"))
     with pytest.raises(CharError):
-        with setuphold.Family(CELL, description(), list(description()["ports"]), "A", "hold_rising",
+        with setuphold.Family(description(), description(), "A", "hold_rising",
                               preamble(netlist=broken), tmp_path / "run", TYP.vdd,
                               liberty.read_thresholds(typical_library())) as family:
             family.search(SEGMENT, LOADS, 7)
 
 
 def sweep(folder, lags, load):
-    """Levels of Y and Y_N at the end of the hold, and A's half-way time, for each lag of the stage before."""
+    """For each lag of the stage before, the least Y and the most Y_N over the judged part of the
+    hold, and A's half-way time."""
     text = string.Template((CASES / "setup_a.sp").read_text()).substitute(
         models=ngspice.kit_ngspice() / "models", netlist=NETLIST, process=TYP.process, temp=f"{TYP.temp:g}",
-        vdd=f"{TYP.vdd:g}", half=f"{TYP.vdd / 2:g}", load=f"{load:g}", lags=" ".join(f"{lag:g}" for lag in lags))
+        vdd=f"{TYP.vdd:g}", half=f"{TYP.vdd / 2:g}", high=f"{0.9 * TYP.vdd:g}", low=f"{0.1 * TYP.vdd:g}",
+        resolution=f"{setuphold.PLACED * SEGMENT:g}", step="10p", load=f"{load:g}",
+        lags=" ".join(f"{lag:g}" for lag in lags))
     ngspice.run_deck(text, folder, [])
     printed = (folder / "deck.out").read_text()
+    assert re.search(r"(?m)^reference y_from = \S+ y_n_from = \S+", printed), printed[-2000:]
     runs, current = [], {}
-    for name, value in re.findall(r"(?m)^(y_end|y_n_end|a_half|lag)\s*=\s*(\S+)", printed):
+    for name, value in re.findall(r"(?m)^(y_least|y_n_most|a_half|lag)\s*=\s*(\S+)", printed):
         current[name] = float(value)
         if name == "lag":
             runs.append(current)
@@ -245,14 +275,16 @@ def sweep(folder, lags, load):
 
 @pytest.mark.ngspice
 def test_setup_of_a_against_a_hand_built_sweep(tmp_path):
-    """The stage before lags in 25 ps steps on a deck written apart from the characteriser's,
-    and the typical entry must lie between the last lag that works and the first that fails."""
-    entry = typical_entries()["A", "setup_rising"]
+    """The stage before lags in 10 ps steps on a deck written apart from the characteriser's,
+    which judges each run over the hold with ngspice's own measures, and the typical entry must
+    lie between the last lag that works and the first that fails."""
+    entry = nominal(typical_entries()["A", "setup_rising"])
     step = 2.5 * SEGMENT / 2 ** SETTINGS.bisection_steps
-    lags = [4.25e-9 + 25e-12 * index for index in range(19)]
+    # the stage before's output crosses half the peak some 2.1 ns before VCLK does when it does not lag
+    lags = [1.85e-9 + 10e-12 * index for index in range(21)]
     runs = sweep(tmp_path, lags, 40e-15)
     setup = [13.75e-9 - run["a_half"] for run in runs]
-    working = [works({"Y": run["y_end"], "Y_N": run["y_n_end"]}, {"Y": 1, "Y_N": 0}, TYP.vdd) for run in runs]
+    working = [run["y_least"] >= 0.9 * TYP.vdd and run["y_n_most"] <= 0.1 * TYP.vdd for run in runs]
     assert working[0] and not working[-1]
     first_failing = working.index(False)
     assert all(working[:first_failing]) and not any(working[first_failing:])
@@ -268,19 +300,21 @@ class GivesUp:
         self.failures = failures
         self.steps = []
 
-    def transient(self, parameters, stop, step, measures):
+    def transient(self, parameters, stop, step, measures, vectors=()):
         self.steps.append(step)
         if len(self.steps) <= self.failures:
             raise ngspice.StepError("timestep too small")
-        return {"level_y": TYP.vdd, "level_y_n": 0.0, "data": 12e-9, "peak": TYP.vdd}
+        waves = {"time": numpy.array([0.0, 20e-9]), "v(y)": numpy.full(2, TYP.vdd), "v(y_n)": numpy.zeros(2)}
+        return {"data": 12e-9, "peak": TYP.vdd}, waves
 
 
 @pytest.mark.parametrize("failures, runs", [(0, 1), (1, 2)])
 def test_transient_that_gives_up_runs_once_more_with_a_shorter_step(failures, runs):
     family = setuphold.Family.__new__(setuphold.Family)
-    family.kind, family.pin, family.vdd = setuphold.KINDS["setup_rising"], "A", TYP.vdd
+    family.kind, family.pin, family.vdd = KINDS["setup_rising"], "A", TYP.vdd
     family.thresholds = liberty.read_thresholds(typical_library())
-    family.session = GivesUp(failures)
+    family.sessions = {False: GivesUp(failures)}
+    family.settled, family.unmoved = {}, {}
     (case,) = setuphold.cases(description(), "A", "setup_rising")
     assert family.run(case, SEGMENT, LOADS[0], 0.0).works
     assert family.session.steps == [setuphold.STEP_SHARE * SEGMENT, setuphold.STEP_SHARE / 4 * SEGMENT][:runs]
@@ -288,9 +322,10 @@ def test_transient_that_gives_up_runs_once_more_with_a_shorter_step(failures, ru
 
 def test_second_give_up_is_an_error():
     family = setuphold.Family.__new__(setuphold.Family)
-    family.kind, family.pin, family.vdd = setuphold.KINDS["setup_rising"], "A", TYP.vdd
+    family.kind, family.pin, family.vdd = KINDS["setup_rising"], "A", TYP.vdd
     family.thresholds = liberty.read_thresholds(typical_library())
-    family.session = GivesUp(2)
+    family.sessions = {False: GivesUp(2)}
+    family.settled, family.unmoved = {}, {}
     (case,) = setuphold.cases(description(), "A", "setup_rising")
     with pytest.raises(CharError, match="timestep"):
         family.run(case, SEGMENT, LOADS[0], 0.0)
@@ -303,3 +338,31 @@ def test_session_reports_a_step_that_gives_up(tmp_path):
     session.send = lambda commands: printed
     with pytest.raises(ngspice.StepError):
         session.transient({"seg": 1e-9}, 1e-8, 1e-11, ["meas tran level_y find v(y) at=1e-9"])
+
+
+class Flat:
+    """A session whose outputs stay at fixed levels, Y at `high` and Y_N at 0 V."""
+
+    def __init__(self, high):
+        self.high = high
+
+    def transient(self, parameters, stop, step, measures, vectors=()):
+        time = numpy.linspace(0.0, stop, 50)
+        return {"data": 12e-9, "peak": TYP.vdd}, {"time": time, "v(y)": numpy.full(50, self.high),
+                                                   "v(y_n)": numpy.zeros(50)}
+
+
+def flat_family(high):
+    family = setuphold.Family.__new__(setuphold.Family)
+    family.kind, family.pin, family.vdd = KINDS["setup_rising"], "A", TYP.vdd
+    family.thresholds = liberty.read_thresholds(typical_library())
+    family.sessions = {False: Flat(high)}
+    family.settled, family.unmoved = {}, {}
+    return family
+
+
+def test_reference_that_never_settles_is_an_error():
+    (case,) = setuphold.cases(description(), "A", "setup_rising")
+    with pytest.raises(CharError, match="the reference run fails, Y never settles"):
+        flat_family(0.89 * TYP.vdd).run(case, SEGMENT, LOADS[0], 0.0)
+    assert flat_family(0.91 * TYP.vdd).run(case, SEGMENT, LOADS[0], 0.0).works

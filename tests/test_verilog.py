@@ -5,6 +5,7 @@ import subprocess
 import pytest
 
 from acorn_ecrl.char import liberty
+from acorn_ecrl.description import evaluate
 from conftest import ROOT
 
 MODEL = ROOT / "verilog" / "ecrl_buf_1.v"
@@ -126,7 +127,7 @@ def liberty_outputs(library_text: str, cell: str, steps: list[dict]) -> list[dic
         following = matches[0][-1]
         state = {"H": 1, "L": 0, "N": state, "X": None}[following]
         assert state is not None, f"unknown state after {step}"
-        outputs.append({pin: int(liberty.evaluate(function, dict(step, IQ=state)))
+        outputs.append({pin: int(evaluate(function, dict(step, IQ=state)))
                         for pin, function in functions.items()})
     return outputs
 

@@ -2,70 +2,44 @@
 
 import math
 import os
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy
 
+from ..description import Description
 from . import CharError
-from .decks import FREQUENCY, Deck, Measure, clock_deck, data_deck, header, pin_deck
+from .decks import FREQUENCY, Deck, clock_deck, data_deck, header, pin_deck
 from .ngspice import readable_values, run_deck
+from .results import KINDS, TABLES, Arc, CellResult, Found
 from .settings import Corner, Settings
-from .setuphold import DRIVER, KINDS, Family, Found, pairs
-
-TABLES = {("delay", "rise"): "cell_rise", ("slew", "rise"): "rise_transition",
-          ("delay", "fall"): "cell_fall", ("slew", "fall"): "fall_transition"}
+from .setuphold import Family, pairs
 
 
-@dataclass
-class Arc:
-    output: str
-    related: str
-    sense: str
-    tables: dict[str, numpy.ndarray] = field(default_factory=dict)
+@dataclass(frozen=True)
+class Places:
+    """Where a run reads its netlists and writes its run folders (OUT/char/CELL/CORNER/FAMILY)."""
+    extracted: Path
+    out: Path
+
+    def netlist(self, cell: str) -> Path:
+        netlist = self.extracted / f"{cell}.spice"
+        if not netlist.is_file():
+            raise CharError(f"no {netlist}: run `signoff extract signoff/ecrl.toml {cell}` first")
+        return netlist
+
+    @property
+    def runs(self) -> Path:
+        return self.out / "char"
 
 
-@dataclass
-class CellResult:
-    name: str
-    corner: Corner
-    area: float
-    description: dict
-    arcs: list[Arc]
-    capacitance: dict[str, dict[str, float]]
-    report: list[str]
-    constraints: dict[tuple[str, str], list[Found]] = field(default_factory=dict)
-
-
-def description(root: Path, cell: str) -> dict:
-    path = root / "cells" / cell / "cell.toml"
-    data = tomllib.loads(path.read_text())
-    if not data.get("stage") or "char" not in data:
-        raise CharError(f"{path}: needs [[stage]] and [char]")
-    return data
-
-
-def extracted(root: Path, cell: str) -> Path:
-    netlist = root / "build" / "extracted" / f"{cell}.spice"
-    if not netlist.is_file():
-        raise CharError(f"no {netlist}: run `signoff extract signoff/ecrl.toml {cell}` first")
-    return netlist
-
-
-def decks(root: Path, cell: str, corner: Corner, settings: Settings) -> list[Deck]:
-    data = description(root, cell)
-    netlist = extracted(root, cell)
-    ports = list(data["ports"])
-    inputs = [port for port, kind in data["ports"].items() if kind == "input"]
-    outputs = [port for port, kind in data["ports"].items() if kind == "output"]
-    stage, char = data["stage"][0], data["char"]
+def decks(description: Description, corner: Corner, settings: Settings, netlist: Path) -> list[Deck]:
     made = []
-    for output in (stage["true"], stage["false"]):
-        made.append(clock_deck(cell, ports, stage, char, output, corner, settings, netlist))
-        made.append(data_deck(cell, ports, stage, char, output, corner, settings, netlist))
-    made.append(pin_deck(cell, ports, stage, char, inputs, outputs, corner, settings, netlist))
+    for output in description.first.outputs:
+        made.append(clock_deck(description, output, corner, settings, netlist))
+        made.append(data_deck(description, output, corner, settings, netlist))
+    made.append(pin_deck(description, corner, settings, netlist))
     return made
 
 
@@ -154,40 +128,39 @@ def arcs_of(tables: dict, senses: dict) -> list[Arc]:
     return list(arcs.values())
 
 
-def senses(data: dict) -> dict:
+def senses(description: Description) -> dict:
     """Unateness of every arc of the stage: the clock raises both outputs, a set input the true one."""
-    stage, char = data["stage"][0], data["char"]
-    result = {(stage["true"], stage["clock"]): "positive_unate", (stage["false"], stage["clock"]): "positive_unate"}
-    for reset, state in [(reset, state) for reset in char["reset"] for state in char["set"]]:
+    stage = description.first
+    result = {(stage.true, stage.clock): "positive_unate", (stage.false, stage.clock): "positive_unate"}
+    for reset, state in [(reset, state) for reset in description.reset_states for state in description.set_states]:
         for pin in state:
             if state[pin] != reset[pin]:
                 rising = "positive_unate" if state[pin] else "negative_unate"
                 falling = "negative_unate" if state[pin] else "positive_unate"
-                result[stage["true"], pin] = rising
-                result[stage["false"], pin] = falling
+                result[stage.true, pin] = rising
+                result[stage.false, pin] = falling
     return result
 
 
 PEAKS = {"setup_rising": "old output peak", "hold_falling": "low output peak in the recovery"}
 
 
-def constraint_families(data: dict) -> list[tuple[str, str]]:
+def constraint_families(description: Description) -> list[tuple[str, str]]:
     """(pin, kind) of every setup and hold that the cell's inputs carry."""
-    return [(pin, kind) for pair in pairs(data) for pin in pair for kind in KINDS]
+    return [(pin, kind) for pair in pairs(description) for pin in pair for kind in KINDS]
 
 
-def search_constraints(root: Path, cell: str, corner: Corner, settings: Settings, pin: str, kind: str,
-                       folder: Path) -> tuple[list[Found], float, int]:
+def search_constraints(description: Description, driver: Description, corner: Corner, settings: Settings,
+                       pin: str, kind: str, places: Places) -> tuple[list[Found], float, int]:
     """Entries of one pin and kind at every segment, the worst of the first and last load,
     with the CPU seconds and transients of the search."""
-    data = description(root, cell)
-    driver = description(root, DRIVER)
-    preamble = header(cell, f"{kind} of {pin}", corner, extracted(root, cell), {})
-    if cell != DRIVER:
-        preamble.append(f".include {extracted(root, DRIVER).resolve()}")
+    cell = description.name
+    preamble = header(cell, f"{kind} of {pin}", corner, places.netlist(cell), {})
+    if cell != driver.name:
+        preamble.append(f".include {places.netlist(driver.name).resolve()}")
     loads = [settings.loads[0], settings.loads[-1]]
-    with Family(cell, data, list(driver["ports"]), pin, kind, preamble, folder, corner.vdd,
-                settings.thresholds) as family:
+    folder = places.runs / cell / corner.name / f"{kind}_{pin}"
+    with Family(description, driver, pin, kind, preamble, folder, corner.vdd, settings.thresholds) as family:
         found = [family.search(segment, loads, settings.bisection_steps) for segment in settings.segments]
     return found, family.session.seconds, family.session.transients
 
@@ -214,21 +187,24 @@ def constraint_report(cell: str, corner: Corner, settings: Settings, constraints
     return lines
 
 
-def characterise(root: Path, cells: list[str], corners: list[Corner], settings: Settings,
-                 areas: dict[str, float], workers: int | None = None) -> tuple[list[CellResult], dict]:
+def characterise(cells: list[Description], driver: Description, corners: list[Corner], settings: Settings,
+                 areas: dict[str, float], places: Places,
+                 workers: int | None = None) -> tuple[list[CellResult], dict]:
+    """Every arc family and constraint search of the cells at the corners, in one pool. Every
+    deck and search runs to its end, and what failed is reported together."""
     jobs = [(cell, corner, deck) for cell in cells for corner in corners
-            for deck in decks(root, cell, corner, settings)]
+            for deck in decks(cell, corner, settings, places.netlist(cell.name))]
     families = [(cell, corner, pin, kind) for cell in cells for corner in corners
-                for pin, kind in constraint_families(description(root, cell))]
-    folder = root / "build" / "char"
+                for pin, kind in constraint_families(cell)]
 
     def run(job):
-        cell, corner, deck = job
+        _, _, deck = job
+        folder = places.runs / deck.folder
         try:
-            return run_deck(deck.text, folder / deck.folder, sorted({measure.name for measure in deck.measures}))
+            return run_deck(deck.text, folder, sorted({measure.name for measure in deck.measures}))
         except CharError as error:
             # an output that never reaches its level also fails the measures that start there
-            printed = folder / deck.folder / "deck.out"
+            printed = folder / "deck.out"
             problems = check_levels(deck, readable_values(printed.read_text()) if printed.is_file() else {},
                                     settings)
             if problems:
@@ -237,44 +213,56 @@ def characterise(root: Path, cells: list[str], corners: list[Corner], settings: 
 
     def search(family):
         cell, corner, pin, kind = family
-        return search_constraints(root, cell, corner, settings, pin, kind,
-                                  folder / cell / corner.name / f"{kind}_{pin}")
+        return search_constraints(cell, driver, corner, settings, pin, kind, places)
+
+    def caught(function):
+        def wrapped(item):
+            try:
+                return function(item), None
+            except CharError as error:
+                return None, str(error)
+        return wrapped
 
     with ThreadPoolExecutor(max_workers=workers or os.cpu_count()) as pool:
-        searches = pool.map(search, families)
-        outcomes = list(pool.map(run, jobs))
+        searches = pool.map(caught(search), families)
+        outcomes = list(pool.map(caught(run), jobs))
         searched = list(searches)
+    errors = [error for _, error in outcomes + searched if error]
 
     results = []
     problems = []
     for cell in cells:
-        data = description(root, cell)
         for corner in corners:
             tables: dict = {}
             capacitance: dict = {}
             report = []
-            for (job_cell, job_corner, deck), (values, _) in zip(jobs, outcomes):
-                if job_cell != cell or job_corner != corner:
+            for (job_cell, job_corner, deck), (outcome, _) in zip(jobs, outcomes):
+                if job_cell != cell or job_corner != corner or outcome is None:
                     continue
+                values, _ = outcome
                 tables.update(gather(deck, values, settings))
                 problems += check_levels(deck, values, settings)
                 if deck.family == "pins":
-                    capacitance = capacitances(deck, values, data["stage"][0]["clock"])
-                    clock = capacitance[data["stage"][0]["clock"]]
+                    capacitance = capacitances(deck, values, cell.first.clock)
+                    clock = capacitance[cell.first.clock]
                     report.append(f"{deck.folder}: the clock delivers {clock['rise_capacitance'] * 1e15:.2f} fF"
                                   f" of charge over swing and takes back {clock['fall_capacitance'] * 1e15:.2f} fF")
                 report += summary(deck, values)
-            constraints = {(pin, kind): found for (job_cell, job_corner, pin, kind), (found, _, _)
+            if errors:
+                continue
+            constraints = {(pin, kind): found for (job_cell, job_corner, pin, kind), ((found, _, _), _)
                            in zip(families, searched) if job_cell == cell and job_corner == corner}
-            report += constraint_report(cell, corner, settings, constraints)
-            results.append(CellResult(cell, corner, areas[cell], data, arcs_of(tables, senses(data)),
+            report += constraint_report(cell.name, corner, settings, constraints)
+            results.append(CellResult(cell.name, corner, areas[cell.name], cell, arcs_of(tables, senses(cell)),
                                       capacitance, report, constraints))
-    if problems:
-        raise CharError("\n".join(problems))
+    if problems or errors:
+        raise CharError("\n".join(problems + errors))
+    done = [outcome for outcome, _ in outcomes]
+    found = [outcome for outcome, _ in searched]
     usage = {"decks": len(jobs) + len(families), "searches": len(families),
-             "transients": sum(transients for _, _, transients in searched),
-             "search_seconds": sum(seconds for _, seconds, _ in searched),
-             "cpu_seconds": sum(seconds for _, seconds in outcomes) + sum(seconds for _, seconds, _ in searched)}
+             "transients": sum(transients for _, _, transients in found),
+             "search_seconds": sum(seconds for _, seconds, _ in found),
+             "cpu_seconds": sum(seconds for _, seconds in done) + sum(seconds for _, seconds, _ in found)}
     return results, usage
 
 

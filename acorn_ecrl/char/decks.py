@@ -3,6 +3,7 @@
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from ..description import Description, Stage
 from . import CharError
 from .ngspice import kit_ngspice
 from .settings import Corner, Settings
@@ -64,15 +65,11 @@ def instance(cell: str, ports: list[str]) -> str:
     return f"xdut {' '.join(port.lower() for port in ports)} {cell}"
 
 
-def opposite_output(stage: dict, output: str) -> str:
-    return stage["false"] if output == stage["true"] else stage["true"]
-
-
-def rising_states(char: dict, stage: dict, output: str) -> tuple[list, list]:
+def rising_states(description: Description, stage: Stage, output: str) -> tuple[tuple, tuple]:
     """States that raise `output`, and those that raise its partner."""
-    if output == stage["true"]:
-        return char["set"], char["reset"]
-    return char["reset"], char["set"]
+    if output == stage.true:
+        return description.set_states, description.reset_states
+    return description.reset_states, description.set_states
 
 
 def delay_measure(name: str, trigger: str, trigger_edge: str, target: str, target_edge: str, after: float,
@@ -89,9 +86,8 @@ def slew_measure(name: str, node: str, edge: str, after: float, thresholds, vdd:
             f" targ v({node}) val={second:.6g} {edge}=1 td={after:.6g}")
 
 
-def clock_deck(cell: str, ports: list[str], stage: dict, char: dict, output: str,
-               corner: Corner, settings: Settings, netlist: Path, drive: str = "held",
-               points: list[tuple[int, int]] | None = None) -> Deck:
+def clock_deck(description: Description, output: str, corner: Corner, settings: Settings, netlist: Path,
+               drive: str = "held", points: list[tuple[int, int]] | None = None) -> Deck:
     """VCLK to `output`, rising and falling, for every side state that raises the output.
 
     Each state gets a transient of two periods after each state of the partner. The first period
@@ -104,9 +100,10 @@ def clock_deck(cell: str, ports: list[str], stage: dict, char: dict, output: str
     the table load, as in a pipeline where each drives the next stage."""
     if drive not in ("held", "pipeline"):
         raise ValueError(f"unknown drive {drive}")
-    clock = stage["clock"]
-    partner = opposite_output(stage, output)
-    states, others = rising_states(char, stage, output)
+    cell, stage = description.name, description.stage_of(output)
+    clock = stage.clock
+    partner = stage.partner(output)
+    states, others = rising_states(description, stage, output)
     inputs = list(states[0])
     vdd = corner.vdd
     thresholds = settings.thresholds
@@ -116,7 +113,7 @@ def clock_deck(cell: str, ports: list[str], stage: dict, char: dict, output: str
     parameters.update({f"state_{pin.lower()}": 0 for pin in inputs})
     parameters.update({f"before_{pin.lower()}": 0 for pin in inputs})
     lines = header(cell, f"clock arcs to {output}, {drive} inputs", corner, netlist, parameters)
-    lines += [instance(cell, ports),
+    lines += [instance(cell, description.port_names),
               "vvdd vdd 0 {vdd}",
               "vvss vss 0 0",
               f"cload {output.lower()} 0 {{load}}",
@@ -179,28 +176,28 @@ def clock_deck(cell: str, ports: list[str], stage: dict, char: dict, output: str
     return Deck(cell, family, corner, text, measures)
 
 
-def data_events(char: dict) -> list[tuple[dict, dict]]:
+def data_events(description: Description) -> list[tuple[dict, dict]]:
     """Pairs of a reset and a set state that differ in exactly one input pair."""
     events = []
-    for reset in char["reset"]:
-        for state in char["set"]:
+    for reset in description.reset_states:
+        for state in description.set_states:
             changed = [pin for pin in state if state[pin] != reset[pin]]
             if len(changed) == 2:
                 events.append((reset, state))
     return events
 
 
-def data_deck(cell: str, ports: list[str], stage: dict, char: dict, output: str,
-              corner: Corner, settings: Settings, netlist: Path) -> Deck:
+def data_deck(description: Description, output: str, corner: Corner, settings: Settings, netlist: Path) -> Deck:
     """Input pairs to `output` with the clock held at the peak, where the stage is open.
 
     Each event swaps one pair toward the output's rise and back, both pins of the pair on
     the same segment, as a legal pair switches."""
-    clock = stage["clock"]
-    events = data_events(char)
+    cell, stage = description.name, description.stage_of(output)
+    clock = stage.clock
+    events = data_events(description)
     if not events:
         raise CharError(f"{cell}: no set and reset states that differ in one input pair")
-    rising_true = output == stage["true"]
+    rising_true = output == stage.true
     vdd = corner.vdd
     thresholds = settings.thresholds
     inputs = list(events[0][0])
@@ -209,12 +206,12 @@ def data_deck(cell: str, ports: list[str], stage: dict, char: dict, output: str,
     slot = f"(2*seg+{2 * SETTLE:g})"
     lines = header(cell, f"data arcs to {output}", corner, netlist,
                    {"seg": settings.segments[0], "load": settings.loads[0]})
-    lines += [instance(cell, ports),
+    lines += [instance(cell, description.port_names),
               "vvdd vdd 0 {vdd}",
               "vvss vss 0 0",
               f"v{clock.lower()} {clock.lower()} 0 {{vdd}}",
               f"cload {output.lower()} 0 {{load}}",
-              f"cpartner {opposite_output(stage, output).lower()} 0 {{load}}"]
+              f"cpartner {stage.partner(output).lower()} 0 {{load}}"]
     for pin in inputs:
         points = []
         for index, (reset, state) in enumerate(events):
@@ -269,21 +266,21 @@ def data_deck(cell: str, ports: list[str], stage: dict, char: dict, output: str,
     return Deck(cell, f"data_{output}", corner, text, measures)
 
 
-def pin_deck(cell: str, ports: list[str], stage: dict, char: dict, inputs: list[str], outputs: list[str],
-             corner: Corner, settings: Settings, netlist: Path) -> Deck:
+def pin_deck(description: Description, corner: Corner, settings: Settings, netlist: Path) -> Deck:
     """Pin capacitance. An input is charge over swing with the clock and the other inputs
     low. The clock is the charge it delivers as it rises in each static state, after a period
     of the other state as in the clock decks, and what it takes back as it falls. An output
     is small-signal with everything low, because a large swing would turn its PMOS on into
     the clock. Every edge takes the nominal segment."""
-    clock = stage["clock"]
-    states = char["set"] + char["reset"]
+    cell, clock = description.name, description.first.clock
+    inputs, outputs = description.inputs, description.outputs
+    states = description.set_states + description.reset_states
     edge = settings.nominal_segment
     data_edge = f"{DATA_EDGE:g}"
     steps = [(pin, None, 6 * edge) for pin in inputs] + [(clock, state, 9 * edge) for state in range(len(states))]
 
     lines = header(cell, "pin capacitance", corner, netlist, {f"ac_{output.lower()}": 0 for output in outputs})
-    lines += [instance(cell, ports), "vvdd vdd 0 {vdd}", "vvss vss 0 0"]
+    lines += [instance(cell, description.port_names), "vvdd vdd 0 {vdd}", "vvss vss 0 0"]
     # a current probe leaves the outputs floating in the transient
     lines += [f"iprobe_{output.lower()} 0 {output.lower()} dc 0 ac {{ac_{output.lower()}}}" for output in outputs]
     sources = {pin: [("0", "0")] for pin in inputs + [clock]}
@@ -297,7 +294,8 @@ def pin_deck(cell: str, ports: list[str], stage: dict, char: dict, inputs: list[
             sources[pin] += [(at(1), "0"), (at(2), "{vdd}"), (at(3), "{vdd}"), (at(4), "0")]
             windows.append((start + 0.75 * edge, start + 2.5 * edge, start + 2.75 * edge, start + 4.5 * edge))
         else:
-            other = (char["reset"] if states[state] in char["set"] else char["set"])[0]
+            other = (description.reset_states if states[state] in description.set_states
+                     else description.set_states)[0]
             sources[clock] += [(at(1), "0"), (at(2), "{vdd}"), (at(3), "{vdd}"), (at(4), "0"),
                                (at(5), "0"), (at(6), "{vdd}"), (at(7), "{vdd}"), (at(8), "0")]
             for name in inputs:

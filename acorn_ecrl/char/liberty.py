@@ -4,13 +4,13 @@ import itertools
 import re
 from dataclasses import dataclass, field
 
+from ..description import Description, evaluate
 from . import CharError
-from .characterise import CellResult
+from .results import CONSTRAINT_TYPES, KINDS, CellResult
 from .settings import Corner, Settings, Thresholds
 
 TEMPLATES = {"rise": "ecrl_rise_5x4", "fall": "ecrl_fall_5x4"}
 CLOCK_TEMPLATES = {"rise": "ecrl_clock_rise_5", "fall": "ecrl_clock_fall_5"}
-CONSTRAINT_TYPES = ("setup_rising", "hold_rising", "hold_falling")
 INPUT_EDGE = {("cell_rise", "positive_unate"): "rise", ("rise_transition", "positive_unate"): "rise",
               ("cell_fall", "positive_unate"): "fall", ("fall_transition", "positive_unate"): "fall",
               ("cell_rise", "negative_unate"): "fall", ("rise_transition", "negative_unate"): "fall",
@@ -83,20 +83,20 @@ def header(corner: Corner, settings: Settings, source: str) -> list[str]:
     return lines
 
 
-def statetable(description: dict) -> list[str]:
+def statetable(description: Description) -> list[str]:
     """Set while the clock is high and the set tree conducts, reset on the reset tree, held
     when neither does or the clock is low, unknown when both do."""
-    stage = description["stage"][0]
-    inputs = [port for port, kind in description["ports"].items() if kind == "input"]
+    stage = description.first
+    inputs = description.inputs
     rows = []
     for levels in itertools.product((1, 0), repeat=len(inputs)):
         values = dict(zip(inputs, levels))
         state = {(True, False): "H", (False, True): "L", (False, False): "N", (True, True): "X"}[
-            evaluate(stage["set"], values), evaluate(stage["reset"], values)]
+            evaluate(stage.set, values), evaluate(stage.reset, values)]
         rows.append(" ".join("H" if level else "L" for level in levels) + f" H : - : {state}")
     rows.append(" ".join("-" for _ in inputs) + " L : - : N")
-    state = stage["state"]
-    lines = [f'    statetable ("{" ".join(inputs + [stage["clock"]])}", "{state}") {{',
+    state = stage.state
+    lines = [f'    statetable ("{" ".join(inputs + [stage.clock])}", "{state}") {{',
              '      table : "' + ", \\\n               ".join(rows) + '";',
              "    }",
              f"    pin ({state}) {{",
@@ -104,17 +104,6 @@ def statetable(description: dict) -> list[str]:
              f'      internal_node : "{state}";',
              "    }"]
     return lines
-
-
-def evaluate(expression: str, values: dict) -> bool:
-    """A tree's condition in Liberty's operators (& | ! and parentheses)."""
-    if not re.fullmatch(r"[\w\s&|!()]+", expression):
-        raise CharError(f"cannot read the condition {expression!r}")
-    python = expression.replace("!", " not ").replace("&", " and ").replace("|", " or ")
-    try:
-        return bool(eval(python, {"__builtins__": {}}, {name: bool(value) for name, value in values.items()}))
-    except NameError as error:
-        raise CharError(f"condition {expression!r}: {error}") from None
 
 
 def table_lines(name: str, template: str, indexes, loads, values) -> list[str]:
@@ -129,9 +118,9 @@ def table_lines(name: str, template: str, indexes, loads, values) -> list[str]:
 def cell_lines(result: CellResult, settings: Settings) -> list[str]:
     thresholds = settings.thresholds
     data = result.description
-    stage = data["stage"][0]
+    stage = data.first
     lines = [f"  cell ({result.name}) {{", f"    area : {result.area:.4f};"]
-    for port, kind in data["ports"].items():
+    for port, kind in data.ports.items():
         if kind not in ("input", "clock"):
             continue
         pin = result.capacitance[port]
@@ -143,12 +132,11 @@ def cell_lines(result: CellResult, settings: Settings) -> list[str]:
         if kind != "clock":
             lines += [f"      rise_capacitance : {pin['rise_capacitance'] * 1e12:.6g};",
                       f"      fall_capacitance : {pin['fall_capacitance'] * 1e12:.6g};"]
-        lines += constraint_lines(result, port, stage["clock"], settings)
+        lines += constraint_lines(result, port, stage.clock, settings)
         lines.append("    }")
     lines += statetable(data)
-    for output in (stage["true"], stage["false"]):
-        function = f"{stage['state']} & {stage['clock']}" if output == stage["true"] else \
-            f"!{stage['state']} & {stage['clock']}"
+    for output in stage.outputs:
+        function = f"{stage.state} & {stage.clock}" if output == stage.true else f"!{stage.state} & {stage.clock}"
         lines += [f"    pin ({output}) {{",
                   "      direction : output;",
                   f'      function : "{function}";',
@@ -159,10 +147,10 @@ def cell_lines(result: CellResult, settings: Settings) -> list[str]:
                       f'        related_pin : "{arc.related}";',
                       f"        timing_sense : {arc.sense};",
                       "        timing_type : combinational;"]
-            if arc.related != stage["clock"]:
+            if arc.related != stage.clock:
                 # a data arc exists only while the stage is open
-                lines += [f'        when : "{stage["clock"]}";',
-                          f'        sdf_cond : "{stage["clock"]} == 1\'b1";']
+                lines += [f'        when : "{stage.clock}";',
+                          f'        sdf_cond : "{stage.clock} == 1\'b1";']
             for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
                 edge = INPUT_EDGE[name, arc.sense]
                 indexes = [thresholds.index(edge, segment) for segment in settings.segments]
@@ -174,7 +162,6 @@ def cell_lines(result: CellResult, settings: Settings) -> list[str]:
 
 
 def constraint_lines(result: CellResult, pin: str, clock: str, settings: Settings) -> list[str]:
-    from .setuphold import KINDS
     lines = []
     for (constrained, name), found in result.constraints.items():
         if constrained != pin:

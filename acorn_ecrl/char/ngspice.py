@@ -7,6 +7,8 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import numpy
+
 from . import CharError
 
 VALUE = re.compile(r"^(\w+)\s*=\s*(\S+)")
@@ -56,6 +58,33 @@ def read_measures(text: str, names: list[str]) -> dict[str, float]:
     if missing:
         raise CharError(f"{len(missing)} measures missing, first {missing[0]}")
     return values
+
+
+def read_waves(path: Path, names: list[str]) -> dict:
+    """Columns of a file that `wrdata` wrote with one time scale and vector names, by name,
+    with the time under "time"."""
+    if not path.is_file():
+        raise CharError(f"no {path}")
+    lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if not lines or lines[0][:1] != ["time"]:
+        raise CharError(f"{path}: no header of vector names")
+    header = lines[0]
+    if missing := [name for name in names if name not in header]:
+        raise CharError(f"{path}: no column {', '.join(missing)}")
+    if len(lines) < 3:
+        raise CharError(f"{path}: no waveform")
+    if any(len(row) != len(header) for row in lines[1:]):
+        raise CharError(f"{path}: a row does not fit the {len(header)} names")
+    try:
+        table = numpy.array(lines[1:], dtype=float)
+    except ValueError:
+        raise CharError(f"{path}: a value is not a number") from None
+    if not numpy.isfinite(table).all():
+        raise CharError(f"{path}: a value is not finite")
+    columns = {name: table[:, index] for index, name in enumerate(header)}
+    if (numpy.diff(columns["time"]) < 0).any():
+        raise CharError(f"{path}: time runs backwards")
+    return {name: columns[name] for name in ["time", *names]}
 
 
 def readable_values(text: str) -> dict[str, float]:
@@ -148,20 +177,29 @@ class Session:
         self.log.flush()
         raise CharError(f"{self.folder}: ngspice exited before {commands[:1]}")
 
-    def transient(self, parameters: dict[str, float], stop: float, step: float, measures: list[str]) -> dict:
-        """Measures of one transient after setting the parameters."""
+    def transient(self, parameters: dict[str, float], stop: float, step: float, measures: list[str],
+                  vectors: list[str] = ()) -> tuple[dict, dict]:
+        """Measures of one transient after setting the parameters, and the waveforms of the
+        vectors named, with their time."""
         commands = [f"alterparam {name}={value:.9g}" for name, value in parameters.items()]
         commands += ["reset", f"tran {step:.6g} {stop:.9g} 0 {step:.6g}"]
-        commands += measures + ["destroy all"]
+        commands += measures
+        written = self.folder / "wave.data"
+        if vectors:
+            written.unlink(missing_ok=True)
+            commands += ["set wr_singlescale", "set wr_vecnames", f"wrdata {written.name} {' '.join(vectors)}"]
+        commands += ["destroy all"]
         self.transients += 1
         printed = self.send(commands)
         if "timestep too small" in printed.lower():
             raise StepError(f"{self.folder}, transient {self.transients}: timestep too small")
         names = [measure.split()[2] for measure in measures]
         try:
-            return read_measures(printed, names)
+            values = read_measures(printed, names)
+            waves = read_waves(written, list(vectors)) if vectors else {}
         except CharError as error:
             raise CharError(f"{self.folder}, transient {self.transients}: {error}") from None
+        return values, waves
 
     def close(self) -> float:
         """CPU seconds of the process."""

@@ -1,40 +1,28 @@
 """Setup and hold of dual-rail inputs to their power clock: the decks, the search for an entry,
 and the check of an entry that a Liberty file gives."""
 
+import dataclasses
 import itertools
 from dataclasses import dataclass
 from pathlib import Path
 
+from ..description import Description
 from . import CharError
-from .constraints import bisect, judge, works, worst
+from .constraints import bisect, judge, settling_time, works_over, worst
 from .decks import DATA_EDGE, instance
 from .ngspice import Session, StepError
+from .results import KINDS, Found, Kind
 from .settings import Thresholds
 
 # the stage that drives every input pair, one phase ahead
 DRIVER = "ecrl_buf_1"
-# end of the hold that is judged, in segments
+# the hold that is judged, in segments
+HOLD_START = 6.0
 JUDGE = 7.0
-# time step, and the window in which a placed data edge must land, as shares of the segment
-STEP_SHARE = 0.04
+# Time step, and the window in which a placed data edge must land, as shares of the segment.
+# The same window is the resolution of a settling time.
+STEP_SHARE = 0.01
 PLACED = 0.004
-
-
-@dataclass(frozen=True)
-class Kind:
-    name: str
-    data: str                       # edge of the constrained input
-    clock: str                      # edge of the power clock
-    table: str
-    search: float                   # failing end of the search, in segments of drive movement
-    reach: tuple[float, float]      # movements that the drive can build, in segments
-
-
-KINDS = {kind.name: kind for kind in (
-    Kind("setup_rising", "rise", "rise", "rise_constraint", 2.5, (-1.0, 3.0)),
-    Kind("hold_rising", "fall", "rise", "fall_constraint", 2.0, (-0.5, 2.0)),
-    Kind("hold_falling", "rise", "fall", "rise_constraint", 3.0, (-1.0, 5.0)),
-)}
 
 
 class OutOfReach(CharError):
@@ -43,32 +31,27 @@ class OutOfReach(CharError):
 
 @dataclass(frozen=True)
 class Case:
-    """One side state of the other pairs, with the values of every pair in periods 0, 1 and 2."""
+    """One side state of the other pairs, with the values of every pair in periods 0, 1 and 2,
+    the other pairs either driven by real stages (falling in the hold) or held static."""
     values: tuple[tuple[str, tuple[int, int, int]], ...]
     expected: tuple[tuple[str, int], ...]
     old: str
+    held: bool = False
 
     @property
     def side(self) -> str:
-        return " ".join(f"{pair}={values[1]}" for pair, values in self.values[1:]) or "none"
+        levels = " ".join(f"{pair}={values[1]}" for pair, values in self.values[1:])
+        if not levels:
+            return "none"
+        return f"{levels} {'held' if self.held else 'pipeline'}"
 
 
 @dataclass
 class Outcome:
-    works: bool
     entry: float
+    waves: dict
     peak: float | None = None
-
-
-@dataclass
-class Found:
-    segment: float
-    entry: float
-    step: float
-    load: float
-    side: str
-    peak: float | None
-    whole: int          # side states and loads that work over the whole search
+    works: bool | None = None
 
 
 def within_reach(kind: Kind, segment: float, move: float) -> bool:
@@ -76,27 +59,18 @@ def within_reach(kind: Kind, segment: float, move: float) -> bool:
     return low * segment - 1e-15 <= move <= high * segment + 1e-15
 
 
-def pairs(description: dict) -> list[tuple[str, str]]:
+def pairs(description: Description) -> list[tuple[str, str]]:
     """Dual-rail input pairs as (true pin, false pin)."""
-    inputs = [port for port, kind in description["ports"].items() if kind == "input"]
-    found = [(pin, pin + "_N") for pin in inputs if pin + "_N" in inputs]
-    paired = {pin for pair in found for pin in pair}
-    single = [pin for pin in inputs if pin not in paired]
-    if single:
-        raise CharError(f"{', '.join(single)} has no dual-rail partner; a static input needs its own drive")
-    return found
+    if description.singles:
+        raise CharError(f"{', '.join(description.singles)} has no dual-rail partner; a static input needs its own"
+                        " drive")
+    return description.pairs
 
 
-def state(stage: dict, levels: dict[str, int]) -> int | None:
-    """1 when the set tree alone conducts, 0 on the reset tree alone, None otherwise."""
-    from .liberty import evaluate
-    set_, reset = evaluate(stage["set"], levels), evaluate(stage["reset"], levels)
-    return None if set_ == reset else int(set_)
-
-
-def cases(description: dict, pin: str, kind: str) -> list[Case]:
-    """Side states of the other pairs in which the pin decides the output."""
-    stage = description["stage"][0]
+def cases(description: Description, pin: str, kind: str) -> list[Case]:
+    """Side states of the other pairs in which the pin decides the output, each with the other
+    pairs driven as a pipeline drives them and held static."""
+    stage = description.first
     found = pairs(description)
     tested = next(pair for pair in found if pin in pair)
     high = int(pin == tested[0])
@@ -111,12 +85,14 @@ def cases(description: dict, pin: str, kind: str) -> list[Case]:
             return {pin: level for pair in found for pin, level in
                     zip(pair, (values[pair[0]][period], 1 - values[pair[0]][period]))}
 
-        before, judged = state(stage, levels(0)), state(stage, levels(1))
+        before, judged = stage.decides(levels(0)), stage.decides(levels(1))
         if before is None or judged is None or before == judged:
             continue
-        expected = ((stage["true"], judged), (stage["false"], 1 - judged))
-        old = stage["true"] if before else stage["false"]
+        expected = ((stage.true, judged), (stage.false, 1 - judged))
+        old = stage.true if before else stage.false
         result.append(Case(tuple(values.items()), expected, old))
+        if others:
+            result.append(Case(tuple(values.items()), expected, old, held=True))
     if not result:
         raise CharError(f"{pin} decides the output in no side state")
     return result
@@ -126,14 +102,15 @@ def pwl(points: list[tuple[str, str]]) -> str:
     return "pwl(" + " ".join(f"{{{time}}} {value}" for time, value in points) + ")"
 
 
-def body(cell: str, description: dict, driver_ports: list[str], pin: str, kind: str, case: Case) -> list[str]:
+def body(description: Description, driver: Description, pin: str, kind: str, case: Case) -> list[str]:
     """The cell on a trapezoid clock with its input pairs driven by real stages one phase ahead.
 
     The tested pair's stage moves its clock: later for a setup, and for the hold of a falling
     input first an earlier fall, then, once its hold is gone, the whole pulse earlier. A rising
     input that comes too early cannot come from a stage whose clock still carries the other
     rail down, so in hold_falling the tested pin is a straight edge over one segment, like a
-    stage output following its clock."""
+    stage output following its clock. With a held case the other pairs are static sources at
+    their level, as a tied input is."""
     found = pairs(description)
     tested = next(pair for pair in found if pin in pair)
     ideal = kind == "hold_falling"
@@ -141,13 +118,13 @@ def body(cell: str, description: dict, driver_ports: list[str], pin: str, kind: 
     for pair, values in case.values:
         parameters.update({f"v{period}_{pair.lower()}": value for period, value in enumerate(values)})
     lines = [".param " + " ".join(f"{name}={value:.6g}" for name, value in parameters.items()),
-             instance(cell, list(description["ports"])),
+             instance(description.name, description.port_names),
              "vvdd vdd 0 {vdd}",
              "vvss vss 0 0"]
-    for output in (port for port, role in description["ports"].items() if role == "output"):
+    for output in description.outputs:
         lines.append(f"cload_{output.lower()} {output.lower()} 0 {{load}}")
 
-    clock = description["stage"][0]["clock"].lower()
+    clock = description.first.clock.lower()
     lines.append(f"v{clock} {clock} 0 " + pwl([("0", "0"), ("seg", "0"), ("2*seg", "{vdd}"), ("3*seg", "{vdd}"),
                                                 ("4*seg", "0"), ("5*seg", "0"), ("6*seg", "{vdd}"),
                                                 ("7*seg", "{vdd}"), ("8*seg", "0")]))
@@ -167,10 +144,13 @@ def body(cell: str, description: dict, driver_ports: list[str], pin: str, kind: 
     second = "7*seg-move" if kind == "hold_rising" else "7.5*seg"
     for true, false in found:
         name = true.lower()
+        if case.held and (true, false) != tested:
+            lines += [f"vheld_{name} {name} 0 {{v1_{name}*vdd}}", f"vheld_{name}_n {name}_n 0 {{(1-v1_{name})*vdd}}"]
+            continue
         outputs = [pin_.lower() if not (ideal and pin_ == pin) else "spare" for pin_ in (true, false)]
         nodes = {"A": f"in_{name}", "A_N": f"in_{name}_n", "Y": outputs[0], "Y_N": outputs[1],
                  "VCLK": "clk_tested" if (true, false) == tested else "clk_drive", "VDD": "vdd", "VSS": "vss"}
-        lines.append(f"xdrive_{name} {' '.join(nodes[port] for port in driver_ports)} {DRIVER}")
+        lines.append(f"xdrive_{name} {' '.join(nodes[port] for port in driver.port_names)} {driver.name}")
         for node, level in ((f"in_{name}", "v{0}_" + name), (f"in_{name}_n", "(1-v{0}_" + name + ")")):
             points = [("0", f"{{{level.format(0)}*vdd}}"), ("3.5*seg", f"{{{level.format(0)}*vdd}}"),
                       (f"3.5*seg+{edge}", f"{{{level.format(1)}*vdd}}"), (second, f"{{{level.format(1)}*vdd}}"),
@@ -183,18 +163,41 @@ def body(cell: str, description: dict, driver_ports: list[str], pin: str, kind: 
 
 
 class Family:
-    """The deck of one input pin and one kind of constraint, in one ngspice session."""
+    """The decks of one input pin and one kind of constraint, one ngspice session for the other
+    pairs driven by stages and one for them held.
 
-    def __init__(self, cell: str, description: dict, driver_ports: list[str], pin: str, kind: str,
+    Each case, segment and load is judged against its reference, the unmoved pipeline drive:
+    an output must stay within 0.1 of the peak of its rail from the later of the hold's start
+    and the time the reference settled there, to the end of the hold."""
+
+    def __init__(self, description: Description, driver: Description, pin: str, kind: str,
                  preamble: list[str], folder: Path, vdd: float, thresholds: Thresholds):
         self.pin, self.kind, self.vdd, self.thresholds = pin, KINDS[kind], vdd, thresholds
         self.cases = cases(description, pin, kind)
-        text = "\n".join(preamble + body(cell, description, driver_ports, pin, kind, self.cases[0]) + [".end", ""])
-        self.session = Session(text, folder)
+        self.sessions: dict[bool, Session] = {}
+        for case in self.cases:
+            if case.held not in self.sessions:
+                text = "\n".join(preamble + body(description, driver, pin, kind, case) + [".end", ""])
+                where = folder / "held" if case.held else folder
+                self.sessions[case.held] = Session(text, where)
         self.zero: dict = {}
+        self.settled: dict = {}
+        self.unmoved: dict = {}
+
+    @property
+    def session(self) -> Session:
+        return self.sessions[False]
+
+    @property
+    def seconds(self) -> float:
+        return sum(session.seconds for session in self.sessions.values())
+
+    @property
+    def transients(self) -> int:
+        return sum(session.transients for session in self.sessions.values())
 
     def close(self) -> float:
-        return self.session.close()
+        return sum(session.close() for session in self.sessions.values())
 
     def __enter__(self):
         return self
@@ -207,7 +210,7 @@ class Family:
             return (5 + self.thresholds.delay("rise")) * segment
         return (JUDGE + 1 - self.thresholds.delay("fall")) * segment
 
-    def run(self, case: Case, segment: float, load: float, move: float) -> Outcome:
+    def simulate(self, case: Case, segment: float, load: float, move: float) -> Outcome:
         if not within_reach(self.kind, segment, move):
             raise OutOfReach(f"{self.kind.name} of {self.pin}: the drive cannot move by {move * 1e9:.4g} ns"
                              f" at a {segment * 1e9:g} ns segment")
@@ -215,8 +218,7 @@ class Family:
         for pair, values in case.values:
             parameters.update({f"v{period}_{pair.lower()}": value for period, value in enumerate(values)})
         judged = JUDGE * segment
-        measures = [f"meas tran level_{output.lower()} find v({output.lower()}) at={judged:.9g}"
-                    for output, _ in case.expected]
+        measures = []
         ideal = self.kind.name == "hold_falling"
         if not ideal:
             share = self.thresholds.delay(self.kind.data)
@@ -232,19 +234,47 @@ class Family:
             stop = (JUDGE + 1.01) * segment
         else:
             stop = (JUDGE + 0.01) * segment
+        vectors = [f"v({output.lower()})" for output, _ in case.expected]
+        session = self.sessions[case.held]
         # A breakpoint of the moved clock can land where the long step gives up; that
         # transient runs again with a quarter of the step.
         try:
-            values = self.session.transient(parameters, stop, STEP_SHARE * segment, measures)
+            values, waves = session.transient(parameters, stop, STEP_SHARE * segment, measures, vectors)
         except StepError:
-            values = self.session.transient(parameters, stop, STEP_SHARE / 4 * segment, measures)
+            values, waves = session.transient(parameters, stop, STEP_SHARE / 4 * segment, measures, vectors)
 
-        levels = {output: values[f"level_{output.lower()}"] for output, _ in case.expected}
         data = (8 * segment - move + self.thresholds.delay("rise") * segment) if ideal else values["data"]
         clock = self.clock_time(segment)
         entry = clock - data if self.kind.name == "setup_rising" else data - clock
         peak = values["peak"] / self.vdd if "peak" in values else None
-        return Outcome(works(levels, dict(case.expected), self.vdd), entry, peak)
+        return Outcome(entry, {output: (waves["time"], waves[f"v({output.lower()})"])
+                               for output, _ in case.expected}, peak)
+
+    def reference(self, case: Case, segment: float, load: float) -> dict[str, float]:
+        """Settling time of each output in the unmoved run; one that never settles is an error."""
+        key = (case, segment, load)
+        if key not in self.settled:
+            outcome = self.simulate(case, segment, load, 0.0)
+            self.unmoved[key] = outcome
+            end = JUDGE * segment
+            try:
+                self.settled[key] = {
+                    output: settling_time(*outcome.waves[output], self.vdd if value else 0.0, self.vdd, end, output)
+                    for output, value in case.expected}
+            except CharError as error:
+                raise CharError(f"{self.kind.name} of {self.pin}, side {case.side}, {segment * 1e9:g} ns,"
+                                f" {load * 1e15:g} fF: the reference run fails, {error}") from None
+        return self.settled[key]
+
+    def run(self, case: Case, segment: float, load: float, move: float) -> Outcome:
+        settled = self.reference(case, segment, load)
+        if move == 0.0:
+            outcome = dataclasses.replace(self.unmoved[case, segment, load])
+        else:
+            outcome = self.simulate(case, segment, load, move)
+        outcome.works = works_over(outcome.waves, dict(case.expected), self.vdd, HOLD_START * segment,
+                                   JUDGE * segment, settled, PLACED * segment)
+        return outcome
 
     def search(self, segment: float, loads: list[float], steps: int) -> Found:
         """The worst entry over side states and loads at one segment."""

@@ -11,7 +11,7 @@ kit's KLayout deck. No kit cell is copied.
 | Cell | Function | Area | State |
 |---|---|---|---|
 | ecrl_buf_1 | Y = A, Y_N = !A on VCLK | 1.92 x 7.56 um (14.52 um2) | passes drc, abutment, lvs, pex, lef, original, logic, liberty and arcs at typ and slow, and the chain and constraint rows |
-| ecrl_and2_1 | Y = A & B, Y_N = !(A & B) on VCLK | 1.92 x 7.56 um (14.52 um2) | passes drc, abutment, lvs, pex, lef, original, logic, liberty and arcs at typ and slow, and the gate rows; two of its constraint entries miss at each corner (signoff/pending) |
+| ecrl_and2_1 | Y = A & B, Y_N = !(A & B) on VCLK | 1.92 x 7.56 um (14.52 um2) | passes drc, abutment, lvs, pex, lef, original, logic, liberty and arcs at typ and slow, and the gate and constraint rows |
 
 The figures come from `signoff run signoff/ecrl.toml`. What is not built or not met yet is
 listed in signoff/pending.
@@ -19,16 +19,17 @@ listed in signoff/pending.
 | Against the kit | ecrl_buf_1 | sg13g2_buf_1 and sg13g2_inv_1 |
 |---|---|---|
 | area | 14.52 um2 for Y and Y_N | 7.26 + 5.44 = 12.70 um2 |
-| delay, typ | 0.55 ns from the clock's 50% point to Y at 50% (100 MHz clock, 4 fF) | not comparable: an ECRL stage's output is valid a quarter period after its inputs |
+| delay, typ | VCLK to Y rise 0.549 ns at 4 fF and 0.743 ns at 12 fF (50% to 50%, 2.5 ns segment) | not comparable: an ECRL stage's output is valid a quarter period after its inputs |
 
 | Against the kit | ecrl_and2_1 | sg13g2_and2_1 and sg13g2_nand2_1 |
 |---|---|---|
 | area | 14.52 um2 for Y and Y_N | 9.07 + 7.26 = 16.33 um2 |
-| delay, typ, 10 fF | VCLK to Y rise 0.74 ns (50% to 50%), VCLK to Y_N rise 0.64 ns, falling event 0.084 ns on Y and 0.066 ns on Y_N (80% to 80%), 2.5 ns clock segment | A to X of sg13g2_and2_1 0.13 ns rise and 0.11 ns fall at 0.097 ns input transition, read from the kit's typical Liberty between its 1 and 23.4 fF columns |
+| delay, typ, 4 and 12 fF | VCLK to Y rise 0.598 and 0.782 ns (50% to 50%), VCLK to Y_N rise 0.500 and 0.681 ns, falling event 0.044 and 0.097 ns on Y and 0.034 and 0.076 ns on Y_N (80% to 80%), 2.5 ns clock segment | A to X of sg13g2_and2_1 0.108 and 0.133 ns rise, 0.098 and 0.118 ns fall, at 0.097 ns input transition, read linearly from the kit's typical Liberty between its 1 and 23.4 fF columns |
 
-The ECRL delays come from one run of the characteriser's clock decks at 10 fF on the extracted cells
-(10 fF is between the grid's 4 and 12 fF columns). As for the buffer, an ECRL output is
-valid a quarter period after its inputs whatever these delays are.
+The ECRL delays are the committed typical Liberty (lib/acorn_ecrl_typ_1p20V_25C.lib, written by
+`make views`) at its 4 and 12 fF columns and the 2.5 ns segment (index 1.5 ns rising, 0.5 ns
+falling). As for the buffer, an ECRL output is valid a quarter period after its inputs whatever
+these delays are.
 
 Energy against the kit is the energy study's (step 7 of the plan), not measured yet.
 
@@ -39,16 +40,20 @@ Energy against the kit is the energy study's (step 7 of the plan), not measured 
 | `make` | installs the package in .venv, builds every cell and view under build/, and runs `signoff run signoff/ecrl.toml` |
 | `make test` | the same build, then pytest and `signoff run signoff/ecrl.toml`; .ci/run calls this |
 | `make drc`, `make lvs`, `make pex` | `signoff run signoff/ecrl.toml --only ...` on freshly built cells |
-| `make lib` | extracts every cell with `signoff extract` and characterises it at typ and slow into build/lib, setup and hold included, printing the deck count and CPU seconds; `WORKERS=N` caps the ngspice runs at once |
+| `make lib` | extracts every cell with `signoff extract` and characterises it at typ and slow into build/lib, setup and hold included, printing the deck count and CPU seconds; `WORKERS=N` caps the ngspice runs at once, and `ONLY="CELL ..."` characterises those cells and takes the others from lib/ |
 | `make verilog` | writes the Verilog models with delays from the typical Liberty into build/verilog |
 | `make views` | copies the built LEF, Liberty and Verilog over the committed ones |
 | `make rules` | dumps the kit's DRC deck into rules/sg13g2.toml |
 | `make pictures` | a PNG of each cell under build/pictures, drawn by KLayout |
 
-`acorn-ecrl build CELL --out build` writes the GDS and LEF of a cell and copies its
-schematic beside them; `acorn-ecrl build --all` builds every cell under cells/.
-`acorn-ecrl char --all` and `acorn-ecrl verilog --all --liberty LIB` write the Liberty and
-the Verilog models.
+`acorn-ecrl build CELL --out DIR` writes the GDS, LEF and Verilog model of a cell and copies its
+schematic beside them; the model takes its delays from the committed typical Liberty, and the
+command says so where that Liberty has no such cell yet. `acorn-ecrl build --all` builds every
+cell under cells/. `acorn-ecrl char --all --out DIR --extracted FOLDER --lef FOLDER` writes the
+Liberty under DIR/lib from the netlists in FOLDER, with its run folders under DIR/char, and
+`--base lib` takes the cells not named from the Liberty files there. `acorn-ecrl verilog --all
+--liberty LIB` writes the Verilog models. `tools/settling.py` prints how a constraint's
+settling time moves with the data edge (doc/timing_model.rst).
 
 ## Tools
 
