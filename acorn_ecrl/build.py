@@ -94,5 +94,5 @@ def build(root: Path, names: list[str], out: Path, rules_path: Path | None = Non
     present = liberty_cells(liberty) if liberty.is_file() else set()
     notes = [f"{out / 'verilog' / (name + '.v')}: no delays, since {liberty.relative_to(root)} has no {name}"
              for name in names if name not in present]
-    written += write_models(root, names, liberty, out, missing_ok=True)
+    written += write_models(root, names, liberty, out, missing_ok=True, descriptions=descriptions)
     return written, notes

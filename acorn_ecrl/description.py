@@ -92,6 +92,22 @@ class Description:
     def first(self) -> Stage:
         return self.stages[0]
 
+    def driven(self, states) -> list[dict]:
+        """The states that decide the output from their inputs alone, with no stored value."""
+        stored = {stage.state for stage in self.stages}
+        return [state for state in states if not stored & set(state)]
+
+    def stored(self, state: dict) -> int | None:
+        """The value that a hold state keeps from the period before, or None."""
+        for stage in self.stages:
+            if stage.state in state:
+                return state[stage.state]
+        return None
+
+    def levels(self, state: dict) -> dict:
+        """The input levels of a state, without its stored value."""
+        return {pin: state[pin] for pin in self.inputs}
+
     def stage_of(self, output: str) -> Stage:
         for stage in self.stages:
             if output in stage.outputs:
@@ -132,6 +148,20 @@ def parse_description(name: str, text: str, source: str = "cell.toml") -> Descri
         raise DescriptionError(f"{source}: [char] has no {error.args[0]}") from None
     if not set_states or not reset_states:
         raise DescriptionError(f"{source}: [char] needs set and reset states")
+    inputs = [port for port, kind in ports.items() if kind == "input"]
+    stored = {stage.state for stage in stages}
+    for value, states in ((1, set_states), (0, reset_states)):
+        for state in states:
+            if sorted(set(state) - stored) != sorted(inputs) or len(set(state) & stored) > 1:
+                raise DescriptionError(f"{source}: the [char] state {state} must give every input, and at most one"
+                                       " stored value")
+            if any(level not in (0, 1) for level in state.values()):
+                raise DescriptionError(f"{source}: the [char] state {state} has a level other than 0 or 1")
+            # a hold state keeps the value that it raises
+            kept = [state[name] for name in stored if name in state]
+            if kept and kept[0] != value:
+                raise DescriptionError(f"{source}: the [char] state {state} keeps {kept[0]} but is listed to give"
+                                       f" {value}")
     return Description(name, dict(ports), tuple(stages), set_states, reset_states)
 
 

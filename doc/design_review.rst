@@ -574,3 +574,66 @@ for ecrl_jkff_1, which is not built yet (plan:cell:ecrl_jkff_1).
      - the Liberty of both cells equal before and after the change (``acorn-ecrl char --all``
        into a fresh folder, compared with ``diff``);
        ``test_two_runs_with_their_own_out_folders_keep_apart``
+
+Review of the third review's repairs
+------------------------------------
+
+One reader with the repairs' requirements and the plan tried to break the landed repairs with
+runs on the extracted ecrl_buf_1 and ecrl_and2_1 at typ and slow, using the characteriser's own
+decks with a stage added after the tested one, and read the characteriser. It did not run
+.ci/run, pytest, the whole constraint bench or the fault step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - F1
+     - A ``hold_falling`` entry lets the tested stage flip as its clock falls, while the stage after
+       is still in its hold and open. ecrl_buf_1 with A_N at its typical entry (-0.559 ns, 2.5 ns
+       segment, 1 fF) keeps Y at 0.905 of the peak or more in its hold and so works, but Y_N
+       then rises in the recovery and an ecrl_buf_1 on the next phase ends its hold at Z = 0,
+       Z_N = 1. ecrl_and2_1's A_N and ecrl_buf_1's A_N at 10 ns do the same at their entries.
+     - high
+     - None yet. The plan and the repairs define a constraint by this stage's hold alone, and the
+       locked row counts entries by that definition, so judging the recovery as well, or a stage
+       after, is a change of the plan. The case stays in as a listed miss and the pending row
+       plan:timing:hold_falling_next_stage holds it open; doc/timing_model.rst tells a user to
+       keep a rising input out of the hold before the evaluation.
+     - ``test_stage_after_holds_at_the_hold_falling_entry`` (strict xfail: Z ends its hold at
+       -0.001 of the peak)
+   * - F2
+     - The searches reported the CPU seconds and transients of the driven session only, so the
+       cost of every ecrl_and2_1 search left out its held session, about 40%.
+     - medium
+     - The search returns the sum over both sessions, as the bench already did.
+     - ``test_cost_of_a_family_counts_both_sessions``
+   * - F3
+     - Where the reference settles inside the hold, a setup entry is where the settling moves by
+       0.4% of the segment. An ecrl_and2_1 B that comes late but within its own setup moves Y's
+       settling by 4.6 ps (typ, 2.5 ns, 40 fF), and A then fails at its entry (12.9 ps against
+       10 ps). The cost is a few picoseconds of settling, not a wrong value.
+     - low
+     - None in the searches. doc/timing_model.rst says that each entry holds with the other
+       inputs at their pipeline time or static.
+     - the reader's run; doc/timing_model.rst
+   * - F4
+     - ``--base`` took cells from a Liberty written with other thresholds without a word, and a
+       run that characterises ecrl_buf_1 over a base leaves the other cells' setup and hold as
+       they were searched with the old ecrl_buf_1 as their driver.
+     - low
+     - A base whose header differs is refused, and such a run says that the other cells' setup and
+       hold rest on the driver as it was.
+     - ``test_base_with_another_header_is_refused``,
+       ``test_driver_characterised_over_a_base_is_noted``
+   * - F5
+     - ``acorn-ecrl build`` parsed each cell.toml twice, and the Verilog writer imported inside its
+       functions.
+     - low
+     - The build passes its descriptions to the Verilog writer, whose imports are at the top.
+     - ``test_build_writes_the_verilog_model_with_the_committed_delays``
+

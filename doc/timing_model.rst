@@ -435,6 +435,17 @@ the entries fall: over the grid, setups run from -2.69 ns (typ, 10 ns segment) t
 2.5 ns, ecrl_and2_1's A), ``hold_rising`` from -5.17 to 1.65 ns and ``hold_falling`` from -3.17
 to -0.34 ns.
 
+Each entry holds with the other inputs at their pipeline time or static. An ecrl_and2_1 B that
+comes late but within its own setup delays Y's settling by a few more picoseconds, enough to
+move A's entry by a step at typ with 40 fF (design review F3).
+
+A ``hold_falling`` entry judges this stage's hold only. At the entry the stage may still flip
+as its clock falls, while the stage after it is in its hold and open, and in a run at typ with
+A_N of ecrl_buf_1 at its entry the stage after took the wrong value (design review F1, the
+listed miss ``test_stage_after_holds_at_the_hold_falling_entry``). Until the timing model
+settles this (plan:timing:hold_falling_next_stage), a rising input must not arrive before the
+end of its stage's recovery, which a pipeline of real stages never does.
+
 ``hold_falling`` of ecrl_and2_1's A and B now binds. With B driven by a real stage, B falls in
 the same hold before A_N lets go, so the stack never conducts and no rising A can upset the
 stage. With B tied high it can, and the entry (-0.734 ns at typ) is set by that drive. Before

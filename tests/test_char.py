@@ -420,3 +420,15 @@ def test_missing_long_wait_fails(tmp_path):
     path.write_text(re.sub(r"^long_wait_ns = .*$", "", text, flags=re.MULTILINE))
     with pytest.raises(CharError, match="long_wait_ns"):
         load_settings(path)
+
+
+def test_single_rail_arc_may_have_one_edge(tmp_path, settings):
+    whole = TYPICAL.read_text()
+    start = whole.index(f"cell ({CELL})")
+    tail = re.sub(r"        cell_fall \(\w+\) \{.*?\n        \}\n", "", whole[start:], count=1, flags=re.DOTALL)
+    path = tmp_path / "typical.lib"
+    path.write_text(whole[:start] + tail)
+    # the first arc written is from A; read as a single-rail input, its fall delay is its rise delay
+    delays = specify_delays(CELL, path, settings, singles=("A",))
+    related, output, rise, fall = delays[0]
+    assert related == "A" and rise == fall

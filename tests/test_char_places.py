@@ -155,3 +155,17 @@ def test_garbled_waves_are_errors(tmp_path, text, message):
 def test_missing_waves_are_an_error(tmp_path):
     with pytest.raises(CharError, match="no .*wave.data"):
         ngspice.read_waves(tmp_path / "wave.data", ["v(y)"])
+
+
+def test_base_with_another_header_is_refused():
+    text = TYPICAL.read_text()
+    other = text.replace("output_threshold_pct_fall : 80;", "output_threshold_pct_fall : 50;")
+    assert other != text
+    with pytest.raises(CharError, match="header differs"):
+        run.merged(text, other, "base")
+
+
+def test_driver_characterised_over_a_base_is_noted(tmp_path, recorded):
+    lines = run.characterise_library(ROOT, ["ecrl_buf_1"], ["typ"], tmp_path, extracted_folder(tmp_path),
+                                     ROOT / "lef", base=ROOT / "lib")
+    assert any("searched with ecrl_buf_1 as it was then" in line for line in lines)

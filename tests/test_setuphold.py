@@ -82,10 +82,25 @@ def test_held_side_input_is_a_static_source():
     assert "xdrive_a " in tied
 
 
-def test_static_input_is_refused():
-    data = dataclasses.replace(description(), ports={"A": "input", "Y": "output", "Y_N": "output", "VCLK": "clock"})
-    with pytest.raises(CharError, match="partner"):
-        setuphold.pairs(data)
+def test_single_rail_inputs_move_against_each_other():
+    srff = description("ecrl_srff_1")
+    (case,) = setuphold.cases(srff, "S", "setup_rising")
+    assert dict(case.values) == {"S": (0, 1, 1), "R": (1, 0, 0)}
+    assert dict(case.expected) == {"Q": 1, "Q_N": 0} and case.old == "Q_N" and not case.held
+    assert case.side == "R=100 pipeline"
+    (case,) = setuphold.cases(srff, "R", "hold_falling")
+    assert dict(case.values) == {"R": (1, 0, 1), "S": (0, 1, 0)}
+    assert dict(case.expected) == {"Q": 1, "Q_N": 0}
+
+
+def test_single_rail_input_is_the_true_output_of_its_own_stage():
+    srff = description("ecrl_srff_1")
+    (case,) = setuphold.cases(srff, "S", "hold_falling")
+    text = "\n".join(setuphold.body(srff, description(), "S", "hold_falling", case))
+    # S is an ideal edge here, so its stage drives a spare node; R comes from its stage
+    assert "xdrive_s in_s in_s_n spare spare_s clk_tested vdd vss ecrl_buf_1" in text
+    assert "xdrive_r in_r in_r_n r spare_r clk_drive vdd vss ecrl_buf_1" in text
+    assert "vs s 0 pwl(" in text
 
 
 # the drive's reach
@@ -366,3 +381,56 @@ def test_reference_that_never_settles_is_an_error():
     with pytest.raises(CharError, match="the reference run fails, Y never settles"):
         flat_family(0.89 * TYP.vdd).run(case, SEGMENT, LOADS[0], 0.0)
     assert flat_family(0.91 * TYP.vdd).run(case, SEGMENT, LOADS[0], 0.0).works
+
+
+@pytest.mark.ngspice
+@pytest.mark.xfail(strict=True, reason="design review F1: a hold_falling entry judges this stage's hold only, so the"
+                                       " stage may flip in its recovery while the stage after is open; listed as"
+                                       " plan:timing:hold_falling_next_stage")
+def test_stage_after_holds_at_the_hold_falling_entry(tmp_path):
+    """ecrl_buf_1 with A_N rising at its typical hold_falling entry (2.5 ns, 1 fF), and an ecrl_buf_1
+    on the next phase, which must end its hold at the value the tested stage held."""
+    entry = nominal(typical_entries()["A_N", "hold_falling"])
+    thresholds = liberty.read_thresholds(typical_library())
+    (case,) = setuphold.cases(description(), "A_N", "hold_falling")
+    # the ideal edge's 50% point sits at the entry after the clock's 80% fall point
+    clock = (setuphold.JUDGE + 1 - thresholds.delay("fall")) * SEGMENT
+    move = (8 + thresholds.delay("rise")) * SEGMENT - (clock + entry)
+    lines = preamble() + setuphold.body(description(), description(), "A_N", "hold_falling", case)
+    lines += [
+        "xnext y y_n z z_n vclk_next vdd vss ecrl_buf_1",
+        "vvclk_next vclk_next 0 pwl(0 0 {2*seg} 0 {3*seg} {vdd} {4*seg} {vdd} {5*seg} 0 {6*seg} 0 {7*seg} {vdd}"
+        " {8*seg} {vdd} {9*seg} 0)",
+        "cload_z z 0 {load}",
+        "cload_z_n z_n 0 {load}",
+        ".control",
+        f"alterparam seg={SEGMENT:g}",
+        f"alterparam load={LOADS[0]:g}",
+        f"alterparam move={move:.6g}",
+        "reset",
+        f"tran {SEGMENT / 400:g} {9 * SEGMENT:g} 0 {SEGMENT / 400:g}",
+        f"meas tran y_least min v(y) from={6 * SEGMENT:g} to={7 * SEGMENT:g}",
+        f"meas tran z_end find v(z) at={8 * SEGMENT:g}",
+        f"meas tran z_n_end find v(z_n) at={8 * SEGMENT:g}",
+        ".endc",
+        ".end",
+        "",
+    ]
+    values, _ = ngspice.run_deck("\n".join(lines), tmp_path, ["y_least", "z_end", "z_n_end"])
+    print(f"at {entry * 1e9:.3f} ns: Y at least {values['y_least'] / TYP.vdd:.3f} of the peak in its hold, the"
+          f" stage after ends its hold at Z {values['z_end'] / TYP.vdd:.3f}, Z_N {values['z_n_end'] / TYP.vdd:.3f}")
+    # the tested stage itself works in its hold
+    assert values["y_least"] >= 0.9 * TYP.vdd
+    assert works({"Z": values["z_end"], "Z_N": values["z_n_end"]}, {"Z": 1, "Z_N": 0}, TYP.vdd)
+
+
+class Spent:
+    def __init__(self, seconds, transients):
+        self.seconds, self.transients = seconds, transients
+
+
+def test_cost_of_a_family_counts_both_sessions():
+    family = setuphold.Family.__new__(setuphold.Family)
+    family.sessions = {False: Spent(17.2, 90), True: Spent(12.8, 91)}
+    assert family.seconds == pytest.approx(30.0)
+    assert family.transients == 181

@@ -10,11 +10,11 @@ import numpy
 
 from ..description import Description
 from . import CharError
-from .decks import FREQUENCY, Deck, clock_deck, data_deck, header, pin_deck
+from .decks import FREQUENCY, Deck, clock_deck, data_deck, header, pin_deck, single_deck
 from .ngspice import readable_values, run_deck
 from .results import KINDS, TABLES, Arc, CellResult, Found
 from .settings import Corner, Settings
-from .setuphold import Family, pairs
+from .setuphold import Family, groups
 
 
 @dataclass(frozen=True)
@@ -38,7 +38,10 @@ def decks(description: Description, corner: Corner, settings: Settings, netlist:
     made = []
     for output in description.first.outputs:
         made.append(clock_deck(description, output, corner, settings, netlist))
-        made.append(data_deck(description, output, corner, settings, netlist))
+        if description.pairs:
+            made.append(data_deck(description, output, corner, settings, netlist))
+        if description.singles:
+            made.append(single_deck(description, output, corner, settings, netlist))
     made.append(pin_deck(description, corner, settings, netlist))
     return made
 
@@ -114,7 +117,11 @@ def capacitances(deck: Deck, values: dict[str, float], clock: str) -> dict[str, 
     return result
 
 
-def arcs_of(tables: dict, senses: dict) -> list[Arc]:
+ONE_EDGE = {"rise": {"cell_rise", "rise_transition"}, "fall": {"cell_fall", "fall_transition"}}
+
+
+def arcs_of(tables: dict, senses: dict, singles: tuple = ()) -> list[Arc]:
+    """Arcs with every table; an arc from a single-rail input has the tables of its one output edge."""
     arcs: dict = {}
     for (output, related, name), table in sorted(tables.items()):
         if numpy.isnan(table).any():
@@ -122,7 +129,13 @@ def arcs_of(tables: dict, senses: dict) -> list[Arc]:
         arc = arcs.setdefault((output, related), Arc(output, related, senses[output, related]))
         arc.tables[name] = table
     for arc in arcs.values():
-        missing = set(TABLES.values()) - set(arc.tables)
+        have = set(arc.tables)
+        if arc.related in singles:
+            if have not in ONE_EDGE.values():
+                raise CharError(f"{arc.related} to {arc.output}: a single-rail input needs the tables of one"
+                                f" output edge, not {', '.join(sorted(have))}")
+            continue
+        missing = set(TABLES.values()) - have
         if missing:
             raise CharError(f"{arc.related} to {arc.output}: no {', '.join(sorted(missing))}")
     return list(arcs.values())
@@ -132,8 +145,9 @@ def senses(description: Description) -> dict:
     """Unateness of every arc of the stage: the clock raises both outputs, a set input the true one."""
     stage = description.first
     result = {(stage.true, stage.clock): "positive_unate", (stage.false, stage.clock): "positive_unate"}
-    for reset, state in [(reset, state) for reset in description.reset_states for state in description.set_states]:
-        for pin in state:
+    for reset, state in [(reset, state) for reset in description.driven(description.reset_states)
+                         for state in description.driven(description.set_states)]:
+        for pin in description.inputs:
             if state[pin] != reset[pin]:
                 rising = "positive_unate" if state[pin] else "negative_unate"
                 falling = "negative_unate" if state[pin] else "positive_unate"
@@ -147,7 +161,7 @@ PEAKS = {"setup_rising": "old output peak", "hold_falling": "low output peak in 
 
 def constraint_families(description: Description) -> list[tuple[str, str]]:
     """(pin, kind) of every setup and hold that the cell's inputs carry."""
-    return [(pin, kind) for pair in pairs(description) for pin in pair for kind in KINDS]
+    return [(pin, kind) for group in groups(description) for pin in group for kind in KINDS]
 
 
 def search_constraints(description: Description, driver: Description, corner: Corner, settings: Settings,
@@ -162,7 +176,7 @@ def search_constraints(description: Description, driver: Description, corner: Co
     folder = places.runs / cell / corner.name / f"{kind}_{pin}"
     with Family(description, driver, pin, kind, preamble, folder, corner.vdd, settings.thresholds) as family:
         found = [family.search(segment, loads, settings.bisection_steps) for segment in settings.segments]
-    return found, family.session.seconds, family.session.transients
+    return found, family.seconds, family.transients
 
 
 def constraint_report(cell: str, corner: Corner, settings: Settings, constraints: dict) -> list[str]:
@@ -253,8 +267,9 @@ def characterise(cells: list[Description], driver: Description, corners: list[Co
             constraints = {(pin, kind): found for (job_cell, job_corner, pin, kind), ((found, _, _), _)
                            in zip(families, searched) if job_cell == cell and job_corner == corner}
             report += constraint_report(cell.name, corner, settings, constraints)
-            results.append(CellResult(cell.name, corner, areas[cell.name], cell, arcs_of(tables, senses(cell)),
-                                      capacitance, report, constraints))
+            results.append(CellResult(cell.name, corner, areas[cell.name], cell,
+                                      arcs_of(tables, senses(cell), tuple(cell.singles)), capacitance, report,
+                                      constraints))
     if problems or errors:
         raise CharError("\n".join(problems + errors))
     done = [outcome for outcome, _ in outcomes]

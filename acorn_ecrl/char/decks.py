@@ -86,6 +86,15 @@ def slew_measure(name: str, node: str, edge: str, after: float, thresholds, vdd:
             f" targ v({node}) val={second:.6g} {edge}=1 td={after:.6g}")
 
 
+def histories(description: Description, state: dict, others) -> list[dict]:
+    """The states of the period before a measured state: for a hold state those that give the
+    value it keeps, otherwise every driven state of the partner."""
+    kept = description.stored(state)
+    if kept is None:
+        return description.driven(others)
+    return description.driven(description.set_states if kept else description.reset_states)
+
+
 def clock_deck(description: Description, output: str, corner: Corner, settings: Settings, netlist: Path,
                drive: str = "held", points: list[tuple[int, int]] | None = None) -> Deck:
     """VCLK to `output`, rising and falling, for every side state that raises the output.
@@ -104,7 +113,7 @@ def clock_deck(description: Description, output: str, corner: Corner, settings: 
     clock = stage.clock
     partner = stage.partner(output)
     states, others = rising_states(description, stage, output)
-    inputs = list(states[0])
+    inputs = description.inputs
     vdd = corner.vdd
     thresholds = settings.thresholds
     grid = points or [(row, column) for row in range(len(settings.segments)) for column in range(len(settings.loads))]
@@ -140,7 +149,8 @@ def clock_deck(description: Description, output: str, corner: Corner, settings: 
     for row, column in grid:
         segment, load = settings.segments[row], settings.loads[column]
         waits = [segment, settings.long_wait] if drive == "held" else [segment]
-        runs = [(state, before, wait) for state in states for before in others for wait in waits]
+        runs = [(state, before, wait) for state in states for before in histories(description, state, others)
+                for wait in waits]
         for index, (state, before, wait) in enumerate(runs):
             control += [f"alterparam seg={segment:.6g}", f"alterparam wait={wait:.6g}",
                         f"alterparam load={load:.6g}"]
@@ -152,9 +162,18 @@ def clock_deck(description: Description, output: str, corner: Corner, settings: 
             control += ["reset", f"tran 1p {end + 0.5 * segment:.6g} 0 {MAX_STEP:g}"]
             tag = f"{row}_{column}_{index}"
             point = (row, column)
+            # A hold state rises from the residue that it kept, above the slew window's lower edge and
+            # sooner than from 0 V, so its rise adds nothing to the slowest state; its fall is measured.
+            if description.stored(state) is None:
+                control += [
+                    delay_measure(f"rd_{tag}", clock_node, "rise", node, "rise", start, thresholds, vdd),
+                    slew_measure(f"rs_{tag}", node, "rise", start, thresholds, vdd),
+                ]
+                measures += [
+                    Measure(f"rd_{tag}", "delay", output, clock, "rise", point, index),
+                    Measure(f"rs_{tag}", "slew", output, clock, "rise", point, index),
+                ]
             control += [
-                delay_measure(f"rd_{tag}", clock_node, "rise", node, "rise", start, thresholds, vdd),
-                slew_measure(f"rs_{tag}", node, "rise", start, thresholds, vdd),
                 f"meas tran start_{tag} find v({partner_node}) at={rise:.6g}",
                 f"meas tran level_{tag} find v({node}) at={fall:.6g}",
                 delay_measure(f"fd_{tag}", clock_node, "fall", node, "fall", hold, thresholds, vdd),
@@ -162,8 +181,6 @@ def clock_deck(description: Description, output: str, corner: Corner, settings: 
                 f"meas tran residue_{tag} find v({node}) at={end:.6g}",
             ]
             measures += [
-                Measure(f"rd_{tag}", "delay", output, clock, "rise", point, index),
-                Measure(f"rs_{tag}", "slew", output, clock, "rise", point, index),
                 Measure(f"start_{tag}", "start", partner, clock, "rise", point, index),
                 Measure(f"level_{tag}", "level", output, clock, "rise", point, index),
                 Measure(f"fd_{tag}", "delay", output, clock, "fall", point, index),
@@ -177,14 +194,98 @@ def clock_deck(description: Description, output: str, corner: Corner, settings: 
 
 
 def data_events(description: Description) -> list[tuple[dict, dict]]:
-    """Pairs of a reset and a set state that differ in exactly one input pair."""
+    """Pairs of a driven reset and set state that differ in exactly one dual-rail input pair."""
+    pairs = {frozenset(pair) for pair in description.pairs}
     events = []
-    for reset in description.reset_states:
-        for state in description.set_states:
-            changed = [pin for pin in state if state[pin] != reset[pin]]
-            if len(changed) == 2:
+    for reset in description.driven(description.reset_states):
+        for state in description.driven(description.set_states):
+            changed = frozenset(pin for pin in description.inputs if state[pin] != reset[pin])
+            if changed in pairs:
                 events.append((reset, state))
     return events
+
+
+def single_events(description: Description, output: str) -> list[tuple[str, dict, str]]:
+    """(pin, state that sets up the other value, edge of `output`) for each single-rail input that
+    decides the stage alone. A single-rail input moves the output one way only: it rises from a
+    hold of the other value and flips the stage, and its fall leaves the stage holding."""
+    stage = description.stage_of(output)
+    events = []
+    for pin in description.singles:
+        alone = {name: int(name == pin) for name in description.inputs}
+        value = stage.decides(alone)
+        if value is None:
+            continue
+        opposite = description.driven(description.reset_states if value else description.set_states)
+        if not opposite:
+            raise CharError(f"{description.name}: no driven state gives {1 - value}, to set up the rise of {pin}")
+        rises = (output == stage.true) == bool(value)
+        events.append((pin, opposite[0], "rise" if rises else "fall"))
+    return events
+
+
+def single_deck(description: Description, output: str, corner: Corner, settings: Settings, netlist: Path) -> Deck:
+    """Single-rail inputs to `output` with the clock held at the peak, where the stage is open.
+
+    Each slot drives the state of the other value, drops every input to 0 so that the stage holds
+    it, and raises the pin over one segment, which flips the stage. The pin then falls, and the
+    stage holds its new value."""
+    cell, stage = description.name, description.stage_of(output)
+    clock = stage.clock
+    events = single_events(description, output)
+    if not events:
+        raise CharError(f"{cell}: no single-rail input decides {output} alone")
+    vdd = corner.vdd
+    thresholds = settings.thresholds
+    slot = f"(2*seg+{3 * SETTLE:g})"
+    edge = f"{DATA_EDGE:g}"
+    lines = header(cell, f"single-rail arcs to {output}", corner, netlist,
+                   {"seg": settings.segments[0], "load": settings.loads[0]})
+    lines += [instance(cell, description.port_names),
+              "vvdd vdd 0 {vdd}",
+              "vvss vss 0 0",
+              f"v{clock.lower()} {clock.lower()} 0 {{vdd}}",
+              f"cload {output.lower()} 0 {{load}}",
+              f"cpartner {stage.partner(output).lower()} 0 {{load}}"]
+    for name in description.inputs:
+        points = []
+        for index, (pin, opposite, _) in enumerate(events):
+            start = f"{index}*{slot}"
+            setup = level(opposite, name)
+            points += [(f"{{{start}}}", "0"), (f"{{{start}+{SETTLE / 2:g}}}", "0"),
+                       (f"{{{start}+{SETTLE / 2:g}+{edge}}}", setup), (f"{{{start}+{SETTLE:g}}}", setup),
+                       (f"{{{start}+{SETTLE:g}+{edge}}}", "0")]
+            if name == pin:
+                points += [(f"{{{start}+{1.5 * SETTLE:g}}}", "0"), (f"{{{start}+{1.5 * SETTLE:g}+seg}}", "{vdd}"),
+                           (f"{{{start}+{2.5 * SETTLE:g}+seg}}", "{vdd}"),
+                           (f"{{{start}+{2.5 * SETTLE:g}+2*seg}}", "0")]
+        lines.append(f"v{name.lower()} {name.lower()} 0 {pwl(points)}")
+
+    measures = []
+    control = [".control"]
+    node = output.lower()
+    for row, segment in enumerate(settings.segments):
+        for column, load in enumerate(settings.loads):
+            length = 2 * segment + 3 * SETTLE
+            control += [f"alterparam seg={segment:.6g}", f"alterparam load={load:.6g}", "reset",
+                        f"tran 1p {len(events) * length:.6g} 0 {MAX_STEP:g}"]
+            point = (row, column)
+            for index, (pin, _, output_edge) in enumerate(events):
+                start = index * length + 1.5 * SETTLE
+                tag = f"{pin.lower()}_{row}_{column}_{index}"
+                kind = "r" if output_edge == "rise" else "f"
+                control += [
+                    delay_measure(f"{kind}d_{tag}", pin.lower(), "rise", node, output_edge, start, thresholds, vdd),
+                    slew_measure(f"{kind}s_{tag}", node, output_edge, start, thresholds, vdd),
+                ]
+                measures += [Measure(f"{kind}d_{tag}", "delay", output, pin, output_edge, point, index),
+                             Measure(f"{kind}s_{tag}", "slew", output, pin, output_edge, point, index)]
+                if output_edge == "rise":
+                    control.append(f"meas tran level_{tag} find v({node}) at={start + SETTLE + segment:.6g}")
+                    measures.append(Measure(f"level_{tag}", "level", output, pin, "rise", point, index))
+    control += [".endc"]
+    text = "\n".join(lines + control + [".end", ""])
+    return Deck(cell, f"single_{output}", corner, text, measures)
 
 
 def data_deck(description: Description, output: str, corner: Corner, settings: Settings, netlist: Path) -> Deck:

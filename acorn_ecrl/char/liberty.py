@@ -151,7 +151,9 @@ def cell_lines(result: CellResult, settings: Settings) -> list[str]:
                 # a data arc exists only while the stage is open
                 lines += [f'        when : "{stage.clock}";',
                           f'        sdf_cond : "{stage.clock} == 1\'b1";']
-            for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+            # an arc from a single-rail input has the tables of its one output edge
+            for name in [name for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+                         if name in arc.tables]:
                 edge = INPUT_EDGE[name, arc.sense]
                 indexes = [thresholds.index(edge, segment) for segment in settings.segments]
                 lines += table_lines(name, TEMPLATES[edge], indexes, settings.loads, arc.tables[name])

@@ -51,9 +51,12 @@ def merged(written: str, base: str, source: str) -> str:
     in the base's order."""
     fresh = dict(cell_groups(written, "the new library"))
     kept = cell_groups(base, source)
+    head = written[:written.index("\n  cell (")]
+    if base[:base.index("\n  cell (")] != head:
+        raise CharError(f"{source}: its header differs from the one written now, so its cells were characterised"
+                        " by other thresholds or templates")
     order = [name for name, _ in kept] + [name for name in fresh if name not in dict(kept)]
     groups = [fresh.get(name) or dict(kept)[name] for name in order]
-    head = written[:written.index("\n  cell (")]
     text = head + "\n" + "\n".join(groups) + "\n}\n"
     parse(text)
     return text
@@ -91,6 +94,9 @@ def characterise_library(root: Path, cells: list[str], corner_names: list[str] |
         if corner in bases:
             text = merged(text, bases[corner].read_text(), str(bases[corner]))
             lines.append(f"{path}: other cells as in {bases[corner]}")
+            if driver.name in cells:
+                lines.append(f"{path}: the setup and hold of the other cells were searched with {driver.name} as"
+                             " it was then")
         path.write_text(text)
         lines.append(str(path))
     for result in results:

@@ -40,7 +40,9 @@ class Case:
 
     @property
     def side(self) -> str:
-        levels = " ".join(f"{pair}={values[1]}" for pair, values in self.values[1:])
+        """The other inputs' values in the judged period, or a single-rail input's over all three."""
+        levels = " ".join(f"{name}={values[1]}" if len(set(values)) == 1 else f"{name}={''.join(map(str, values))}"
+                          for name, values in self.values[1:])
         if not levels:
             return "none"
         return f"{levels} {'held' if self.held else 'pipeline'}"
@@ -59,40 +61,49 @@ def within_reach(kind: Kind, segment: float, move: float) -> bool:
     return low * segment - 1e-15 <= move <= high * segment + 1e-15
 
 
-def pairs(description: Description) -> list[tuple[str, str]]:
-    """Dual-rail input pairs as (true pin, false pin)."""
-    if description.singles:
-        raise CharError(f"{', '.join(description.singles)} has no dual-rail partner; a static input needs its own"
-                        " drive")
-    return description.pairs
+def groups(description: Description) -> list[tuple[str, ...]]:
+    """Inputs as the stages before drive them: dual-rail pairs (true pin, false pin), then each
+    single-rail input alone."""
+    return list(description.pairs) + [(pin,) for pin in description.singles]
 
 
 def cases(description: Description, pin: str, kind: str) -> list[Case]:
-    """Side states of the other pairs in which the pin decides the output, each with the other
-    pairs driven as a pipeline drives them and held static."""
+    """Side states of the other inputs in which the pin decides the output. Another pair keeps
+    one value through the three periods and is run both driven by a stage and held static, as a
+    tied input is. Another single-rail input takes every sequence in which each period decides
+    the stage, so S and R of a flip-flop move against each other."""
     stage = description.first
-    found = pairs(description)
-    tested = next(pair for pair in found if pin in pair)
+    found = groups(description)
+    tested = next(group for group in found if pin in group)
     high = int(pin == tested[0])
-    others = [pair for pair in found if pair != tested]
     periods = {"setup_rising": (1 - high, high, high), "hold_rising": (1 - high, high, 1 - high),
                "hold_falling": (high, 1 - high, high)}[kind]
+    pairs = [group for group in found if group != tested and len(group) == 2]
+    singles = [group[0] for group in found if group != tested and len(group) == 1]
+
+    def levels(values, period):
+        result = {}
+        for group in found:
+            value = values[group[0]][period]
+            result.update(zip(group, (value, 1 - value)))
+        return result
+
     result = []
-    for side in itertools.product((1, 0), repeat=len(others)):
-        values = {tested[0]: periods} | {pair[0]: (value,) * 3 for pair, value in zip(others, side)}
-
-        def levels(period):
-            return {pin: level for pair in found for pin, level in
-                    zip(pair, (values[pair[0]][period], 1 - values[pair[0]][period]))}
-
-        before, judged = stage.decides(levels(0)), stage.decides(levels(1))
-        if before is None or judged is None or before == judged:
-            continue
-        expected = ((stage.true, judged), (stage.false, 1 - judged))
-        old = stage.true if before else stage.false
-        result.append(Case(tuple(values.items()), expected, old))
-        if others:
-            result.append(Case(tuple(values.items()), expected, old, held=True))
+    for side in itertools.product((1, 0), repeat=len(pairs)):
+        for moving in itertools.product(itertools.product((1, 0), repeat=3), repeat=len(singles)):
+            values = {tested[0]: periods} | {pair[0]: (value,) * 3 for pair, value in zip(pairs, side)}
+            values |= dict(zip(singles, moving))
+            decided = [stage.decides(levels(values, period)) for period in range(3)]
+            if None in decided or decided[0] == decided[1]:
+                continue
+            expected = ((stage.true, decided[1]), (stage.false, 1 - decided[1]))
+            old = stage.true if decided[0] else stage.false
+            # the tested input first, since the side names the others
+            ordered = ((tested[0], periods),) + tuple((group[0], values[group[0]]) for group in found
+                                                      if group != tested)
+            result.append(Case(ordered, expected, old))
+            if pairs and not singles:
+                result.append(Case(ordered, expected, old, held=True))
     if not result:
         raise CharError(f"{pin} decides the output in no side state")
     return result
@@ -111,8 +122,8 @@ def body(description: Description, driver: Description, pin: str, kind: str, cas
     rail down, so in hold_falling the tested pin is a straight edge over one segment, like a
     stage output following its clock. With a held case the other pairs are static sources at
     their level, as a tied input is."""
-    found = pairs(description)
-    tested = next(pair for pair in found if pin in pair)
+    found = groups(description)
+    tested = next(group for group in found if pin in group)
     ideal = kind == "hold_falling"
     parameters = {"seg": 2.5e-9, "load": 1e-15, "move": 0.0}
     for pair, values in case.values:
@@ -142,14 +153,16 @@ def body(description: Description, driver: Description, pin: str, kind: str, cas
     edge = f"{DATA_EDGE:g}"
     # the stage before takes its next value as soon as its clock is down
     second = "7*seg-move" if kind == "hold_rising" else "7.5*seg"
-    for true, false in found:
-        name = true.lower()
-        if case.held and (true, false) != tested:
+    for group in found:
+        name = group[0].lower()
+        if case.held and group != tested:
             lines += [f"vheld_{name} {name} 0 {{v1_{name}*vdd}}", f"vheld_{name}_n {name}_n 0 {{(1-v1_{name})*vdd}}"]
             continue
-        outputs = [pin_.lower() if not (ideal and pin_ == pin) else "spare" for pin_ in (true, false)]
+        # a single-rail input is the true output of its stage, whose other output drives nothing
+        rails = group if len(group) == 2 else (group[0], f"spare_{name}")
+        outputs = [rail.lower() if not (ideal and rail == pin) else "spare" for rail in rails]
         nodes = {"A": f"in_{name}", "A_N": f"in_{name}_n", "Y": outputs[0], "Y_N": outputs[1],
-                 "VCLK": "clk_tested" if (true, false) == tested else "clk_drive", "VDD": "vdd", "VSS": "vss"}
+                 "VCLK": "clk_tested" if group == tested else "clk_drive", "VDD": "vdd", "VSS": "vss"}
         lines.append(f"xdrive_{name} {' '.join(nodes[port] for port in driver.port_names)} {driver.name}")
         for node, level in ((f"in_{name}", "v{0}_" + name), (f"in_{name}_n", "(1-v{0}_" + name + ")")):
             points = [("0", f"{{{level.format(0)}*vdd}}"), ("3.5*seg", f"{{{level.format(0)}*vdd}}"),

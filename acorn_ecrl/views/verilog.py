@@ -2,6 +2,9 @@
 
 from pathlib import Path
 
+from ..char import CharError
+from ..char.liberty import CONSTRAINT_TYPES, INPUT_EDGE, parse, read_table, read_thresholds
+from ..char.settings import load_settings
 from ..description import Description, load_description
 
 DIRECTIONS = {"input": "input", "clock": "input", "output": "output"}
@@ -49,10 +52,9 @@ def cell_verilog(description: Description, source: str, delays: list[tuple[str, 
     return "\n".join(lines)
 
 
-def specify_delays(name: str, liberty_path: Path, settings) -> list[tuple[str, str, float, float]]:
-    """Rise and fall delay of every arc at the grid point that tech/char.toml names."""
-    from ..char import CharError
-    from ..char.liberty import CONSTRAINT_TYPES, INPUT_EDGE, parse, read_table, read_thresholds
+def specify_delays(name: str, liberty_path: Path, settings, singles=()) -> list[tuple[str, str, float, float]]:
+    """Rise and fall delay of every arc at the grid point that tech/char.toml names. An arc from a
+    single-rail input (in `singles`) has one of the two."""
     library = parse(liberty_path.read_text())
     thresholds = read_thresholds(library)
     cells = library.find("cell", name)
@@ -66,10 +68,14 @@ def specify_delays(name: str, liberty_path: Path, settings) -> list[tuple[str, s
                 continue
             related = timing.attributes["related_pin"]
             values = []
-            for table in ("cell_rise", "cell_fall"):
+            present = [table for table in ("cell_rise", "cell_fall") if timing.find(table)]
+            if len(present) < (1 if related in singles else 2):
+                missing = " or ".join(table for table in ("cell_rise", "cell_fall") if table not in present)
+                raise CharError(f"{liberty_path}: {related} to {pin.name} has no {missing}")
+            for table in present:
                 groups = timing.find(table)
                 if len(groups) != 1:
-                    raise CharError(f"{liberty_path}: {related} to {pin.name} has no {table}")
+                    raise CharError(f"{liberty_path}: {related} to {pin.name} has {len(groups)} {table}")
                 index_1, index_2, entries = read_table(groups[0])
                 sense = timing.attributes.get("timing_sense")
                 if (table, sense) not in INPUT_EDGE:
@@ -82,32 +88,35 @@ def specify_delays(name: str, liberty_path: Path, settings) -> list[tuple[str, s
                     raise CharError(f"{liberty_path}: {related} to {pin.name} {table} has no entry at"
                                     f" {settings.nominal_segment * 1e9:g} ns, {settings.nominal_load * 1e15:g} fF")
                 values.append(entries[rows[0]][columns[0]])
-            delays.append((related, pin.name, values[0], values[1]))
+            # A single-rail input moves its output one way only, so the other edge of the path
+            # never occurs and takes the same delay.
+            delays.append((related, pin.name, values[0], values[-1]))
     if not delays:
         raise CharError(f"{liberty_path}: {name} has no arcs")
     return delays
 
 
 def liberty_cells(liberty: Path) -> set[str]:
-    from ..char.liberty import parse
     return {group.name for group in parse(liberty.read_text()).find("cell")}
 
 
-def write_models(root: Path, names: list[str], liberty: Path, out: Path, missing_ok: bool = False) -> list[Path]:
+def write_models(root: Path, names: list[str], liberty: Path, out: Path, missing_ok: bool = False,
+                 descriptions: dict[str, Description] | None = None) -> list[Path]:
     """One model a cell with delays from `liberty`. With `missing_ok`, a cell that the Liberty
     lacks gets a model with no delays, and the file's header says so."""
-    from ..char.settings import load_settings
     settings = load_settings(root / "tech" / "char.toml")
+    descriptions = descriptions or {}
     present = liberty_cells(liberty) if missing_ok and liberty.is_file() else None
     (out / "verilog").mkdir(parents=True, exist_ok=True)
     written = []
     for name in names:
         source = f"cells/{name}/cell.toml"
-        description = load_description(root, name)
+        description = descriptions.get(name) or load_description(root, name)
         path = out / "verilog" / f"{name}.v"
         if present is not None and name not in present:
             path.write_text(cell_verilog(description, source, None, None))
         else:
-            path.write_text(cell_verilog(description, source, specify_delays(name, liberty, settings), liberty.name))
+            path.write_text(cell_verilog(description, source,
+                                         specify_delays(name, liberty, settings, description.singles), liberty.name))
         written.append(path)
     return written
