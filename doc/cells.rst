@@ -360,3 +360,140 @@ leaks away over a long wait, which is why the rising arcs are also run after one
    * - area
      - 14.52 um2 for Y and Y_N
      - 9.07 + 7.26 = 16.33 um2
+
+ecrl_srff_1
+-----------
+
+The SR flip-flop of Ng and Lau ("ECRL-based low power flip-flop design", section 3.1). P1 and P2
+are the buffer's cross-coupled pair. The tree on Q_N is N1 (S) in parallel with N2, whose gate
+SQ holds the stored Q, and the tree on Q is N3 (R) in parallel with N4 on SQN. N5 and N6 pass Q
+and Q_N to SQ and SQN while VCLK is high. While VCLK is low the stored value sits as charge on
+SQ or SQN, so S = R = 0 holds it. S and R are single-rail, and S = R = 1 is not allowed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Layer
+     - Where
+   * - S
+     - input
+     - Metal1
+     - lower half, x = 0.96 track
+   * - R
+     - input
+     - Metal1
+     - upper half, x = 1.92 track
+   * - Q
+     - output
+     - Metal1
+     - upper half, x = 2.40 track
+   * - Q_N
+     - output
+     - Metal1
+     - lower half, x = 0.48 track
+   * - VCLK
+     - input, USE CLOCK
+     - Metal3
+     - track 7 (y = 2.94)
+   * - VDD, VSS
+     - power, ground
+     - Metal1
+     - rails
+
+The lower half is the Q_N side (P1 with the VCLK tap, N1, N2 and the pass gate N6), and the
+upper half is the Q side (P2, N3, N4 and N5), turned by 180 degrees as in ecrl_buf_1, with the
+buffer's PMOS columns and cross wires. Each half's three NMOS share one row whose widths step
+from device to device, because NW.d keeps every NMOS below y = 1.44 um and the trees may need
+up to 0.90 um. The storage gate at the row's left end (N2 or N4) runs on in GatPoly under the
+VDD rail, through a second gap in the well tie, to the other half's pass gate, where it is
+contacted beside that gate's source. Each pass gate's pad takes VCLK by a Metal1 strap of its
+own from its half's PMOS source. The cell is 6 sites, 2.88 x 7.56 um (21.77 um2). At 5 sites
+the row, N6's stepped pitches and the S pad's Gat.b and M1.b clearances need 1.67 um between
+the storage lines, where 1.38 um is left.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Net (D G S B)
+     - W / L (um)
+   * - P1
+     - Q_N Q VCLK VDD
+     - 0.50 / 0.13
+   * - P2
+     - Q Q_N VCLK VDD
+     - 0.40 / 0.13
+   * - N1
+     - Q_N S VSS VSS
+     - 0.40 / 0.13
+   * - N2
+     - Q_N SQ VSS VSS
+     - 0.40 / 0.13
+   * - N3
+     - Q R VSS VSS
+     - 0.40 / 0.13
+   * - N4
+     - Q SQN VSS VSS
+     - 0.40 / 0.13
+   * - N5
+     - Q VCLK SQ VSS
+     - 0.15 / 0.13
+   * - N6
+     - Q_N VCLK SQN VSS
+     - 0.15 / 0.13
+
+The tree width is bound by the single-rail data arc, as the and2's stack is by its data arc.
+While VCLK is high the stage is open, and an S that rises from a hold of 0 must pull Q_N down
+through N1 against P1 fully on, while N4, whose gate SQN still follows Q_N through N6, holds Q
+low. The levels in the hold, and every constraint reference at slow with 40 fF, pass from 0.35
+um up. The characteriser's single-rail deck to Q at slow, on the extracted cell with N1 to N4
+edited together (``tools/widths.py ecrl_srff_1 N1,N2,N3,N4 0.3 0.35 0.4 0.45 0.5``), ends the
+flip at these levels, the lowest over the grid:
+
+.. list-table::
+   :header-rows: 1
+
+   * - N1 to N4 (um)
+     - Q after S rises, share of the peak
+   * - 0.30
+     - 0.277 (the stage does not flip at 1.5 ns and 40 fF)
+   * - 0.35
+     - 0.921
+   * - 0.40
+     - 0.987
+   * - 0.45
+     - 0.995
+   * - 0.50
+     - 0.998
+
+We draw 0.40 um, one step past the knee. A review run of the schematic with 0.15 um found Q_N at
+0.12 of the peak 0.1 ns into the hold at slow with a 1.5 ns segment (design review E3); at 0.40
+um every reference of the constraint searches settles. N5 and N6 stay at 0.15/0.13 um, since a
+wider N5 leaves SQ lower at the end of the wait, and P1 and P2 stay at 0.50 and 0.40 um, the
+buffer's, because at 0.30 and 0.22 um Q reached 0.094 of the peak in the first period (the
+schematic probe behind the plan's SR flip-flop paragraph). The generator
+draws N1 to N4 from 0.15 to 0.90 um and N5 and N6 up to 0.30 um at 6 sites, and refuses P1 no
+wider than P2.
+
+Storage and its faults
+~~~~~~~~~~~~~~~~~~~~~~
+
+The retention row (srff_held_periods) holds the cell at 10 MHz with 40 fF on each output for 12
+periods of S = R = 0 after a set and after a reset, and counts the periods that read the stored
+value at full levels. With 40 fF that row cannot see the storage. With the gate of N5 tied to
+VSS on the schematic, the stored 1 still lasts 12 periods at slow, on Q's residue and P2's head
+start, as the plan's probe found. Unloaded, the same bench loses it in the first hold, because
+nothing then holds Q_N down while Q rises (``test_pass_gate_on_vss_is_seen_only_unloaded``).
+Our own row srff_held_unloaded runs the bench with no added load and holds the cell to 8
+periods there too. A stored 0 needs no SQN, since P1 is wider than P2.
+
+The stored value lasts far longer than the row asks. At slow the extracted cell held both values
+for all 12 periods at 10 MHz, 100 kHz, 10 kHz and 2 kHz, loaded and unloaded (``signoff sim
+signoff/ecrl.toml srff_retention --corner slow --at period=100n,10u,100u,500u``).
+
+The fault that cuts N5's gate from VCLK in the layout (tests/faults/srff_n5_gate_cut.patch) is
+LVS's alone. It leaves the gate on a net of its own, and ``signoff extract`` refuses a layout
+that does not match its schematic, so no bench runs on it. The tied gate above is a netlist
+edit, not this fault. The fault that exchanges the S and R gates fails lvs as well.

@@ -489,6 +489,58 @@ In the run of ``make views`` for this landing the searches covered 36 tables (18
 in 60 ngspice sessions, since ecrl_and2_1 has a second session for its held side input, with
 3240 transients and 521 CPU seconds of the 952 that the whole characterisation took.
 
+ecrl_srff_1
+-----------
+
+The SR flip-flop is one stage with single-rail inputs. Its statetable on ``S R VCLK`` sets IQ on
+S and resets it on R while VCLK is high, holds it on S = R = 0 and while VCLK is low, and gives X
+on S = R = 1, which ``legal = "!(S & R)"`` keeps out. Q = IQ & VCLK and Q_N = !IQ & VCLK, as for
+every stage. The characteriser writes it from the cell description, whose ``[char]`` states now
+include the two holds, each with the value it keeps (``IQ = 1`` or ``IQ = 0``).
+
+A single-rail input moves its outputs one way only. S rising from a hold of 0 sets the stage, and
+S falling leaves it holding, so S to Q has a rising table and S to Q_N a falling one, and R the
+reverse. Each such arc carries the two tables of its one output edge, with ``when : "VCLK"``.
+The characteriser's single-rail deck holds VCLK at the peak, drives the other value, drops both
+inputs to 0 so that the stage holds it, and raises the pin over one segment. Its level check
+(the flipped output at 0.9 of the peak or more) is what sets the tree width (doc/cells.rst).
+The Verilog model's specify line for such a path takes the one delay for both edges, since the
+other never occurs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Arc
+     - Sense
+     - Tables
+   * - VCLK to Q and Q_N
+     - positive unate
+     - rise, and the single falling event
+   * - S to Q, R to Q_N
+     - positive unate, ``when : "VCLK"``
+     - cell_rise, rise_transition
+   * - S to Q_N, R to Q
+     - negative unate, ``when : "VCLK"``
+     - cell_fall, fall_transition
+
+The clock decks run each rising state after a period of the other value, and each hold after a
+period that stores the value it keeps. A hold rises from the residue that it kept, above the 20%
+point of the slew window, so its rise is not measured; in one run with it measured (slow, 1.5 ns
+segment, 1 fF, the schematic with 0.50 um trees) it rose in 0.157 ns against 0.394 ns from 0 V.
+Its level, residue and falling event are measured and enter the tables as every state does.
+
+Setup and hold of S and R are searched as for a pair, with each input driven by its own
+ecrl_buf_1 one phase ahead. The other input takes the sequence that makes each of the three
+periods decide the stage, so S and R move against each other: the setup of S runs after a reset
+(R = 1, 0, 0 over the periods). There is no held side case, because the other input must change.
+
+signoff starts its arcs from an operating point of the first vector. With VCLK high there, the
+operating point charges the storage node through its pass gate to 0.79 V at slow, where a hold of
+4 ns leaves 0.47 V, and the set that followed rose with a slew 8.7% shorter than the table (slow,
+4 ns segment, 1 fF; signoff's arcs deck and the characteriser's clock deck run again with the
+storage node written out). The vectors therefore open with a set, so that the first stored value that
+signoff times is a reset's, which passed, and every set follows a hold of finite length.
+
 What signoff checks
 -------------------
 

@@ -152,3 +152,57 @@ def test_output_capacitance_by_charge(tmp_path):
     found = charge / step * 1e15
     print(f"Y output capacitance: {found:.4f} fF by charge over a {step:g} V step, Liberty {entry:.4f} fF")
     assert found == pytest.approx(entry, rel=0.2)
+
+
+# S of ecrl_srff_1 to Q and Q_N with VCLK at the peak, 2.5 ns segment, 4 fF
+
+SRFF_NETLIST = ROOT / "build" / "extracted" / "ecrl_srff_1.spice"
+
+
+@pytest.fixture(scope="module")
+def single_arc(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("single")
+    corner = CORNERS["typ"]
+    text = string.Template((CASES / "single_s_q.sp").read_text()).substitute(
+        models=MODELS, netlist=SRFF_NETLIST, process=corner.process, temp=f"{corner.temp:g}", vdd=f"{corner.vdd:g}")
+    ngspice.run_deck(text, folder, [])
+    lines = (folder / "wave.txt").read_text().splitlines()
+    wave = dict(zip(lines[0].split(), numpy.loadtxt(lines[1:], ndmin=2).T))
+    time, s, q, q_n = wave["time"], wave["v(s)"], wave["v(q)"], wave["v(q_n)"]
+    peak = corner.vdd
+    start = 5e-9
+    # the stage holds its set as S falls again
+    assert numpy.interp(17.9e-9, time, q) > 0.9 * peak
+    return {
+        "S rising": crossing(time, s, 0.8 * peak, "rise", start) - crossing(time, s, 0.2 * peak, "rise", start),
+        ("Q", "cell_rise"): crossing(time, q, 0.5 * peak, "rise", start) - crossing(time, s, 0.5 * peak, "rise", start),
+        ("Q", "rise_transition"): (crossing(time, q, 0.8 * peak, "rise", start)
+                                   - crossing(time, q, 0.2 * peak, "rise", start)),
+        ("Q_N", "cell_fall"): (crossing(time, q_n, 0.8 * peak, "fall", start)
+                               - crossing(time, s, 0.5 * peak, "rise", start)),
+        ("Q_N", "fall_transition"): (crossing(time, q_n, 0.7 * peak, "fall", start)
+                                     - crossing(time, q_n, 0.9 * peak, "fall", start)),
+    }
+
+
+def srff_entry(output, related, name, row, column):
+    (cell,) = liberty.parse(TYPICAL.read_text()).find("cell", "ecrl_srff_1")
+    (pin,) = cell.find("pin", output)
+    (timing,) = [timing for timing in pin.find("timing") if timing.attributes["related_pin"] == related]
+    (group,) = timing.find(name)
+    index_1, index_2, values = liberty.read_table(group)
+    return index_1[row], index_2[column], values[row][column]
+
+
+def test_single_rail_edge_is_the_table_index(single_arc):
+    index, _, _ = srff_entry("Q", "S", "cell_rise", 1, 1)
+    assert single_arc["S rising"] * 1e9 == pytest.approx(index, rel=1e-3)
+
+
+@pytest.mark.parametrize("output, table", [("Q", "cell_rise"), ("Q", "rise_transition"), ("Q_N", "cell_fall"),
+                                           ("Q_N", "fall_transition")])
+def test_single_rail_arc_s(single_arc, output, table):
+    index, load, entry = srff_entry(output, "S", table, 1, 1)
+    found = single_arc[output, table] * 1e9
+    print(f"S to {output} {table} at {index:g} ns, {load * 1e3:g} fF: {found:.5f} ns, Liberty {entry:.5f} ns")
+    assert found == pytest.approx(entry, rel=0.05)

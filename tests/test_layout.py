@@ -5,7 +5,7 @@ import pytest
 from acorn_ecrl.build import build
 from acorn_ecrl.layout.canvas import Canvas, LayoutError
 from acorn_ecrl.layout.check import net_spacing
-from acorn_ecrl.layout.primitives import largest, mos_row, row_limits, smallest, wire
+from acorn_ecrl.layout.primitives import largest, mos_row, pmos_half, row_limits, smallest, wire
 
 from conftest import ROOT
 
@@ -203,3 +203,14 @@ def test_only_a_power_clock_crosses_vdd_in_activ(cells, rules, template):
             assert any(w.x0 <= activ.x0 - well_enclosure and activ.x1 + well_enclosure <= w.x1
                        and w.y0 <= activ.y0 - well_enclosure and activ.y1 + well_enclosure <= w.y1
                        for w in canvas.on("NWell")), (name, activ)
+
+
+def test_pmos_half_taps_the_track_of_its_phase(rules, template):
+    canvas = Canvas("case", 1.92, rules, template)
+    with canvas.turn():
+        pmos_half(canvas, (0.42, 0.675, 0.96, 1.245), 0.4, "P2", "Y", "Y_N", tap=True, clock="VCLK2", phase=2)
+    (cut,) = canvas.on("Via2")
+    assert (cut.y0 + cut.y1) / 2 == pytest.approx(template.clock_track_y(2))
+    assert {s.net for s in canvas.rects if s.layer in ("Via1", "Metal2", "Via2", "Metal3")} == {"VCLK2"}
+    bridge = [s for s in canvas.on("Activ") if s.y0 < 3.78 + 1e-9 < s.y1]
+    assert [s.net for s in bridge] == ["VCLK2"]

@@ -3,8 +3,11 @@ import re
 import pytest
 
 from acorn_ecrl.build import LEF_PORTS
+from acorn_ecrl.description import load_description
 from acorn_ecrl.layout.primitives import signal_tracks
 from acorn_ecrl.views.lef import cell_lef, inside, minimal, subtract
+
+from conftest import ROOT
 
 
 def parse(text):
@@ -92,3 +95,12 @@ def test_port_without_pin_shape_fails(cells, rules, template):
     canvas = cells["ecrl_buf_1"].draw(rules, template)
     with pytest.raises(ValueError, match="port B has no pin shape"):
         cell_lef(canvas, {"B": LEF_PORTS["input"]}, "test")
+
+
+def test_committed_lef_is_the_drawing(cells, rules, template):
+    for name, module in cells.items():
+        committed = ROOT / "lef" / f"{name}.lef"
+        if not committed.is_file():
+            continue
+        ports = {port: LEF_PORTS[kind] for port, kind in load_description(ROOT, name).ports.items()}
+        assert cell_lef(module.draw(rules, template), ports, f"cells/{name}/layout.py") == committed.read_text(), name

@@ -155,6 +155,43 @@ def row_limits(canvas: Canvas, kind: str) -> tuple[float, float]:
             smallest(psd_high - rule("pSD.i"), psd_high - rule("pSD.c"), tie_activ - rule("Act.b")))
 
 
+def contact_column(canvas: Canvas, x: float, bottom: float, top: float, net: str, owner, span=None,
+                   direction="both") -> tuple[list, tuple]:
+    """Contacts of one diffusion column between bottom and top (narrowed to `span`), and the Metal1 strip over
+    them, lengthened for M1.d in `direction` ("up", "down", "both", or "joined" where the caller's own Metal1
+    meets the strip and gives it its area). Returns the contact centres and the strip's y0, y1."""
+    rule = canvas.rule
+    grid = canvas.template
+    contact = rule("Cnt.a")
+    if span is not None:
+        bottom, top = max(bottom, span[0]), min(top, span[1])
+    centres = cut_centres(bottom, top, contact, rule("Cnt.b"), grid)
+    if not centres:
+        raise LayoutError(f"{canvas.name}: no contact fits on {net} of {owner}")
+    for y in centres:
+        canvas.rect("Cont", x - contact / 2, y - contact / 2, x + contact / 2, y + contact / 2, net)
+    side = contact / 2 + rule("M1.c")
+    end = contact / 2 + rule("M1.c1")
+    y0, y1 = centres[0] - end, centres[-1] + end
+    short = rule("M1.d") / (2 * side) - (y1 - y0)
+    if short > 0 and direction != "joined":
+        if direction == "up":
+            y1 += short
+        elif direction == "down":
+            y0 -= short
+        else:
+            y0, y1 = y0 - short / 2, y1 + short / 2
+    y0, y1 = grid.snap_down(y0), grid.snap_up(y1)
+    if span is not None:
+        limit_low = span[0] - rule("M1.c1")
+        limit_high = span[1] + rule("M1.c1")
+        if y0 < limit_low - 1e-9 or y1 > limit_high + 1e-9:
+            raise LayoutError(f"{canvas.name}: Metal1 of {net} grows to {y0:.3f}..{y1:.3f} for M1.d, past its "
+                              f"span {limit_low:.3f}..{limit_high:.3f}, which keeps M1.b to the pad beside it")
+    canvas.rect("Metal1", x - side, y0, x + side, y1, net)
+    return centres, (y0, y1)
+
+
 def mos_row(canvas: Canvas, kind: str, x_first: float, y_bottom: float, width: float,
             terminals: list, gates: list, contact_spans: dict | None = None, grow: dict | None = None,
             contacted: set | None = None, pitches: list | None = None) -> MosRow:
@@ -163,7 +200,7 @@ def mos_row(canvas: Canvas, kind: str, x_first: float, y_bottom: float, width: f
     Gates run vertically, so `width` is the device width along y, in lower-half coordinates.
     `contact_spans` limits the contacts of a diffusion column (by index) to (low, high), to leave room for a pad
     beside it; a Metal1 strip too small for M1.d is then lengthened in the direction that `grow` gives the column
-    ("up", "down" or "both", the default), and never more than M1.c1 past its span. Only the columns in
+    ("up", "down", "both", the default, or "joined"), and never more than M1.c1 past its span. Only the columns in
     `contacted` get contacts (default every column). `pitches` gives each column-to-gate distance where it
     must be wider than the least.
     """
@@ -204,43 +241,14 @@ def mos_row(canvas: Canvas, kind: str, x_first: float, y_bottom: float, width: f
     # diffusion contacts and their Metal1
     spans = contact_spans or {}
     growth = grow or {}
-    contact = rule("Cnt.a")
     enclosure = rule("Cnt.c")
     contacts, strips = {}, {}
     for index, net in enumerate(terminals):
         if contacted is not None and index not in contacted:
             continue
-        bottom, top = y_bottom + enclosure, y_bottom + width - enclosure
-        if index in spans:
-            bottom, top = max(bottom, spans[index][0]), min(top, spans[index][1])
-        centres = cut_centres(bottom, top, contact, rule("Cnt.b"), grid)
-        if not centres:
-            raise LayoutError(f"{canvas.name}: no contact fits on {net} of {gates}")
-        x = columns[2 * index]
-        for y in centres:
-            canvas.rect("Cont", x - contact / 2, y - contact / 2, x + contact / 2, y + contact / 2, net)
-        side = contact / 2 + rule("M1.c")
-        end = contact / 2 + rule("M1.c1")
-        y0, y1 = centres[0] - end, centres[-1] + end
-        short = rule("M1.d") / (2 * side) - (y1 - y0)
-        if short > 0:
-            direction = growth.get(index, "both")
-            if direction == "up":
-                y1 += short
-            elif direction == "down":
-                y0 -= short
-            else:
-                y0, y1 = y0 - short / 2, y1 + short / 2
-        y0, y1 = grid.snap_down(y0), grid.snap_up(y1)
-        if index in spans:
-            limit_low = spans[index][0] - rule("M1.c1")
-            limit_high = spans[index][1] + rule("M1.c1")
-            if y0 < limit_low - 1e-9 or y1 > limit_high + 1e-9:
-                raise LayoutError(f"{canvas.name}: Metal1 of {net} grows to {y0:.3f}..{y1:.3f} for M1.d, past its "
-                                  f"span {limit_low:.3f}..{limit_high:.3f}, which keeps M1.b to the pad beside it")
-        canvas.rect("Metal1", x - side, y0, x + side, y1, net)
-        contacts[index] = centres
-        strips[index] = (y0, y1)
+        contacts[index], strips[index] = contact_column(canvas, columns[2 * index], y_bottom + enclosure,
+                                                        y_bottom + width - enclosure, net, gates,
+                                                        spans.get(index), growth.get(index, "both"))
 
     # gates with their end caps
     cap = rule("Gat.c")
@@ -250,13 +258,96 @@ def mos_row(canvas: Canvas, kind: str, x_first: float, y_bottom: float, width: f
     return MosRow(kind, columns, list(terminals), list(gates), activ, length, contacts, strips)
 
 
+def contact_height(canvas: Canvas) -> float:
+    """Least Activ height that holds a diffusion contact."""
+    return canvas.rule("Cnt.a") + 2 * canvas.rule("Cnt.c")
+
+
+def column_pitch(canvas: Canvas, kind: str, column_height: float, channel: float) -> float:
+    """Centre distance from a diffusion column to a gate beside it, so that gates either side of the column keep
+    Gat.b. Where the column's Activ stands taller than the gate's channel, the step in the Activ keeps Gat.d from
+    the gate, as in the kit's PCell of a narrow device."""
+    rule = canvas.rule
+    snap_up = canvas.template.snap_up
+    length = gate_length(canvas, kind)
+    least = largest(contact_to_gate(canvas, kind), snap_up((length + rule("Gat.b")) / 2))
+    if column_height <= channel + 1e-9:
+        return least
+    half = diffusion_half(canvas)
+    return largest(least, snap_up(half + rule("Gat.d") + length / 2), snap_up(half + rule("Act.b") / 2))
+
+
+def stepped_row(canvas: Canvas, kind: str, columns: list, y_bottom: float, terminals: list, gates: list,
+                contact_spans: dict | None = None, grow: dict | None = None) -> MosRow:
+    """Transistors of different widths in a row with shared diffusion: terminal 0, gate 0, terminal 1, ...
+
+    `columns` holds the x of every diffusion column and gate, and `gates` the (device, gate net, width) of each
+    gate. Every channel starts at y_bottom. A diffusion column is as tall as its widest neighbour and at least
+    as tall as a contact needs, so a device narrower than that gets a contact pad on either side. Every column
+    is contacted, and `contact_spans` and `grow` act as in mos_row.
+    """
+    if len(terminals) != len(gates) + 1 or len(columns) != len(terminals) + len(gates):
+        raise LayoutError(f"{canvas.name}: a row needs one more diffusion column than gates")
+    rule = canvas.rule
+    grid = canvas.template
+    length = gate_length(canvas, kind)
+    half = diffusion_half(canvas)
+    channels = [width for _, _, width in gates]
+    heights = [largest(contact_height(canvas), *channels[max(0, index - 1):index + 1])
+               for index in range(len(terminals))]
+    low, high = row_limits(canvas, kind)
+    top = round(y_bottom + max(heights), 6)
+    if y_bottom < low - 1e-9 or top > high + 1e-9:
+        raise LayoutError(f"{canvas.name}: {kind}MOS row of {[device for device, _, _ in gates]} reaches "
+                          f"{y_bottom:.3f} to {top:.3f}, outside {low:.3f} to {high:.3f} (NW.c, NW.d, pSD.c, pSD.i, "
+                          f"pSD.j)")
+    for index, (device, _, width) in enumerate(gates):
+        for side in (index, index + 1):
+            least = column_pitch(canvas, kind, heights[side], width)
+            if abs(columns[2 * index + 1] - columns[2 * side]) < least - 1e-9:
+                raise LayoutError(f"{canvas.name}: {device} is {abs(columns[2 * index + 1] - columns[2 * side]):.3f}"
+                                  f" from {terminals[side]}, below {least:.3f} (Cnt.f, Gat.b, Gat.d)")
+
+    # channels, then a pad about every column, the end ones carried Act.c past their gates
+    for index, (_, _, width) in enumerate(gates):
+        canvas.rect("Activ", columns[2 * index], y_bottom, columns[2 * index + 2], round(y_bottom + width, 6))
+    last = len(terminals) - 1
+    for index, height in enumerate(heights):
+        x = columns[2 * index]
+        x0, x1 = x - half, x + half
+        if index == 0:
+            x0 = min(x0, columns[1] - length / 2 - rule("Act.c"))
+        if index == last:
+            x1 = max(x1, columns[-2] + length / 2 + rule("Act.c"))
+        canvas.rect("Activ", grid.snap_down(x0), y_bottom, grid.snap_up(x1), round(y_bottom + height, 6))
+
+    spans = contact_spans or {}
+    growth = grow or {}
+    enclosure = rule("Cnt.c")
+    contacts, strips = {}, {}
+    for index, net in enumerate(terminals):
+        contacts[index], strips[index] = contact_column(canvas, columns[2 * index], y_bottom + enclosure,
+                                                        y_bottom + heights[index] - enclosure, net, gates,
+                                                        spans.get(index), growth.get(index, "both"))
+
+    cap = rule("Gat.c")
+    for index, (_, net, width) in enumerate(gates):
+        x = columns[2 * index + 1]
+        canvas.rect("GatPoly", x - length / 2, y_bottom - cap, x + length / 2, y_bottom + width + cap, net)
+    activ = (grid.snap_down(min(columns[0] - half, columns[1] - length / 2 - rule("Act.c"))), y_bottom,
+             grid.snap_up(max(columns[-1] + half, columns[-2] + length / 2 + rule("Act.c"))), top)
+    return MosRow(kind, list(columns), list(terminals), [(device, net) for device, net, _ in gates], activ, length,
+                  contacts, strips)
+
+
 def crossing_pitches(canvas: Canvas) -> tuple[float, float]:
     """The contact-to-gate pitch, and the gate-to-source pitch at which the other half's gate passes
-    the shared source diffusion by Gat.d."""
+    the shared source diffusion by Gat.d, and the two gates either side of the source keep Gat.b."""
     rule = canvas.rule
+    length = gate_length(canvas, "p")
     pitch = largest(contact_to_gate(canvas, "n"), contact_to_gate(canvas, "p"))
-    beside = largest(pitch, canvas.template.snap_up(gate_length(canvas, "p") / 2 + rule("Gat.d")
-                                                    + diffusion_half(canvas)))
+    beside = largest(pitch, canvas.template.snap_up(length / 2 + rule("Gat.d") + diffusion_half(canvas)),
+                     canvas.template.snap_up((length + rule("Gat.b")) / 2))
     return pitch, beside
 
 
@@ -270,23 +361,26 @@ def centre_columns(canvas: Canvas, centre_least: float) -> tuple:
     return (round(centre - beside - pitch, 6), round(centre - beside, 6), centre, round(centre + beside, 6))
 
 
-def crossing_frame(canvas: Canvas, columns: tuple):
-    """The frame, with the well tie cut where both PMOS gates and the source diffusion pass under VDD."""
+def crossing_frame(canvas: Canvas, columns: tuple, lines: tuple = ()):
+    """The frame, with the well tie cut where both PMOS gates and the source diffusion pass under VDD, and
+    where the further GatPoly `lines` (x of their centres) do."""
     rule = canvas.rule
     template = canvas.template
     half = diffusion_half(canvas)
     centre = columns[2]
     bridge_psd = half + rule("pSD.c")
+    edges = [min(x, canvas.width - x) - gate_length(canvas, "n") / 2 - rule("Gat.d") for x in lines]
     gap_low = smallest(columns[1] - gate_length(canvas, "p") / 2 - rule("Gat.d"), centre - half - rule("Act.b"),
-                       centre - bridge_psd - rule("pSD.d1"))
+                       centre - bridge_psd - rule("pSD.d1"), *edges)
     frame(canvas, tie_gaps=[(template.snap_down(gap_low), template.snap_up(canvas.width - gap_low))])
 
 
 def pmos_half(canvas: Canvas, columns: tuple, width: float, device: str, output: str, cross: str,
-              tap: bool) -> tuple:
+              tap: bool, clock: str = "VCLK", phase: int = 1, source_contact: bool = False) -> tuple:
     """The PMOS row of a half against the pSD edge under VDD, its gate on under the rail, the source
-    diffusion on to the rail centre, and the power-clock tap where `tap`. Returns the row and the
-    highest centre that the cross wire below it may take."""
+    diffusion on to the rail centre, and where `tap` the tap of power clock `clock` to the Metal3 track of
+    `phase`. `source_contact` contacts the source without a tap. Returns the row and the highest centre that
+    the cross wire below it may take."""
     rule = canvas.rule
     template = canvas.template
     drain, gate, source, _ = columns
@@ -295,12 +389,13 @@ def pmos_half(canvas: Canvas, columns: tuple, width: float, device: str, output:
     beside = round(source - gate, 6)
     _, p_top = row_limits(canvas, "p")
     p_bottom = round(p_top - width, 6)
-    row = mos_row(canvas, "p", drain, p_bottom, width, [output, "VCLK"], [(device, cross)],
-                  pitches=[pitch, beside], contacted={0, 1} if tap else {0}, grow={0: "down", 1: "down"})
+    row = mos_row(canvas, "p", drain, p_bottom, width, [output, clock], [(device, cross)],
+                  pitches=[pitch, beside], contacted={0, 1} if tap or source_contact else {0},
+                  grow={0: "down", 1: "down"})
     canvas.rect("GatPoly", gate - row.length / 2, p_top, gate + row.length / 2, rail, cross)
 
     half = diffusion_half(canvas)
-    canvas.rect("Activ", source - half, p_top, source + half, rail, "VCLK")
+    canvas.rect("Activ", source - half, p_top, source + half, rail, clock)
     psd_high = template["devices"]["pmos_psd"][1]
     bridge_psd = half + rule("pSD.c")
     canvas.rect("pSD", source - bridge_psd, psd_high, source + bridge_psd, rail)
@@ -309,10 +404,12 @@ def pmos_half(canvas: Canvas, columns: tuple, width: float, device: str, output:
     contact = rule("Cnt.a")
     wire_half = rule("M1.a") / 2
     clock_bottom = p_bottom
+    if tap or source_contact:
+        clock_bottom = row.strips[1][0]
     if tap:
         y_via = row.contacts[1][-1]
-        clock_bottom = min(row.strips[1][0], y_via - via_half_length(canvas, "Via1", "Metal1"))
-        clock_tap(canvas, source, y_via, 1, "VCLK")
+        clock_bottom = min(clock_bottom, y_via - via_half_length(canvas, "Via1", "Metal1"))
+        clock_tap(canvas, source, y_via, phase, clock)
     room = smallest(p_bottom - rule("Gat.d") - poly_pad_half(canvas), p_bottom - rule("Cnt.e") - contact / 2,
                     clock_bottom - rule("M1.b") - wire_half)
     return row, room
@@ -401,6 +498,19 @@ def frame(canvas: Canvas, tie_gaps: list | None = None):
     canvas.rect("pSD", -ties["psd_overhang"], low, width + ties["psd_overhang"], high)
     with canvas.mirror():
         canvas.rect("pSD", -ties["psd_overhang"], low, width + ties["psd_overhang"], high)
+
+
+def check_inside(canvas: Canvas):
+    """Every drawn device shape keeps half the neighbour's space from the cell sides."""
+    rule = canvas.rule
+    for layer, space in (("Activ", rule("Act.b")), ("GatPoly", rule("Gat.b")), ("Metal1", rule("M1.b"))):
+        for shape in canvas.on(layer):
+            # rails and ties run on into the neighbours
+            if shape.net in ("VSS", "VDD"):
+                continue
+            if shape.x0 < space / 2 - 1e-9 or shape.x1 > canvas.width - space / 2 + 1e-9:
+                raise LayoutError(f"{canvas.name}: {layer} of {shape.net} at x = {shape.x0:.3f}..{shape.x1:.3f}"
+                                  f" is within {space / 2:.3f} of a cell side")
 
 
 def pin(canvas: Canvas, shape_layer: str, x0, y0, x1, y1, net, label_at=None):

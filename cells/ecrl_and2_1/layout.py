@@ -9,10 +9,10 @@ The series pair sits in the upper half, which has no power-clock tap, because it
 import math
 
 from acorn_ecrl.layout.canvas import Canvas, LayoutError
-from acorn_ecrl.layout.primitives import (centre_columns, clock_pin, cross_wire, crossing_frame, crossing_pitches,
-                                          diffusion_half, gate_length, largest, mos_row, nearest_track, pin,
-                                          pmos_half, poly_contact, poly_pad_half, row_limits, track_after,
-                                          track_span, via_half_width)
+from acorn_ecrl.layout.primitives import (centre_columns, check_inside, clock_pin, cross_wire, crossing_frame,
+                                          crossing_pitches, diffusion_half, gate_length, largest, mos_row,
+                                          nearest_track, pin, pmos_half, poly_contact, poly_pad_half, row_limits,
+                                          track_after, track_span, via_half_width)
 
 # device widths in um; P1 is wider than P2 so that a stage with both inputs low powers up to Y = 0
 WIDTHS = {"P1": 0.50, "P2": 0.40, "N1": 0.75, "N2": 0.75, "N3": 0.90, "N4": 0.90}
@@ -155,16 +155,3 @@ def draw_series(canvas, columns, sizes, series) -> None:
     if y_cross - y_high < 2 * pad + rule("Gat.b") - 1e-9:
         x_contact = snap_up(largest(other, x_a + 2 * pad + rule("Gat.b")))
     cross_wire(canvas, columns, row_p, y_cross, x_contact, "Y_N", room)
-
-
-def check_inside(canvas):
-    """Every drawn device shape keeps half the neighbour's space from the cell sides."""
-    rule = canvas.rule
-    for layer, space in (("Activ", rule("Act.b")), ("GatPoly", rule("Gat.b")), ("Metal1", rule("M1.b"))):
-        for shape in canvas.on(layer):
-            # rails and ties run on into the neighbours
-            if shape.net in ("VSS", "VDD"):
-                continue
-            if shape.x0 < space / 2 - 1e-9 or shape.x1 > canvas.width - space / 2 + 1e-9:
-                raise LayoutError(f"{canvas.name}: {layer} of {shape.net} at x = {shape.x0:.3f}..{shape.x1:.3f}"
-                                  f" is within {space / 2:.3f} of a cell side")

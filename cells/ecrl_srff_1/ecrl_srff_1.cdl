@@ -6,11 +6,11 @@
 MP1 Q_N Q VCLK VDD sg13_lv_pmos m=1 w=500.00n l=130.00n ng=1
 MP2 Q Q_N VCLK VDD sg13_lv_pmos m=1 w=400.00n l=130.00n ng=1
 * tree on Q_N: N1 (S) parallel to N2 (stored Q on SQ)
-MN1 Q_N S VSS VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1
-MN2 Q_N SQ VSS VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1
+MN1 Q_N S VSS VSS sg13_lv_nmos m=1 w=400.00n l=130.00n ng=1
+MN2 Q_N SQ VSS VSS sg13_lv_nmos m=1 w=400.00n l=130.00n ng=1
 * tree on Q: N3 (R) parallel to N4 (stored Q_N on SQN)
-MN3 Q R VSS VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1
-MN4 Q SQN VSS VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1
+MN3 Q R VSS VSS sg13_lv_nmos m=1 w=400.00n l=130.00n ng=1
+MN4 Q SQN VSS VSS sg13_lv_nmos m=1 w=400.00n l=130.00n ng=1
 * N5 and N6 pass the outputs to the storage gates while VCLK is high
 MN5 Q VCLK SQ VSS sg13_lv_nmos m=1 w=150.00n l=130.00n ng=1
 MN6 Q_N VCLK SQN VSS sg13_lv_nmos m=1 w=150.00n l=130.00n ng=1

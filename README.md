@@ -12,6 +12,7 @@ kit's KLayout deck. No kit cell is copied.
 |---|---|---|---|
 | ecrl_buf_1 | Y = A, Y_N = !A on VCLK | 1.92 x 7.56 um (14.52 um2) | passes drc, abutment, lvs, pex, lef, original, logic, liberty and arcs at typ and slow, and the chain and constraint rows |
 | ecrl_and2_1 | Y = A & B, Y_N = !(A & B) on VCLK | 1.92 x 7.56 um (14.52 um2) | passes drc, abutment, lvs, pex, lef, original, logic, liberty and arcs at typ and slow, and the gate and constraint rows |
+| ecrl_srff_1 | SR flip-flop: set by S and reset by R while VCLK is high, Q and Q_N on VCLK | 2.88 x 7.56 um (21.77 um2) | passes drc, abutment, lvs, pex, lef, original, logic, liberty and arcs at typ and slow, and the retention, flip-flop and constraint rows |
 
 The figures come from `signoff run signoff/ecrl.toml`. What is not built or not met yet is
 listed in signoff/pending.
@@ -30,6 +31,15 @@ The ECRL delays are the committed typical Liberty (lib/acorn_ecrl_typ_1p20V_25C.
 `make views`) at its 4 and 12 fF columns and the 2.5 ns segment (index 1.5 ns rising, 0.5 ns
 falling). As for the buffer, an ECRL output is valid a quarter period after its inputs whatever
 these delays are.
+
+| Against the kit | ecrl_srff_1 | sg13g2_dlhq_1 |
+|---|---|---|
+| area | 21.77 um2 for Q and Q_N | 30.84 um2 |
+| delay, typ, 12 fF | VCLK to Q rise 0.737 ns and VCLK to Q_N rise 0.665 ns (50% to 50%), falling event 0.093 ns on Q and 0.076 ns on Q_N (80% to 80%), 2.5 ns clock segment | not comparable: a latch on a static clock |
+
+The ECRL delays of ecrl_srff_1 are the committed typical Liberty at its 12 fF column and the
+2.5 ns segment. Its stored value held 12 of 12 periods at 10 MHz, 100 kHz, 10 kHz and 2 kHz at
+the slow corner (doc/cells.rst).
 
 Energy against the kit is the energy study's (step 7 of the plan), not measured yet.
 
@@ -53,7 +63,8 @@ cell under cells/. `acorn-ecrl char --all --out DIR --extracted FOLDER --lef FOL
 Liberty under DIR/lib from the netlists in FOLDER, with its run folders under DIR/char, and
 `--base lib` takes the cells not named from the Liberty files there. `acorn-ecrl verilog --all
 --liberty LIB` writes the Verilog models. `tools/settling.py` prints how a constraint's
-settling time moves with the data edge (doc/timing_model.rst).
+settling time moves with the data edge (doc/timing_model.rst), and `tools/widths.py` characterises a cell with
+device widths edited in its extracted netlist, for a sizing sweep (doc/cells.rst).
 
 ## Tools
 
@@ -82,8 +93,8 @@ in for another.
 | lef/, lib/, verilog/ | committed views, generated; signoff compares them with fresh builds |
 | signoff/ | configuration, the locked specification (ecrl.limits.toml) and the pending list |
 | tests/ | pytest cases; tests/cases/ holds our own inputs, tests/faults/ the planted faults |
-| benches/ | the project's own SPICE benches and their post scripts (the chain of phases, the gate bench) |
-| doc/ | the template and cells (cells.rst), the timing model (timing_model.rst), the chain benches (chain.rst), the gate bench and stack width of ecrl_and2_1 (gate.rst) and the design review table (design_review.rst) |
+| benches/ | the project's own SPICE benches and their post scripts (the chain of phases, the gate bench, the retention and flip-flop benches of ecrl_srff_1, the constraint bench) |
+| doc/ | the template and cells (cells.rst, with the sizing and storage of ecrl_srff_1), the timing model (timing_model.rst), the chain benches (chain.rst), the gate bench and stack width of ecrl_and2_1 (gate.rst) and the design review table (design_review.rst) |
 
 signoff/ecrl.limits.toml is the locked specification: it must equal the master copy, and
 signoff's lock check compares the two on every run where the master is present.
