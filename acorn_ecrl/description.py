@@ -56,6 +56,8 @@ class Description:
     stages: tuple[Stage, ...]
     set_states: tuple[dict, ...]
     reset_states: tuple[dict, ...]
+    # input states, a period each from power-up, that take a cell of several stages through its values
+    sequence: tuple[dict, ...] = ()
 
     def of_kind(self, kind: str) -> list[str]:
         return [port for port, role in self.ports.items() if role == kind]
@@ -98,7 +100,7 @@ class Description:
         return [state for state in states if not stored & set(state)]
 
     def stored(self, state: dict) -> int | None:
-        """The value that a hold state keeps from the period before, or None."""
+        """The value that the period before a state stored, or None where it does not matter."""
         for stage in self.stages:
             if stage.state in state:
                 return state[stage.state]
@@ -150,19 +152,17 @@ def parse_description(name: str, text: str, source: str = "cell.toml") -> Descri
         raise DescriptionError(f"{source}: [char] needs set and reset states")
     inputs = [port for port, kind in ports.items() if kind == "input"]
     stored = {stage.state for stage in stages}
-    for value, states in ((1, set_states), (0, reset_states)):
-        for state in states:
-            if sorted(set(state) - stored) != sorted(inputs) or len(set(state) & stored) > 1:
-                raise DescriptionError(f"{source}: the [char] state {state} must give every input, and at most one"
-                                       " stored value")
-            if any(level not in (0, 1) for level in state.values()):
-                raise DescriptionError(f"{source}: the [char] state {state} has a level other than 0 or 1")
-            # a hold state keeps the value that it raises
-            kept = [state[name] for name in stored if name in state]
-            if kept and kept[0] != value:
-                raise DescriptionError(f"{source}: the [char] state {state} keeps {kept[0]} but is listed to give"
-                                       f" {value}")
-    return Description(name, dict(ports), tuple(stages), set_states, reset_states)
+    sequence = tuple(char.get("sequence", ()))
+    for state in set_states + reset_states + sequence:
+        given = set(state) - stored
+        if sorted(given) != sorted(inputs) or len(set(state) & stored) > 1:
+            raise DescriptionError(f"{source}: the [char] state {state} must give every input, and at most one"
+                                   " stored value")
+        if any(level not in (0, 1) for level in state.values()):
+            raise DescriptionError(f"{source}: the [char] state {state} has a level other than 0 or 1")
+    if len(stages) > 1 and not sequence:
+        raise DescriptionError(f"{source}: a cell of several stages needs a [char] sequence")
+    return Description(name, dict(ports), tuple(stages), set_states, reset_states, sequence)
 
 
 def load_description(root: Path, name: str) -> Description:
