@@ -497,3 +497,100 @@ The fault that cuts N5's gate from VCLK in the layout (tests/faults/srff_n5_gate
 LVS's alone. It leaves the gate on a net of its own, and ``signoff extract`` refuses a layout
 that does not match its schematic, so no bench runs on it. The tied gate above is a netlist
 edit, not this fault. The fault that exchanges the S and R gates fails lvs as well.
+
+ecrl_jkff_1
+-----------
+
+The JK flip-flop of Ng and Lau ("ECRL-based low power flip-flop design", section 3.2): a basic
+cell on VCLK1 and three buffers on VCLK2, VCLK3 and VCLK4 in one cell. The basic cell's tree on
+Q_N is J in series with Q3_N, in parallel with K_N in series with Q3, and its tree on Q is J_N
+parallel to Q3, in series with K parallel to Q3_N, so Q takes J·!Q3 + !K·Q3. The buffers give
+Q1, Q2 and Q3, and Q3 and Q3_N run back into the basic cell. The pins VCLK1 to VCLK4 are the
+cell's own phases, so an instance may take any rotation of the block's clocks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Layer
+     - Where
+   * - J, K_N
+     - input
+     - Metal1
+     - lower half, basic cell
+   * - J_N, K
+     - input
+     - Metal1
+     - upper half, basic cell
+   * - Q_N, Q1, Q2_N, Q3
+     - output
+     - Metal1
+     - lower half
+   * - Q, Q1_N, Q2, Q3_N
+     - output
+     - Metal1
+     - upper half
+   * - VCLK1, VCLK2, VCLK3, VCLK4
+     - input, USE CLOCK
+     - Metal3
+     - tracks 7, 11, 6 and 12 (y = 2.94, 4.62, 2.52 and 5.04)
+   * - VDD, VSS
+     - power, ground
+     - Metal1
+     - rails
+
+The basic cell is at the left: P1 with the VCLK1 tap and the Q_N tree below VDD, P2 and the Q
+tree above it. Right of P1 and P2, two GatPoly lines cross VDD, Q3 carrying the gates of N4 and
+N6 and Q3_N those of N2 and N8. The three buffers follow on ecrl_buf_1's PMOS columns with shared
+rails and wells, and the VCLK2 and VCLK4 stages are turned about their own centres so that each
+tap sits in its clock's half. Every output then runs to the next stage's input in its own half,
+with no GatPoly crossing of the rail (design review B9), and the cell has 14 crossings in all.
+Q3 and Q3_N run back in GatPoly between the buffers' pads and cross wires, and Q3 takes one
+short Metal1 hop over the Q3_N line. Nothing is on Metal2 but the four clock taps.
+
+The cell is 15 sites, 7.20 x 7.56 um (54.43 um2), against 52.62 um2 for sg13g2_dfrbp_1. The
+buffers sit at a pitch of 1.215 um, set by M1.b between one buffer's cross-wire contact and the
+next one's drain column, and only the last buffer's output lies on a track; the others take a
+Via1 landing on their own output wires, which cross a track. The basic cell needs 2.95 um from
+its PMOS centre to the first buffer, because the Q3 line keeps Gat.d from P2's Activ. The cell
+needs 7.035 um of its 7.20. Fourteen sites would need 0.315 um more; sharing the end column of
+the Q_N tree with the first buffer's VSS column would give about 0.5 um, but J's pad and the Q3
+hop then run into that buffer's pad and drain column, and that was not drawn.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Net (D G S B)
+     - W / L (um)
+   * - P1, P2
+     - Q_N Q VCLK1 VDD, Q Q_N VCLK1 VDD
+     - 0.50, 0.40 / 0.13
+   * - N1, N2
+     - Q_N J SJ VSS, SJ Q3_N VSS VSS
+     - 0.75 / 0.13
+   * - N3, N4
+     - Q_N K_N SK VSS, SK Q3 VSS VSS
+     - 0.75 / 0.13
+   * - N5, N6
+     - Q J_N RM VSS, Q Q3 RM VSS
+     - 0.75 / 0.13
+   * - N7, N8
+     - RM K VSS VSS, RM Q3_N VSS VSS
+     - 0.75 / 0.13
+   * - Q1P1, Q1P2, Q1N1, Q1N2
+     - the buffer on VCLK2, Q to Q1
+     - 0.50, 0.40, 0.90, 0.90 / 0.13
+   * - Q2P1 to Q2N2, Q3P1 to Q3N2
+     - the buffers on VCLK3 and VCLK4
+     - as Q1
+
+The trees take the and2's stack width of 0.75 um, since each conducting path has two devices in
+series and the stage is open while VCLK1 is high, and the buffers are ecrl_buf_1's. No sizing
+sweep has been run on this cell yet. The generator accepts P1 0.35 to 0.50, P2 0.30 to 0.45,
+N1 to N4 0.30 to 0.90 (equal, since they share one diffusion), N5 to N8 0.60 to 0.80 (one
+width), buffer P1 0.35 to 0.60, buffer P2 0.30 to 0.55 and buffer NMOS 0.30 to 0.90 um, and
+refuses any P1 no wider than its P2. Q3 and Q3_N carry about 2.5 and 2.3 fF of wiring in the
+extracted netlist, twice the other outputs, because of their GatPoly return lines; pex extracts
+capacitance only, so their resistance is not in the netlist.

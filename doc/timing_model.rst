@@ -541,6 +541,71 @@ operating point charges the storage node through its pass gate to 0.79 V at slow
 storage node written out). The vectors therefore open with a set, so that the first stored value that
 signoff times is a reset's, which passed, and every set follows a hold of finite length.
 
+ecrl_jkff_1
+-----------
+
+The JK flip-flop holds one state for each stage: IQ for the basic cell on VCLK1, and IQ1, IQ2 and
+IQ3 for the buffers on VCLK2, VCLK3 and VCLK4. Each follows its own trees while its clock is high
+and holds when neither conducts. The basic cell is set while J·Q3_N + K_N·Q3 conducts and reset
+while (J_N + Q3)·(K + Q3_N) does, with Q3 = IQ3 & VCLK4 and Q3_N = !IQ3 & VCLK4, so J and K at
+0/0 in VCLK1's hold leave the new value standing (design review E5). Each buffer is set by the
+true output of the stage before and reset by its false one. The outputs are each state gated by
+its own clock, Q1 = IQ1 & VCLK2 and so on.
+
+The Liberty carries one statetable on ``J J_N K K_N VCLK1 VCLK2 VCLK3 VCLK4`` with the four
+internal nodes ``IQ IQ1 IQ2 IQ3``. The writer builds each stage's rows from its trees, reading
+another stage's output as its state and its clock, and a row of the table is a consistent
+combination of one row of each stage (544 rows). Where J and K decide the basic cell alone, for
+example a reset, its row leaves the other stages out, so that a model that does not know their
+states yet still resets it; signoff's logic check started with three clocks high needs that.
+OpenSTA and ``yosys read_liberty -lib`` read the table (the liberty check). The Verilog model
+has the same four states, and ``tests/test_jkff_verilog.py`` steps it against the statetable
+through every J, K and stored value at each phase, checks that J and K at 0/0 in VCLK1's hold
+after a toggle leave it standing, and runs the paper's counter, four ecrl_jkff_1 and three
+ecrl_and2_1 as the plan's Block table wires them, which counts 16 states in order. A copy
+whose basic cell takes J·!IQ3 + !K·IQ3 while VCLK1 is high must fail there.
+
+A stage's arcs are referred to its own clock: VCLK1 to Q and Q_N, VCLK2 to Q1 and Q1_N, and so
+on, each with the rising arc and the single falling event. The characteriser runs the whole
+cell on four trapezoid phases of one segment, a deck for each segment of the grid, through the
+``[char] sequence`` of cells/ecrl_jkff_1/cell.toml: reset, set, hold and toggle after each
+stored value, a period each, with J and K static through each period and every output loaded.
+In every period after the first it measures each stage's rise where the stage was low the
+period before, and for the high output its level, falling event and residue; each table takes
+the slowest. A high output that was high the period before rises from its residue and is not
+timed, as for the hold states of ecrl_srff_1. The time step grows with the segment (a fifth of
+a percent of it, 5 ps at least), because the sequence at a 10 ns segment runs for 0.46 us; the
+tables moved by 0.05% at most against a fixed 5 ps step.
+
+Each clock pin's capacitance is the mean charge over swing that the clock delivers as it rises
+through the same sequence with no added load, at the 2.5 ns segment. Half the sequence's periods
+keep the state, and a rise that keeps the state takes about a third of the charge of one that
+changes it, so the mean lies between (VCLK1 at typ: 9.87 fF, at most 12.69 fF; the report of
+``make views``). signoff's vectors run the same sequence.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part of the timing model
+     - State
+   * - clock arcs of every stage, pin capacitance, statetable, Verilog model
+     - characterised; the arcs compared once by ``test_second_stage_of_the_flip_flop``
+   * - data arcs from J, J_N, K and K_N to Q and Q_N
+     - not characterised (signoff/pending)
+   * - setup and hold of J, J_N, K and K_N to VCLK1
+     - not searched (signoff/pending)
+
+signoff's vectors (``python tools/vectors.py ecrl_jkff_1``) run the sequence with every quarter
+split into the rise of one clock and the fall of another. A fall step is never judged, since the
+falling stage's output is left at its residue, and a rise step is judged only where no stage
+holds a residue that no tree pulls down, which leaves the periods that keep the state to the
+toggle bench (design review E6). The run opens with VCLK1 to VCLK3 high in a reset, as an
+operating point with the feedback open, so that no stage's first rise is from rest. The logic
+check passes every judged step at typ and slow. The arcs check cannot time a clock arc of this
+cell: it starts an arc only from a state that a judged step reaches, and before every clock
+rise some stage holds an undriven residue, so every such step is marked ``?``. That item stands
+on signoff/pending as a tool row.
+
 What signoff checks
 -------------------
 

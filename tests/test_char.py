@@ -432,3 +432,14 @@ def test_single_rail_arc_may_have_one_edge(tmp_path, settings):
     delays = specify_delays(CELL, path, settings, singles=("A",))
     related, output, rise, fall = delays[0]
     assert related == "A" and rise == fall
+
+
+def test_merged_tables_fill_each_other_and_keep_the_slower():
+    nan = numpy.nan
+    first = {("Y", "VCLK", "cell_rise"): numpy.array([[1.0, nan], [nan, 4.0]])}
+    second = {("Y", "VCLK", "cell_rise"): numpy.array([[nan, 2.0], [3.0, 5.0]]),
+              ("Y", "VCLK", "cell_fall"): numpy.array([[1.0, 1.0], [1.0, 1.0]])}
+    for one, other in ((first, second), (second, first)):
+        merged = characterise.merge(one, other)
+        assert merged["Y", "VCLK", "cell_rise"].tolist() == [[1.0, 2.0], [3.0, 5.0]]
+        assert merged["Y", "VCLK", "cell_fall"].tolist() == [[1.0, 1.0], [1.0, 1.0]]

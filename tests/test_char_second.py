@@ -206,3 +206,56 @@ def test_single_rail_arc_s(single_arc, output, table):
     found = single_arc[output, table] * 1e9
     print(f"S to {output} {table} at {index:g} ns, {load * 1e3:g} fF: {found:.5f} ns, Liberty {entry:.5f} ns")
     assert found == pytest.approx(entry, rel=0.05)
+
+
+# VCLK2 to Q1 of ecrl_jkff_1, toggling on four phases, 2.5 ns segment, 12 fF
+
+JKFF_NETLIST = ROOT / "build" / "extracted" / "ecrl_jkff_1.spice"
+
+
+@pytest.fixture(scope="module")
+def second_stage(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("jkff")
+    corner = CORNERS["typ"]
+    text = string.Template((CASES / "jkff_toggle.sp").read_text()).substitute(
+        models=MODELS, netlist=JKFF_NETLIST, process=corner.process, temp=f"{corner.temp:g}", vdd=f"{corner.vdd:g}")
+    ngspice.run_deck(text, folder, [])
+    lines = (folder / "wave.txt").read_text().splitlines()
+    wave = dict(zip(lines[0].split(), numpy.loadtxt(lines[1:], ndmin=2).T))
+    time, clock = wave["time"], wave["v(vclk2)"]
+    peak = corner.vdd
+    found = {}
+    # VCLK2 rises at 5 ns and every 10 ns after; Q1 toggles, so periods 2 to 6 rise each output in turn
+    for start in (25e-9, 35e-9, 45e-9, 55e-9):
+        for output in ("v(q1)", "v(q1_n)"):
+            wave_out = wave[output]
+            if numpy.interp(start + 5e-9, time, wave_out) < 0.5 * peak:
+                continue
+            hold = start + 2.5e-9
+            found.setdefault("cell_rise", []).append(
+                crossing(time, wave_out, 0.5 * peak, "rise", start) - crossing(time, clock, 0.5 * peak, "rise", start))
+            found.setdefault("rise_transition", []).append(
+                crossing(time, wave_out, 0.8 * peak, "rise", start) - crossing(time, wave_out, 0.2 * peak, "rise", start))
+            found.setdefault("cell_fall", []).append(
+                crossing(time, wave_out, 0.8 * peak, "fall", hold) - crossing(time, clock, 0.8 * peak, "fall", hold))
+            found.setdefault("fall_transition", []).append(
+                crossing(time, wave_out, 0.7 * peak, "fall", hold) - crossing(time, wave_out, 0.9 * peak, "fall", hold))
+    return {name: max(values) for name, values in found.items()}
+
+
+def jkff_entry(output, name, row, column):
+    (cell,) = liberty.parse(TYPICAL.read_text()).find("cell", "ecrl_jkff_1")
+    (pin,) = cell.find("pin", output)
+    (timing,) = [timing for timing in pin.find("timing") if timing.attributes["related_pin"] == "VCLK2"]
+    (group,) = timing.find(name)
+    index_1, index_2, values = liberty.read_table(group)
+    return index_1[row], index_2[column], values[row][column]
+
+
+@pytest.mark.parametrize("table", ["cell_rise", "rise_transition", "cell_fall", "fall_transition"])
+def test_second_stage_of_the_flip_flop(second_stage, table):
+    entries = [jkff_entry(output, table, 1, 2) for output in ("Q1", "Q1_N")]
+    index, load, entry = max(entries, key=lambda item: item[2])
+    found = second_stage[table] * 1e9
+    print(f"VCLK2 to Q1 and Q1_N {table} at {index:g} ns, {load * 1e3:g} fF: {found:.5f} ns, Liberty {entry:.5f} ns")
+    assert found == pytest.approx(entry, rel=0.05)

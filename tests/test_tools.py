@@ -1,4 +1,5 @@
 import importlib.util
+import re
 import sys
 
 import pytest
@@ -40,3 +41,43 @@ def test_widths_edited_by_schematic_name():
 def test_devices_that_cannot_be_told_apart_are_errors(netlist, names, message):
     with pytest.raises(CharError, match=message):
         widths.edit_widths(netlist, widths.schematic_devices(CDL), names)
+
+
+# signoff vectors of a cell of several stages
+
+vectors_spec = importlib.util.spec_from_file_location("vectors", ROOT / "tools" / "vectors.py")
+vectors = importlib.util.module_from_spec(vectors_spec)
+vectors_spec.loader.exec_module(vectors)
+
+
+def jkff_steps():
+    from acorn_ecrl.description import load_description
+    return vectors.vectors(load_description(ROOT, "ecrl_jkff_1"))
+
+
+def test_vectors_open_with_the_feedback_open():
+    first = jkff_steps()[0]
+    assert first.startswith("VCLK1=1 VCLK2=1 VCLK3=1 VCLK4=0 ")
+
+
+def test_no_fall_step_is_judged():
+    falls = [step for step in jkff_steps()[1:] if re.search(r"VCLK\d=0", step)]
+    assert falls and all(step.startswith("? ") for step in falls)
+
+
+def test_rises_are_judged_only_in_periods_that_change_the_state():
+    from acorn_ecrl.char.decks import sequence_values
+    from acorn_ecrl.description import load_description
+    values = [row[0] for row in sequence_values(load_description(ROOT, "ecrl_jkff_1"))]
+    rises = [step for step in jkff_steps() if re.search(r"VCLK1=1", step)][1:]
+    assert len(rises) == len(values)
+    for number, step in enumerate(rises):
+        changed = number > 0 and values[number] != values[number - 1]
+        assert step.startswith("? ") != changed, (number, step)
+
+
+def test_committed_vectors_are_the_generators():
+    import tomllib
+    config = tomllib.loads((ROOT / "signoff" / "ecrl.toml").read_text())
+    (cell,) = [cell for cell in config["cell"] if cell["name"] == "ecrl_jkff_1"]
+    assert cell["vectors"] == jkff_steps()

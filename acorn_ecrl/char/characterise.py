@@ -10,7 +10,7 @@ import numpy
 
 from ..description import Description
 from . import CharError
-from .decks import FREQUENCY, Deck, clock_deck, data_deck, header, pin_deck, single_deck
+from .decks import FREQUENCY, Deck, clock_deck, data_deck, header, pin_deck, sequence_deck, single_deck
 from .ngspice import readable_values, run_deck
 from .results import KINDS, TABLES, Arc, CellResult, Found
 from .settings import Corner, Settings
@@ -36,6 +36,13 @@ class Places:
 
 def decks(description: Description, corner: Corner, settings: Settings, netlist: Path) -> list[Deck]:
     made = []
+    if len(description.stages) > 1:
+        # every stage on its own phase, through the sequence, one deck a segment
+        made += [sequence_deck(description, corner, settings, netlist, row) for row in range(len(settings.segments))]
+        nominal = settings.segments.index(settings.nominal_segment)
+        made.append(sequence_deck(description, corner, settings, netlist, nominal, loads=(0.0,), charges=True))
+        made.append(pin_deck(description, corner, settings, netlist, clocks=False))
+        return made
     for output in description.first.outputs:
         made.append(clock_deck(description, output, corner, settings, netlist))
         if description.pairs:
@@ -69,6 +76,19 @@ def gather(deck: Deck, values: dict[str, float], settings: Settings) -> dict:
     return tables
 
 
+def merge(tables: dict, more: dict) -> dict:
+    """Tables of several decks, each of which may fill only some points; where two fill the same
+    point, the slower holds."""
+    merged = dict(tables)
+    for key, table in more.items():
+        if key not in merged:
+            merged[key] = table
+            continue
+        both = numpy.fmax(merged[key], table)
+        merged[key] = both
+    return merged
+
+
 def check_levels(deck: Deck, values: dict[str, float], settings: Settings) -> list[str]:
     """Every point reaches the high level by the end of its hold, and every residue stays
     below the lower fall threshold, so the falling event exists."""
@@ -89,7 +109,7 @@ def check_levels(deck: Deck, values: dict[str, float], settings: Settings) -> li
     return problems
 
 
-def capacitances(deck: Deck, values: dict[str, float], clock: str) -> dict[str, dict[str, float]]:
+def capacitances(deck: Deck, values: dict[str, float], clocks) -> dict[str, dict[str, float]]:
     vdd = deck.corner.vdd
     charges: dict = {}
     for measure in deck.measures:
@@ -102,8 +122,13 @@ def capacitances(deck: Deck, values: dict[str, float], clock: str) -> dict[str, 
         rise, fall = edges["rise"], edges["fall"]
         if min(rise + fall) <= 0:
             raise CharError(f"{deck.folder}: {pin} draws no charge")
-        # the clock's load is the charge it delivers as it rises; what comes back is less
-        if pin == clock:
+        # The clock's load is the charge it delivers as it rises; what comes back is less. A cell
+        # of several stages gives the mean over its sequence, half of whose periods keep the state
+        # and take a third of the charge, as the same sequence does in signoff's vectors.
+        if pin in clocks and deck.family == "clock_pins":
+            result[pin] = {"capacitance": sum(rise) / len(rise), "rise_capacitance": max(rise),
+                           "fall_capacitance": max(fall)}
+        elif pin in clocks:
             result[pin] = {"capacitance": max(rise), "rise_capacitance": max(rise), "fall_capacitance": max(fall)}
         else:
             result[pin] = {"capacitance": sum(rise + fall) / len(rise + fall),
@@ -143,8 +168,8 @@ def arcs_of(tables: dict, senses: dict, singles: tuple = ()) -> list[Arc]:
 
 def senses(description: Description) -> dict:
     """Unateness of every arc of the stage: the clock raises both outputs, a set input the true one."""
+    result = {(output, stage.clock): "positive_unate" for stage in description.stages for output in stage.outputs}
     stage = description.first
-    result = {(stage.true, stage.clock): "positive_unate", (stage.false, stage.clock): "positive_unate"}
     for reset, state in [(reset, state) for reset in description.driven(description.reset_states)
                          for state in description.driven(description.set_states)]:
         for pin in description.inputs:
@@ -160,7 +185,10 @@ PEAKS = {"setup_rising": "old output peak", "hold_falling": "low output peak in 
 
 
 def constraint_families(description: Description) -> list[tuple[str, str]]:
-    """(pin, kind) of every setup and hold that the cell's inputs carry."""
+    """(pin, kind) of every setup and hold that the cell's inputs carry. A cell of several stages
+    has none searched yet (plan:char:several_stages_constraints)."""
+    if len(description.stages) > 1:
+        return []
     return [(pin, kind) for group in groups(description) for pin in group for kind in KINDS]
 
 
@@ -254,13 +282,16 @@ def characterise(cells: list[Description], driver: Description, corners: list[Co
                 if job_cell != cell or job_corner != corner or outcome is None:
                     continue
                 values, _ = outcome
-                tables.update(gather(deck, values, settings))
+                tables = merge(tables, gather(deck, values, settings))
                 problems += check_levels(deck, values, settings)
-                if deck.family == "pins":
-                    capacitance = capacitances(deck, values, cell.first.clock)
-                    clock = capacitance[cell.first.clock]
-                    report.append(f"{deck.folder}: the clock delivers {clock['rise_capacitance'] * 1e15:.2f} fF"
-                                  f" of charge over swing and takes back {clock['fall_capacitance'] * 1e15:.2f} fF")
+                if deck.family in ("pins", "clock_pins"):
+                    found = capacitances(deck, values, cell.clocks)
+                    capacitance.update(found)
+                    for name in [name for name in cell.clocks if name in found]:
+                        clock = found[name]
+                        report.append(f"{deck.folder}: {name} delivers {clock['rise_capacitance'] * 1e15:.2f} fF"
+                                      f" of charge over swing at most, {clock['capacitance'] * 1e15:.2f} fF for its"
+                                      f" capacitance, and takes back {clock['fall_capacitance'] * 1e15:.2f} fF")
                 report += summary(deck, values)
             if errors:
                 continue

@@ -367,7 +367,7 @@ def data_deck(description: Description, output: str, corner: Corner, settings: S
     return Deck(cell, f"data_{output}", corner, text, measures)
 
 
-def pin_deck(description: Description, corner: Corner, settings: Settings, netlist: Path) -> Deck:
+def pin_deck(description: Description, corner: Corner, settings: Settings, netlist: Path, clocks: bool = True) -> Deck:
     """Pin capacitance. An input is charge over swing with the clock and the other inputs
     low. The clock is the charge it delivers as it rises in each static state, after a period
     of the other state as in the clock decks, and what it takes back as it falls. An output
@@ -378,13 +378,16 @@ def pin_deck(description: Description, corner: Corner, settings: Settings, netli
     states = description.set_states + description.reset_states
     edge = settings.nominal_segment
     data_edge = f"{DATA_EDGE:g}"
-    steps = [(pin, None, 6 * edge) for pin in inputs] + [(clock, state, 9 * edge) for state in range(len(states))]
+    steps = [(pin, None, 6 * edge) for pin in inputs]
+    # the clocks of a cell of several stages take their charge in the sequence decks
+    if clocks:
+        steps += [(clock, state, 9 * edge) for state in range(len(states))]
 
     lines = header(cell, "pin capacitance", corner, netlist, {f"ac_{output.lower()}": 0 for output in outputs})
     lines += [instance(cell, description.port_names), "vvdd vdd 0 {vdd}", "vvss vss 0 0"]
     # a current probe leaves the outputs floating in the transient
     lines += [f"iprobe_{output.lower()} 0 {output.lower()} dc 0 ac {{ac_{output.lower()}}}" for output in outputs]
-    sources = {pin: [("0", "0")] for pin in inputs + [clock]}
+    sources = {pin: [("0", "0")] for pin in inputs + description.clocks}
     windows = []
     start = 0.0
     for pin, state, length in steps:
@@ -426,3 +429,123 @@ def pin_deck(description: Description, corner: Corner, settings: Settings, netli
     control += [".endc"]
     text = "\n".join(lines + control + [".end", ""])
     return Deck(cell, "pins", corner, text, measures)
+
+
+def sequence_values(description: Description) -> list[list[int]]:
+    """The value of every stage in every period of the [char] sequence. A stage reads the stages
+    before it in the same period and the later ones, which feed back, as the period before left
+    them; before the first period every output is at 0 V, and a stage that neither tree decides
+    keeps its value, which P1 makes 0 at power-up."""
+    values: list[list[int]] = []
+    for period, state in enumerate(description.sequence):
+        current: list[int] = []
+        for index, stage in enumerate(description.stages):
+            levels = dict(description.levels(state))
+            for other, source in enumerate(description.stages):
+                if other < index:
+                    value = current[other]
+                    levels.update({source.true: value, source.false: 1 - value})
+                elif period:
+                    value = values[-1][other]
+                    levels.update({source.true: value, source.false: 1 - value})
+                else:
+                    levels.update({source.true: 0, source.false: 0})
+            decided = stage.decides(levels)
+            current.append(decided if decided is not None else (values[-1][index] if period else 0))
+        values.append(current)
+    return values
+
+
+def sequence_deck(description: Description, corner: Corner, settings: Settings, netlist: Path, row: int,
+                  loads: tuple | None = None, charges: bool = False) -> Deck:
+    """Every stage of a cell of several stages, clocked by its four trapezoid phases of one
+    segment, through the [char] sequence, a period of static inputs each.
+
+    Each stage's output is measured in every period after the first: its rise from the clock
+    where it was low the period before, and for the output that is high its level at the end of
+    the hold, its falling event and its residue. A high output that was high before rises from
+    its residue and is not timed. Every output carries the load. With `charges`, each clock's
+    charge as it rises and falls is integrated instead, for the clock pins' capacitance."""
+    cell = description.name
+    stages = description.stages
+    segment = settings.segments[row]
+    loads = tuple(settings.loads if loads is None else loads)
+    vdd = corner.vdd
+    thresholds = settings.thresholds
+    values = sequence_values(description)
+    periods = len(values)
+    period = 4 * segment
+    phases = {stage.clock: stage.phase for stage in stages}
+    if sorted(phases.values()) != list(range(1, len(phases) + 1)):
+        raise CharError(f"{cell}: the stages' phases {sorted(phases.values())} are not 1 to {len(phases)}")
+
+    lines = header(cell, f"four-phase sequence at {segment * 1e9:g} ns", corner, netlist, {"load": loads[0]})
+    lines += [instance(cell, description.port_names), "vvdd vdd 0 {vdd}", "vvss vss 0 0"]
+    lines += [f"cload_{output.lower()} {output.lower()} 0 {{load}}" for output in description.outputs]
+
+    def rise_start(phase: int, number: int) -> float:
+        return number * period + phase * segment
+
+    for clock, phase in phases.items():
+        points = [("0", "0")]
+        for number in range(periods):
+            start = rise_start(phase, number)
+            points += [(f"{start:.6g}", "0"), (f"{start + segment:.6g}", "{vdd}"),
+                       (f"{start + 2 * segment:.6g}", "{vdd}"), (f"{start + 3 * segment:.6g}", "0")]
+        lines.append(f"v{clock.lower()} {clock.lower()} 0 {pwl(points)}")
+    # inputs change in the middle of the first phase's wait
+    for pin in description.inputs:
+        points = [("0", level(description.sequence[0], pin))]
+        for number in range(1, periods):
+            switch = number * period + segment / 2
+            points += [(f"{switch:.6g}", level(description.sequence[number - 1], pin)),
+                       (f"{switch + DATA_EDGE:.6g}", level(description.sequence[number], pin))]
+        lines.append(f"v{pin.lower()} {pin.lower()} 0 {pwl(points)}")
+
+    stop = rise_start(max(phases.values()), periods - 1) + 3.5 * segment
+    # the step grows with the segment, since a sequence of long segments runs for half a microsecond
+    step = max(MAX_STEP, segment / 500)
+    measures: list[Measure] = []
+    control = [".control"]
+    for column, load in enumerate(loads):
+        control += [f"alterparam load={load:.6g}", "reset", f"tran 1p {stop:.6g} 0 {step:.6g}"]
+        point = (row, column)
+        for number in range(1, periods):
+            for index, stage in enumerate(stages):
+                clock = stage.clock.lower()
+                start = rise_start(stage.phase, number)
+                value, before = values[number][index], values[number - 1][index]
+                tag = f"{index}_{number}_{column}"
+                if charges:
+                    control += [
+                        f"meas tran qr_{tag} integ i(v{clock}) from={start:.6g} to={start + segment:.6g}",
+                        f"meas tran qf_{tag} integ i(v{clock}) from={start + 2 * segment:.6g}"
+                        f" to={start + 3 * segment:.6g}",
+                    ]
+                    measures += [Measure(f"qr_{tag}", "charge", "", stage.clock, "rise", point, number),
+                                 Measure(f"qf_{tag}", "charge", "", stage.clock, "fall", point, number)]
+                    continue
+                high = stage.true if value else stage.false
+                node = high.lower()
+                if value != before:
+                    control += [
+                        delay_measure(f"rd_{tag}", clock, "rise", node, "rise", start, thresholds, vdd),
+                        slew_measure(f"rs_{tag}", node, "rise", start, thresholds, vdd),
+                    ]
+                    measures += [Measure(f"rd_{tag}", "delay", high, stage.clock, "rise", point, number),
+                                 Measure(f"rs_{tag}", "slew", high, stage.clock, "rise", point, number)]
+                hold, fall, end = start + segment, start + 2 * segment, start + 3 * segment
+                control += [
+                    f"meas tran level_{tag} find v({node}) at={fall:.6g}",
+                    delay_measure(f"fd_{tag}", clock, "fall", node, "fall", hold, thresholds, vdd),
+                    slew_measure(f"fs_{tag}", node, "fall", hold, thresholds, vdd),
+                    f"meas tran residue_{tag} find v({node}) at={end:.6g}",
+                ]
+                measures += [Measure(f"level_{tag}", "level", high, stage.clock, "rise", point, number),
+                             Measure(f"fd_{tag}", "delay", high, stage.clock, "fall", point, number),
+                             Measure(f"fs_{tag}", "slew", high, stage.clock, "fall", point, number),
+                             Measure(f"residue_{tag}", "residue", high, stage.clock, "fall", point, number)]
+    control += [".endc"]
+    text = "\n".join(lines + control + [".end", ""])
+    family = "clock_pins" if charges else f"sequence_{row}"
+    return Deck(cell, family, corner, text, measures)

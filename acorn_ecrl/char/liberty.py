@@ -83,9 +83,86 @@ def header(corner: Corner, settings: Settings, source: str) -> list[str]:
     return lines
 
 
+def stage_rows(description: Description, index: int) -> list[tuple[dict, str]]:
+    """(levels of the table's nodes, next state) of one stage of a cell of several stages: held
+    while its clock is low, and while it is high set or reset by its trees, which read the inputs
+    and the other stages' outputs, each its state gated by its clock."""
+    stage = description.stages[index]
+    by_output = {}
+    for other in description.stages:
+        by_output[other.true] = (other, True)
+        by_output[other.false] = (other, False)
+    names = set(re.findall(r"\w+", f"{stage.set} {stage.reset}"))
+    pins = [name for name in description.inputs if name in names]
+    sources = []
+    for name in sorted(names - set(pins)):
+        if name not in by_output:
+            raise CharError(f"{description.name}: stage {stage.state} reads {name}, neither an input nor an output")
+        if by_output[name][0] not in sources:
+            sources.append(by_output[name][0])
+    rows = [({stage.clock: "L"}, "N")]
+    for levels in itertools.product((1, 0), repeat=len(pins)):
+        base = dict(zip(pins, levels))
+        found = []
+        # a source whose clock is low gives 0 on both outputs, whatever it holds
+        for gates in itertools.product(*[[("L", None), ("H", 1), ("H", 0)] for _ in sources]):
+            values = dict(base)
+            condition = {pin: "H" if level else "L" for pin, level in base.items()}
+            condition[stage.clock] = "H"
+            for source, (clock, held) in zip(sources, gates):
+                condition[source.clock] = clock
+                if held is not None:
+                    condition[source.state] = "H" if held else "L"
+                on = clock == "H"
+                values[source.true] = int(on and held == 1)
+                values[source.false] = int(on and held == 0)
+            state = {(True, False): "H", (False, True): "L", (False, False): "N", (True, True): "X"}[
+                evaluate(stage.set, values), evaluate(stage.reset, values)]
+            found.append((condition, state))
+        # Where the inputs decide alone, one row leaves the other stages out, so that a model that
+        # does not know their states yet still sets or resets this one.
+        if len({state for _, state in found}) == 1 and found[0][1] != "N":
+            condition = {pin: "H" if level else "L" for pin, level in base.items()}
+            condition[stage.clock] = "H"
+            rows.append((condition, found[0][1]))
+        else:
+            rows += found
+    return rows
+
+
+def several_statetable(description: Description) -> list[str]:
+    """One statetable for every stage's state, its rows the consistent combinations of each
+    stage's rows."""
+    states = [stage.state for stage in description.stages]
+    nodes = description.inputs + description.clocks
+    rows = []
+    for combination in itertools.product(*[stage_rows(description, index)
+                                           for index in range(len(description.stages))]):
+        condition: dict = {}
+        for levels, _ in combination:
+            if any(condition.get(name, level) != level for name, level in levels.items()):
+                break
+            condition.update(levels)
+        else:
+            rows.append(" ".join(condition.get(node, "-") for node in nodes) + " : "
+                        + " ".join(condition.get(state, "-") for state in states) + " : "
+                        + " ".join(next_state for _, next_state in combination))
+    lines = [f'    statetable ("{" ".join(nodes)}", "{" ".join(states)}") {{',
+             '      table : "' + ", \\\n               ".join(rows) + '";',
+             "    }"]
+    for state in states:
+        lines += [f"    pin ({state}) {{",
+                  "      direction : internal;",
+                  f'      internal_node : "{state}";',
+                  "    }"]
+    return lines
+
+
 def statetable(description: Description) -> list[str]:
     """Set while the clock is high and the set tree conducts, reset on the reset tree, held
     when neither does or the clock is low, unknown when both do."""
+    if len(description.stages) > 1:
+        return several_statetable(description)
     stage = description.first
     inputs = description.inputs
     rows = []
@@ -135,7 +212,8 @@ def cell_lines(result: CellResult, settings: Settings) -> list[str]:
         lines += constraint_lines(result, port, stage.clock, settings)
         lines.append("    }")
     lines += statetable(data)
-    for output in stage.outputs:
+    for output in data.outputs:
+        stage = data.stage_of(output)
         function = f"{stage.state} & {stage.clock}" if output == stage.true else f"!{stage.state} & {stage.clock}"
         lines += [f"    pin ({output}) {{",
                   "      direction : output;",

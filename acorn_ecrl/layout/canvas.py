@@ -49,6 +49,7 @@ class Canvas:
     labels: list = field(default_factory=list)
     mirrored_y: bool = False
     mirrored_x: bool = False
+    axis: float | None = None
 
     @property
     def height(self) -> float:
@@ -71,14 +72,20 @@ class Canvas:
             self.mirrored_y = previous
 
     @contextmanager
-    def turn(self):
-        """Draw the upper half turned by 180 degrees about the cell centre: x becomes width - x as well."""
-        previous = self.mirrored_x, self.mirrored_y
+    def turn(self, about=None):
+        """Draw the upper half turned by 180 degrees about the cell centre: x becomes width - x as well.
+
+        `about` turns it about the vertical line x = about instead, for one stage of a cell with several."""
+        previous = self.mirrored_x, self.mirrored_y, self.axis
         self.mirrored_x, self.mirrored_y = not previous[0], not previous[1]
+        self.axis = about
         try:
             yield
         finally:
-            self.mirrored_x, self.mirrored_y = previous
+            self.mirrored_x, self.mirrored_y, self.axis = previous
+
+    def _far(self) -> float:
+        return self.width if self.axis is None else 2 * self.axis
 
     def _y(self, y0, y1):
         if self.mirrored_y:
@@ -87,7 +94,7 @@ class Canvas:
 
     def _x(self, x0, x1):
         if self.mirrored_x:
-            return self.width - x1, self.width - x0
+            return self._far() - x1, self._far() - x0
         return x0, x1
 
     def check_bands(self, layer, y0, y1):
@@ -139,7 +146,7 @@ class Canvas:
 
     def label(self, layer, text, x, y):
         if self.mirrored_x:
-            x = self.width - x
+            x = self._far() - x
         if self.mirrored_y:
             y = self.height - y
         self.labels.append(Label(layer, text, self.snap(x), self.snap(y)))

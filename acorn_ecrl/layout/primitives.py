@@ -376,11 +376,15 @@ def crossing_frame(canvas: Canvas, columns: tuple, lines: tuple = ()):
 
 
 def pmos_half(canvas: Canvas, columns: tuple, width: float, device: str, output: str, cross: str,
-              tap: bool, clock: str = "VCLK", phase: int = 1, source_contact: bool = False) -> tuple:
+              tap: bool, clock: str = "VCLK", phase: int = 1, source_contact: bool = False,
+              tap_pad: bool = False) -> tuple:
     """The PMOS row of a half against the pSD edge under VDD, its gate on under the rail, the source
     diffusion on to the rail centre, and where `tap` the tap of power clock `clock` to the Metal3 track of
     `phase`. `source_contact` contacts the source without a tap. Returns the row and the highest centre that
-    the cross wire below it may take."""
+    the cross wire below it may take.
+
+    `tap_pad` gives the tap's Via1 a Metal1 pad of its own, lengthened for M1.d about the via, in place of
+    the source strip lengthened downward, so that the cross wire may pass higher under the row."""
     rule = canvas.rule
     template = canvas.template
     drain, gate, source, _ = columns
@@ -391,7 +395,7 @@ def pmos_half(canvas: Canvas, columns: tuple, width: float, device: str, output:
     p_bottom = round(p_top - width, 6)
     row = mos_row(canvas, "p", drain, p_bottom, width, [output, clock], [(device, cross)],
                   pitches=[pitch, beside], contacted={0, 1} if tap or source_contact else {0},
-                  grow={0: "down", 1: "down"})
+                  grow={0: "down", 1: "joined" if tap and tap_pad else "down"})
     canvas.rect("GatPoly", gate - row.length / 2, p_top, gate + row.length / 2, rail, cross)
 
     half = diffusion_half(canvas)
@@ -409,6 +413,11 @@ def pmos_half(canvas: Canvas, columns: tuple, width: float, device: str, output:
     if tap:
         y_via = row.contacts[1][-1]
         clock_bottom = min(clock_bottom, y_via - via_half_length(canvas, "Via1", "Metal1"))
+        if tap_pad:
+            across = via_half_width(canvas, "Via1", "Metal1")
+            along = template.snap_up(rule("M1.d") / (4 * across))
+            canvas.rect("Metal1", source - across, y_via - along, source + across, y_via + along, clock)
+            clock_bottom = min(clock_bottom, y_via - along)
         clock_tap(canvas, source, y_via, phase, clock)
     room = smallest(p_bottom - rule("Gat.d") - poly_pad_half(canvas), p_bottom - rule("Cnt.e") - contact / 2,
                     clock_bottom - rule("M1.b") - wire_half)

@@ -13,6 +13,7 @@ kit's KLayout deck. No kit cell is copied.
 | ecrl_buf_1 | Y = A, Y_N = !A on VCLK | 1.92 x 7.56 um (14.52 um2) | passes drc, abutment, lvs, pex, lef, original, logic, liberty and arcs at typ and slow, and the chain and constraint rows |
 | ecrl_and2_1 | Y = A & B, Y_N = !(A & B) on VCLK | 1.92 x 7.56 um (14.52 um2) | passes drc, abutment, lvs, pex, lef, original, logic, liberty and arcs at typ and slow, and the gate and constraint rows |
 | ecrl_srff_1 | SR flip-flop: set by S and reset by R while VCLK is high, Q and Q_N on VCLK | 2.88 x 7.56 um (21.77 um2) | passes drc, abutment, lvs, pex, lef, original, logic, liberty and arcs at typ and slow, and the retention, flip-flop and constraint rows |
+| ecrl_jkff_1 | JK flip-flop: a basic cell on VCLK1 and buffers on VCLK2 to VCLK4, Q to Q3 | 7.20 x 7.56 um (54.43 um2) | passes drc, abutment, lvs, pex, lef, original and logic at typ and slow, and the toggle rows; its data arcs and setup and hold are not characterised yet, and signoff cannot time its clock arcs (signoff/pending) |
 
 The figures come from `signoff run signoff/ecrl.toml`. What is not built or not met yet is
 listed in signoff/pending.
@@ -41,6 +42,14 @@ The ECRL delays of ecrl_srff_1 are the committed typical Liberty at its 12 fF co
 2.5 ns segment. Its stored value held 12 of 12 periods at 10 MHz, 100 kHz, 10 kHz and 2 kHz at
 the slow corner (doc/cells.rst).
 
+| Against the kit | ecrl_jkff_1 | sg13g2_dfrbp_1 |
+|---|---|---|
+| area | 54.43 um2 for Q to Q3 and their complements | 52.62 um2 |
+| delay, typ, 12 fF | VCLK1 to Q rise 0.780 ns and to Q_N 0.717 ns, VCLK3 to Q2 rise 0.762 ns and to Q2_N 0.687 ns (50% to 50%); falling event 0.106 ns on Q and 0.104 ns on Q2 (80% to 80%), 2.5 ns clock segment | not comparable: a flip-flop on a static clock |
+
+The delays of ecrl_jkff_1 are the committed typical Liberty at its 12 fF column and the 2.5 ns
+segment.
+
 Energy against the kit is the energy study's (step 7 of the plan), not measured yet.
 
 ## Commands
@@ -64,7 +73,8 @@ Liberty under DIR/lib from the netlists in FOLDER, with its run folders under DI
 `--base lib` takes the cells not named from the Liberty files there. `acorn-ecrl verilog --all
 --liberty LIB` writes the Verilog models. `tools/settling.py` prints how a constraint's
 settling time moves with the data edge (doc/timing_model.rst), and `tools/widths.py` characterises a cell with
-device widths edited in its extracted netlist, for a sizing sweep (doc/cells.rst).
+device widths edited in its extracted netlist, for a sizing sweep (doc/cells.rst), and `tools/vectors.py` writes
+the signoff vectors of a cell of several stages (doc/timing_model.rst).
 
 ## Tools
 
@@ -93,7 +103,7 @@ in for another.
 | lef/, lib/, verilog/ | committed views, generated; signoff compares them with fresh builds |
 | signoff/ | configuration, the locked specification (ecrl.limits.toml) and the pending list |
 | tests/ | pytest cases; tests/cases/ holds our own inputs, tests/faults/ the planted faults |
-| benches/ | the project's own SPICE benches and their post scripts (the chain of phases, the gate bench, the retention and flip-flop benches of ecrl_srff_1, the constraint bench) |
+| benches/ | the project's own SPICE benches and their post scripts (the chain of phases, the gate bench, the retention and flip-flop benches of ecrl_srff_1, the toggle bench of ecrl_jkff_1, the constraint bench) |
 | doc/ | the template and cells (cells.rst, with the sizing and storage of ecrl_srff_1), the timing model (timing_model.rst), the chain benches (chain.rst), the gate bench and stack width of ecrl_and2_1 (gate.rst) and the design review table (design_review.rst) |
 
 signoff/ecrl.limits.toml is the locked specification: it must equal the master copy, and
