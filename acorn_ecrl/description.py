@@ -33,6 +33,8 @@ class Stage:
     reset: str
     true: str
     false: str
+    # the state a model starts in: "0", which the wider P1 gives, or "x" where the loads decide it
+    power_up: str = "0"
 
     @property
     def outputs(self) -> tuple[str, str]:
@@ -134,9 +136,11 @@ def parse_description(name: str, text: str, source: str = "cell.toml") -> Descri
     for entry in data["stage"]:
         try:
             stage = Stage(entry["state"], entry["clock"], int(entry.get("phase", 1)), entry["set"], entry["reset"],
-                          entry["true"], entry["false"])
+                          entry["true"], entry["false"], str(entry.get("power_up", "0")))
         except (KeyError, TypeError, ValueError) as error:
             raise DescriptionError(f"{source}: a [[stage]] lacks or garbles {error}") from None
+        if stage.power_up not in ("0", "x"):
+            raise DescriptionError(f"{source}: stage {stage.state} powers up to {stage.power_up}, not 0 or x")
         if ports.get(stage.clock) != "clock":
             raise DescriptionError(f"{source}: stage {stage.state} is clocked by {stage.clock}, not a clock port")
         for output in stage.outputs:

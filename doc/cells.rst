@@ -487,7 +487,14 @@ VSS on the schematic, the stored 1 still lasts 12 periods at slow, on Q's residu
 start, as the plan's probe found. Unloaded, the same bench loses it in the first hold, because
 nothing then holds Q_N down while Q rises (``test_pass_gate_on_vss_is_seen_only_unloaded``).
 Our own row srff_held_unloaded runs the bench with no added load and holds the cell to 8
-periods there too. A stored 0 needs no SQN, since P1 is wider than P2.
+periods there too. A stored 0 leans on SQN in the same way: in a review run with N6's gate on
+VSS instead, the unloaded bench lost it in the first hold (design review G5).
+
+The wider P1 decides power-up only while both outputs carry similar loads. With S = R = 0 from
+power-up and a little more load on Q_N than on Q (0 against 2 fF, or a block's four inputs with
+3 against 7 fF of wire), a review run found the cell at Q = 1 at typ and slow, which the holds
+then keep (design review G1). The Verilog model therefore starts unknown, and a block must set or
+reset the flip-flop before it reads Q.
 
 The stored value lasts far longer than the row asks. At slow the extracted cell held both values
 for all 12 periods at 10 MHz, 100 kHz, 10 kHz and 2 kHz, loaded and unloaded (``signoff sim

@@ -637,3 +637,80 @@ decks with a stage added after the tested one, and read the characteriser. It di
      - The build passes its descriptions to the Verilog writer, whose imports are at the top.
      - ``test_build_writes_the_verilog_model_with_the_committed_delays``
 
+Review of ecrl_srff_1
+---------------------
+
+One reader with the requirements of the SR flip-flop and the plan tried to break the landing
+with runs on the extracted cell at typ and slow: power-up with unequal loads, setup after longer
+histories, a stage after the cell, the hold searches, the storage gates tied off, the Verilog
+models and the layout at 84 width sets. It did not run abutment, pex, lef, liberty or arcs at
+other widths, the whole signoff run, the constraint bench as a whole, the fast corner or
+mismatch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - G1
+     - With S = R = 0 from power-up and a little more load on Q_N than on Q (0 against 2 fF, 4
+       against 12 fF, or four ecrl_buf_1 inputs with 3 against 7 fF of wire), the cell settles
+       to Q = 1 at typ and slow and the holds keep it, while the model started at 0.
+     - high
+     - The Verilog model of ecrl_srff_1 starts unknown (``power_up = "x"`` in its description),
+       and doc/cells.rst says a block must set or reset it before reading Q. The cell is not
+       changed, because no width ratio of P1 to P2 holds against any load ratio.
+     - the reader's power-up runs; ``test_set_hold_reset_hold``
+   * - G2
+     - The setup entries of S and R hold after one period of the old value, which is what the
+       searches run. After two or more periods of it, or with R tied low, the boundary moves
+       one bisection step later, and at the Liberty entry Q reaches only 0.897 to 0.899 of the
+       peak (S at slow, 10 ns, 40 fF: -0.834 against -0.640 ns).
+     - medium
+     - None yet. The searches and the bench run three periods, the first of the old value; a
+       longer history is a change of the constraint decks for every cell, listed as
+       plan:char:constraint_history.
+     - the reader's runs; signoff/pending
+   * - G3
+     - At the hold_falling entries of S and R the stage after ends its hold inverted (10 ns, 1
+       fF, typ and slow), and at 2.5 ns its high output dips to 0.81 and 0.62 of the peak.
+     - high
+     - This is F1 for the flip-flop, on signoff/pending as plan:timing:hold_falling_next_stage.
+     - the reader's runs; ``test_stage_after_holds_at_the_hold_falling_entry``
+   * - G4
+     - The hold_rising search moved the other single-rail input's stage to its next value at the
+       tested stage's moved fall, so R rose inside the judged hold and pulled Q down. That set the
+       long-segment entries (S at typ: +0.204 and +0.458 ns where -1.015 and -2.667 ns work).
+     - low
+     - Another single-rail input's stage keeps its own clock and takes its next value in the
+       middle of its wait. The pairs of the other cells do not change between the periods, so
+       their decks are as before.
+     - ``test_other_single_rail_input_keeps_its_own_clock_in_a_hold_search``; the Liberty of
+       ``make views`` for this landing
+   * - G5
+     - doc/cells.rst said that a stored 0 needs no SQN. With N6's gate on VSS the unloaded
+       bench loses it in the first hold, and so does a Q_N with 4 or 12 fF more load than Q.
+     - low
+     - The sentence is corrected. The unloaded retention row catches either storage gate tied
+       off.
+     - the reader's runs; doc/cells.rst
+   * - G6
+     - The Verilog models treat an unknown tree as a hold (``default: ;``), so after S = R = 1
+       the stage after keeps its old value instead of going unknown.
+     - low
+     - None. Writing the default as unknown made every stage of the crossed ring and of the
+       counter unknown from time 0, when the benches' inputs are not yet driven, and both then
+       failed (39 misses in the ring). S = R = 1 is outside ``legal``, which signoff holds to.
+     - ``test_crossed_ring_toggles`` and ``test_counter_counts_16_states_in_order`` with the
+       other default, run once
+   * - G7
+     - A width off the 5 nm grid (0.333 um) fails deep in the generator with an Activ error that
+       does not name the width, and tools/widths.py characterised such a width without drawing it.
+     - low
+     - tools/widths.py refuses a width off the template's grid.
+     - ``test_widths_off_the_grid_are_refused``
+

@@ -434,3 +434,12 @@ def test_cost_of_a_family_counts_both_sessions():
     family.sessions = {False: Spent(17.2, 90), True: Spent(12.8, 91)}
     assert family.seconds == pytest.approx(30.0)
     assert family.transients == 181
+
+
+def test_other_single_rail_input_keeps_its_own_clock_in_a_hold_search():
+    srff = description("ecrl_srff_1")
+    (case,) = setuphold.cases(srff, "S", "hold_rising")
+    text = "\n".join(setuphold.body(srff, description(), "S", "hold_rising", case))
+    # S's stage takes its next value at its moved fall, R's at the middle of its own wait
+    assert "{7*seg-move+1e-10} {v2_s*vdd}" in text
+    assert "{7.5*seg+1e-10} {v2_r*vdd}" in text

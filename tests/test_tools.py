@@ -81,3 +81,12 @@ def test_committed_vectors_are_the_generators():
     config = tomllib.loads((ROOT / "signoff" / "ecrl.toml").read_text())
     (cell,) = [cell for cell in config["cell"] if cell["name"] == "ecrl_jkff_1"]
     assert cell["vectors"] == jkff_steps()
+
+
+@pytest.mark.parametrize("values, good", [([0.4, 0.455], True), ([0.4, 0.333], False), ([0.152], False)])
+def test_widths_off_the_grid_are_refused(values, good):
+    if good:
+        widths.on_grid(values, 0.005)
+    else:
+        with pytest.raises(CharError, match="off the 0.005 um grid"):
+            widths.on_grid(values, 0.005)

@@ -4,6 +4,7 @@ sizing sweep: one run a width, each into its own folder under --out."""
 import argparse
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 from acorn_ecrl.char import CharError
@@ -47,6 +48,13 @@ def edit_widths(netlist: str, devices: dict, widths: dict[str, float]) -> str:
     return "\n".join(lines) + "\n"
 
 
+def on_grid(widths: list[float], grid: float) -> None:
+    """Every width a whole number of grid steps, since the generator draws no other."""
+    off = [width for width in widths if abs(round(width / grid) * grid - width) > 1e-9]
+    if off:
+        raise CharError(f"{', '.join(f'{width:g}' for width in off)} um is off the {grid:g} um grid")
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("cell")
@@ -60,6 +68,7 @@ def main(argv=None) -> int:
     arguments = parser.parse_args(argv)
 
     root = Path.cwd()
+    on_grid(arguments.widths, tomllib.loads((root / "tech" / "template.toml").read_text())["grid"])
     names = arguments.devices.upper().split(",")
     devices = schematic_devices(root / "cells" / arguments.cell / f"{arguments.cell}.cdl")
     netlist = (arguments.extracted / f"{arguments.cell}.spice").read_text()

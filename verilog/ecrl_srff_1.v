@@ -6,8 +6,9 @@ module ecrl_srff_1 (S, R, Q, Q_N, VCLK);
   reg IQ;
 
   // IQ follows its trees while VCLK is high and holds when neither conducts,
-  // as when the stage before recovers; P1 is the wider PMOS, so power-up gives 0
-  initial IQ = 1'b0;
+  // as when the stage before recovers; the loads on the two outputs decide power-up,
+  // so the state is unknown until set or reset
+  initial IQ = 1'bx;
   always @(*)
     if (VCLK)
       case ({S, R})

@@ -164,10 +164,12 @@ def body(description: Description, driver: Description, pin: str, kind: str, cas
         nodes = {"A": f"in_{name}", "A_N": f"in_{name}_n", "Y": outputs[0], "Y_N": outputs[1],
                  "VCLK": "clk_tested" if group == tested else "clk_drive", "VDD": "vdd", "VSS": "vss"}
         lines.append(f"xdrive_{name} {' '.join(nodes[port] for port in driver.port_names)} {driver.name}")
+        # another single-rail input changes for period 2, and its stage keeps its own clock
+        when = "7.5*seg" if len(group) == 1 and group != tested else second
         for node, level in ((f"in_{name}", "v{0}_" + name), (f"in_{name}_n", "(1-v{0}_" + name + ")")):
             points = [("0", f"{{{level.format(0)}*vdd}}"), ("3.5*seg", f"{{{level.format(0)}*vdd}}"),
-                      (f"3.5*seg+{edge}", f"{{{level.format(1)}*vdd}}"), (second, f"{{{level.format(1)}*vdd}}"),
-                      (f"{second}+{edge}", f"{{{level.format(2)}*vdd}}")]
+                      (f"3.5*seg+{edge}", f"{{{level.format(1)}*vdd}}"), (when, f"{{{level.format(1)}*vdd}}"),
+                      (f"{when}+{edge}", f"{{{level.format(2)}*vdd}}")]
             lines.append(f"v{node} {node} 0 {pwl(points)}")
     if ideal:
         lines.append(f"v{pin.lower()} {pin.lower()} 0 " + pwl(

@@ -28,10 +28,16 @@ def cell_verilog(description: Description, source: str, delays: list[tuple[str, 
              ""]
     for stage in stages:
         state, clock = stage.state, stage.clock
+        if stage.power_up == "x":
+            start = ["  // as when the stage before recovers; the loads on the two outputs decide power-up,",
+                     "  // so the state is unknown until set or reset",
+                     f"  initial {state} = 1'bx;"]
+        else:
+            start = ["  // as when the stage before recovers; P1 is the wider PMOS, so power-up gives 0",
+                     f"  initial {state} = 1'b0;"]
         lines += [
             f"  // {state} follows its trees while {clock} is high and holds when neither conducts,",
-            "  // as when the stage before recovers; P1 is the wider PMOS, so power-up gives 0",
-            f"  initial {state} = 1'b0;",
+            *start,
             "  always @(*)",
             f"    if ({clock})",
             f"      case ({{{stage.set}, {stage.reset}}})",
