@@ -208,6 +208,25 @@ def supply():
         raise ChainError(f"SIGNOFF_VDD is '{text}', not a voltage") from None
 
 
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def post(bench, file_name, columns, figures_of, argv):
+    """The post script of a bench that writes one waveform file: read it from SIGNOFF_DIR and print
+    its figures, or stop with the error and no figure."""
+    try:
+        if argv:
+            raise ChainError(f"unknown arguments {' '.join(argv)}; there are none")
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            raise ChainError("SIGNOFF_DIR is not set")
+        print_figures(figures_of(read_waves(Path(folder) / file_name, columns), supply()))
+    except ChainError as error:
+        sys.exit(f"{bench}: {error}")
+
+
 def main(argv):
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
@@ -218,8 +237,7 @@ def main(argv):
         figures = chain_figures(read_waves(Path(folder) / "chain.txt"), supply())
     else:
         raise ChainError(f"unknown arguments {' '.join(argv)}; the only one is --sweep DECK")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
 
 
 if __name__ == "__main__":

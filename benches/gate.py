@@ -1,11 +1,9 @@
 """Figures of the gate bench, ecrl_and2_1 between ecrl_buf_1 stages, from the waveform that gate.sp writes."""
 
-import os
 import sys
 from itertools import product
-from pathlib import Path
 
-from chain import CLOCKS, HIGH, LOW, ChainError, hold_ends, read_waves, supply, value_at
+from chain import CLOCKS, ChainError, HIGH, LOW, hold_ends, post, read_waves, value_at
 
 # ideal stage on VCLK1, buffers on VCLK2, the gate on VCLK3
 SOURCES = [("v(a0)", "v(a0_n)"), ("v(b0)", "v(b0_n)")]
@@ -62,19 +60,5 @@ def gate_figures(waves, peak):
     return {"high_frac": min(highs), "low_frac": max(lows), "wrong_values": wrong}
 
 
-def main(argv):
-    if argv:
-        raise ChainError(f"unknown arguments {' '.join(argv)}; there are none")
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise ChainError("SIGNOFF_DIR is not set")
-    figures = gate_figures(read_waves(Path(folder) / "gate.txt", COLUMNS), supply())
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-
-
 if __name__ == "__main__":
-    try:
-        main(sys.argv[1:])
-    except ChainError as error:
-        sys.exit(f"gate: {error}")
+    post("gate", "gate.txt", COLUMNS, gate_figures, sys.argv[1:])

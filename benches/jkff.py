@@ -1,10 +1,8 @@
 """Figures of the toggle bench of ecrl_jkff_1, fed by ecrl_buf_1 stages, from the waveform that jkff.sp writes."""
 
-import os
 import sys
-from pathlib import Path
 
-from chain import CLOCKS, HIGH, LOW, ChainError, hold_ends, read_waves, supply, value_at
+from chain import CLOCKS, ChainError, HIGH, LOW, hold_ends, post, read_waves, value_at
 
 # ideal stage on VCLK3 and buffers on VCLK4 in the period before, then the flip-flop's stages on VCLK1 to VCLK4
 SOURCES = [("v(j0)", "v(j0_n)"), ("v(k0)", "v(k0_n)")]
@@ -104,19 +102,5 @@ def jkff_figures(waves, peak):
     return {"high_frac": min(highs), "low_frac": max(lows), "wrong_periods": wrong}
 
 
-def main(argv):
-    if argv:
-        raise ChainError(f"the script takes no arguments, not {' '.join(argv)}")
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise ChainError("SIGNOFF_DIR is not set")
-    figures = jkff_figures(read_waves(Path(folder) / "jkff.txt", COLUMNS), supply())
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-
-
 if __name__ == "__main__":
-    try:
-        main(sys.argv[1:])
-    except ChainError as error:
-        sys.exit(f"jkff: {error}")
+    post("jkff", "jkff.txt", COLUMNS, jkff_figures, sys.argv[1:])

@@ -1,10 +1,8 @@
 """Figures of the gate bench of ecrl_srff_1, fed by ecrl_buf_1 stages, from the waveform that srff_gate.sp writes."""
 
-import os
 import sys
-from pathlib import Path
 
-from chain import CLOCKS, HIGH, LOW, ChainError, hold_ends, read_waves, supply, value_at
+from chain import CLOCKS, ChainError, HIGH, LOW, hold_ends, post, read_waves, value_at
 
 # ideal stage on VCLK1, buffers on VCLK2, the flip-flop on VCLK3
 SOURCES = [("v(s0)", "v(s0_n)"), ("v(r0)", "v(r0_n)")]
@@ -77,19 +75,5 @@ def gate_figures(waves, peak):
     return {"high_frac": min(high for high, _ in levels), "low_frac": max(low for _, low in levels), "wrong_values": wrong}
 
 
-def main(argv):
-    if argv:
-        raise ChainError(f"the script takes no arguments, not {' '.join(argv)}")
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise ChainError("SIGNOFF_DIR is not set")
-    figures = gate_figures(read_waves(Path(folder) / "srff_gate.txt", COLUMNS), supply())
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-
-
 if __name__ == "__main__":
-    try:
-        main(sys.argv[1:])
-    except ChainError as error:
-        sys.exit(f"srff_gate: {error}")
+    post("srff_gate", "srff_gate.txt", COLUMNS, gate_figures, sys.argv[1:])

@@ -1,10 +1,8 @@
 """Figures of the retention bench of ecrl_srff_1, from the waveform that srff_retention.sp writes."""
 
-import os
 import sys
-from pathlib import Path
 
-from chain import HIGH, LOW, ChainError, hold_ends, read_waves, supply
+from chain import ChainError, HIGH, LOW, hold_ends, post, read_waves
 from srff_gate import COLUMNS, FLIPFLOP, driven_inputs, output_levels, stored_values
 
 HOLDS = 12
@@ -37,19 +35,5 @@ def retention_figures(waves, peak):
     return {"held_periods": min(after_set, after_reset), "held_after_set": after_set, "held_after_reset": after_reset}
 
 
-def main(argv):
-    if argv:
-        raise ChainError(f"the script takes no arguments, not {' '.join(argv)}")
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise ChainError("SIGNOFF_DIR is not set")
-    figures = retention_figures(read_waves(Path(folder) / "srff_retention.txt", COLUMNS), supply())
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-
-
 if __name__ == "__main__":
-    try:
-        main(sys.argv[1:])
-    except ChainError as error:
-        sys.exit(f"srff_retention: {error}")
+    post("srff_retention", "srff_retention.txt", COLUMNS, retention_figures, sys.argv[1:])
