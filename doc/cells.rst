@@ -595,7 +595,14 @@ hop then run into that buffer's pad and drain column, and that was not drawn.
 
 The trees take the and2's stack width of 0.75 um, since each conducting path has two devices in
 series and the stage is open while VCLK1 is high, and the buffers are ecrl_buf_1's. No sizing
-sweep has been run on this cell yet. The generator accepts P1 0.35 to 0.50, P2 0.30 to 0.45,
+sweep has been run on this cell yet.
+
+The wider P1 decides the basic cell's power-up only while no tree is half on. With J = K tied
+high, as the counter's first flip-flop is, a review run at slow found the cell alone at Q = 1,
+and with 2 fF at 0.53 and 0.81 of the peak, undecided, while at typ it came up at 0 (design
+review H2). The Verilog model starts at 0, so a block's bench counts from its first whole
+period. A P2 of 0.30 um fixed the power-up in that run but left Q at 0.873 of the peak at slow
+with a 1.5 ns segment and 40 fF, so the sizes stay. The generator accepts P1 0.35 to 0.50, P2 0.30 to 0.45,
 N1 to N4 0.30 to 0.90 (equal, since they share one diffusion), N5 to N8 0.60 to 0.80 (one
 width), buffer P1 0.35 to 0.60, buffer P2 0.30 to 0.55 and buffer NMOS 0.30 to 0.90 um, and
 refuses any P1 no wider than its P2. Q3 and Q3_N carry about 2.5 and 2.3 fF of wiring in the

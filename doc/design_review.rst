@@ -714,3 +714,65 @@ mismatch.
      - tools/widths.py refuses a width off the template's grid.
      - ``test_widths_off_the_grid_are_refused``
 
+Review of ecrl_jkff_1
+---------------------
+
+One reader with the requirements of the JK flip-flop and the plan tried to break the landing with
+runs on the extracted cells at typ and slow: the paper's counter in ngspice, power-up with J and
+K tied, the sequence tables against a second deck at two more points, the clock charge period by
+period, signoff's logic check on the committed and a faulty model, and the layout at ten width
+sets. It did not run the whole signoff run, pex, lef, the liberty and arcs checks, the constraint
+bench, the fast corner or the energy study.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - H1
+     - signoff's vectors never dropped J and K to 0/0 in VCLK1's hold, so its logic check passed
+       the faulty model that takes J·!IQ3 + !K·IQ3 while VCLK1 is high (33 of 33 items).
+     - medium
+     - The vectors drop J and K to 0/0 as VCLK4 falls, in VCLK1's hold. The committed model
+       passes every item, and in the reader's run the faulty copy failed 16 of 33.
+     - signoff logic; ``test_committed_vectors_are_the_generators``
+   * - H2
+     - With J = K tied high (the counter's T0) the wider P1 does not decide the basic cell at slow:
+       alone it came up at Q = 1, and with 2 fF undecided at 0.53 and 0.81 of the peak, while the
+       model starts at 0. The counter then starts at 0001 or 000x.
+     - medium
+     - None in the cell: a P2 of 0.30 um fixed the power-up but left Q at 0.873 of the peak at
+       slow, 1.5 ns, 40 fF. doc/cells.rst says so, and the counter's bench is to count from its
+       first whole period (step 6). The counter counted 16 states in order from period 1 at slow.
+     - the reader's power-up and counter runs
+   * - H3
+     - The clock pins carried the mean charge over the sequence while the other cells carry the
+       largest, and a rise that changes the state drew up to 1.46 times the written figure.
+     - medium
+     - Every clock pin carries the largest charge over swing, and a test compares each with a
+       toggling period on a deck of its own.
+     - ``test_clock_pins_of_the_flip_flop``
+   * - H4
+     - doc/timing_model.rst said a rise that keeps the state takes a third of the charge (0.47 to
+       0.61 in the decks) and that signoff measured the pin over the same sequence.
+     - low
+     - The paragraph is rewritten with H3.
+     - doc/timing_model.rst
+   * - H5
+     - The liberty row said the statetable's extra arcs have no path in the circuit, but VCLK4
+       reaches Q through Q3 at VCLK1's next rise.
+     - low
+     - The row names the data arcs and setup and hold as ours to build, in rows of their own, and
+       says the other arcs reach an output only through its own clock's edges.
+     - signoff/pending
+   * - H6
+     - The tool row for signoff's arcs named stand-ins for delays and slews only, and nothing
+       checked this cell's pin capacitances.
+     - low
+     - The row names the clock-pin test as well.
+     - ``test_clock_pins_of_the_flip_flop``; signoff/pending
+

@@ -577,11 +577,11 @@ timed, as for the hold states of ecrl_srff_1. The time step grows with the segme
 a percent of it, 5 ps at least), because the sequence at a 10 ns segment runs for 0.46 us; the
 tables moved by 0.05% at most against a fixed 5 ps step.
 
-Each clock pin's capacitance is the mean charge over swing that the clock delivers as it rises
-through the same sequence with no added load, at the 2.5 ns segment. Half the sequence's periods
-keep the state, and a rise that keeps the state takes about a third of the charge of one that
-changes it, so the mean lies between (VCLK1 at typ: 9.87 fF, at most 12.69 fF; the report of
-``make views``). signoff's vectors run the same sequence.
+Each clock pin's capacitance is the largest charge over swing that the clock delivers as it
+rises through the same sequence with no added load, at the 2.5 ns segment, as for the other
+cells. A rise that keeps the state takes about half as much (0.47 to 0.61 of it in a review run),
+so a clock net that mostly holds draws less. ``test_clock_pins_of_the_flip_flop`` compares each
+pin with the charge of a toggling period on a deck of its own.
 
 .. list-table::
    :header-rows: 1
@@ -589,14 +589,17 @@ changes it, so the mean lies between (VCLK1 at typ: 9.87 fF, at most 12.69 fF; t
    * - Part of the timing model
      - State
    * - clock arcs of every stage, pin capacitance, statetable, Verilog model
-     - characterised; the arcs compared once by ``test_second_stage_of_the_flip_flop``
+     - characterised; the arcs compared once by ``test_second_stage_of_the_flip_flop`` and the
+       clock pins by ``test_clock_pins_of_the_flip_flop``
    * - data arcs from J, J_N, K and K_N to Q and Q_N
      - not characterised (signoff/pending)
    * - setup and hold of J, J_N, K and K_N to VCLK1
      - not searched (signoff/pending)
 
 signoff's vectors (``python tools/vectors.py ecrl_jkff_1``) run the sequence with every quarter
-split into the rise of one clock and the fall of another. A fall step is never judged, since the
+split into the rise of one clock and the fall of another, and J and K drop to 0/0 in VCLK1's hold
+as the stages before recover, so that a model which undoes a toggle on 0/0 fails the logic check
+(design review H1). A fall step is never judged, since the
 falling stage's output is left at its residue, and a rise step is judged only where no stage
 holds a residue that no tree pulls down, which leaves the periods that keep the state to the
 toggle bench (design review E6). The run opens with VCLK1 to VCLK3 high in a reset, as an

@@ -213,15 +213,21 @@ def test_single_rail_arc_s(single_arc, output, table):
 JKFF_NETLIST = ROOT / "build" / "extracted" / "ecrl_jkff_1.spice"
 
 
-@pytest.fixture(scope="module")
-def second_stage(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("jkff")
+def toggling(folder, load):
+    """Waves of ecrl_jkff_1 toggling at typ with the load on every output."""
     corner = CORNERS["typ"]
     text = string.Template((CASES / "jkff_toggle.sp").read_text()).substitute(
-        models=MODELS, netlist=JKFF_NETLIST, process=corner.process, temp=f"{corner.temp:g}", vdd=f"{corner.vdd:g}")
+        models=MODELS, netlist=JKFF_NETLIST, process=corner.process, temp=f"{corner.temp:g}", vdd=f"{corner.vdd:g}",
+        load=load)
     ngspice.run_deck(text, folder, [])
     lines = (folder / "wave.txt").read_text().splitlines()
-    wave = dict(zip(lines[0].split(), numpy.loadtxt(lines[1:], ndmin=2).T))
+    return dict(zip(lines[0].split(), numpy.loadtxt(lines[1:], ndmin=2).T))
+
+
+@pytest.fixture(scope="module")
+def second_stage(tmp_path_factory):
+    wave = toggling(tmp_path_factory.mktemp("jkff"), "12f")
+    corner = CORNERS["typ"]
     time, clock = wave["time"], wave["v(vclk2)"]
     peak = corner.vdd
     found = {}
@@ -259,3 +265,26 @@ def test_second_stage_of_the_flip_flop(second_stage, table):
     found = second_stage[table] * 1e9
     print(f"VCLK2 to Q1 and Q1_N {table} at {index:g} ns, {load * 1e3:g} fF: {found:.5f} ns, Liberty {entry:.5f} ns")
     assert found == pytest.approx(entry, rel=0.05)
+
+
+@pytest.mark.parametrize("phase", [1, 2, 3, 4])
+def test_clock_pins_of_the_flip_flop(tmp_path, phase):
+    """Charge over swing that each clock delivers as it rises in a toggling period, with no load,
+    against the pin's capacitance, which is the largest over the characteriser's sequence."""
+    wave = toggling(tmp_path, "0")
+    time = wave["time"]
+    peak = CORNERS["typ"].vdd
+    # VCLKk rises from 2.5 k ns, every 10 ns; periods 3 to 5 have settled
+    charges = []
+    for period in (3, 4, 5):
+        start = period * 10e-9 + phase * 2.5e-9
+        window = (time >= start) & (time <= start + 2.5e-9)
+        # ngspice counts a source's current positive into its + node
+        charges.append(-numpy.trapezoid(wave[f"i(vvclk{phase})"][window], time[window]) / peak)
+    (cell,) = liberty.parse(TYPICAL.read_text()).find("cell", "ecrl_jkff_1")
+    (pin,) = cell.find("pin", f"VCLK{phase}")
+    entry = float(pin.attributes["capacitance"]) * 1e3
+    found = max(charges) * 1e15
+    print(f"VCLK{phase}: {found:.3f} fF by charge over swing while toggling, Liberty {entry:.3f} fF")
+    assert found == pytest.approx(entry, rel=0.1)
+

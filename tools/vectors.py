@@ -1,5 +1,6 @@
 """signoff vectors for a cell of several stages: its [char] sequence, a period each, with every
-quarter split into the rise of one clock and the fall of another. A fall step is not judged,
+quarter split into the rise of one clock and the fall of another. The inputs drop to 0 in the
+first phase's hold and take the next period's values in its wait. A fall step is not judged,
 and neither is a step that finds some stage holding a residue that no tree pulls down, because
 that output floats where the model says 0.
 
@@ -52,11 +53,16 @@ def vectors(description: Description) -> list[str]:
                 if evaluate(pulls, seen):
                     residue[stage.state] = None
 
-    def fall(stage):
+    def fall(stage, drop=False):
         residue[stage.state] = stage.true if state[stage.state] else stage.false
         clocks[stage.clock] = 0
+        change = f"{stage.clock}=0"
+        # the inputs drop to 0 in the first phase's hold, as the stages before it recover
+        if drop:
+            levels.update({pin: 0 for pin in inputs})
+            change += " " + assignment(levels, inputs)
         settle()
-        steps.append(f"? {stage.clock}=0")
+        steps.append(f"? {change}")
 
     # an operating point with every stage open but the last, then the first phase recovers and
     # the last quarter of a period begins
@@ -84,7 +90,7 @@ def vectors(description: Description) -> list[str]:
             judged = all(value is None for value in residue.values())
             steps.append(change if judged else f"? {change}")
 
-            fall(falling)
+            fall(falling, drop=falling == stages[-1])
     return steps
 
 

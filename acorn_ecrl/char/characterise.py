@@ -122,13 +122,8 @@ def capacitances(deck: Deck, values: dict[str, float], clocks) -> dict[str, dict
         rise, fall = edges["rise"], edges["fall"]
         if min(rise + fall) <= 0:
             raise CharError(f"{deck.folder}: {pin} draws no charge")
-        # The clock's load is the charge it delivers as it rises; what comes back is less. A cell
-        # of several stages gives the mean over its sequence, half of whose periods keep the state
-        # and take a third of the charge, as the same sequence does in signoff's vectors.
-        if pin in clocks and deck.family == "clock_pins":
-            result[pin] = {"capacitance": sum(rise) / len(rise), "rise_capacitance": max(rise),
-                           "fall_capacitance": max(fall)}
-        elif pin in clocks:
+        # the clock's load is the charge it delivers as it rises; what comes back is less
+        if pin in clocks:
             result[pin] = {"capacitance": max(rise), "rise_capacitance": max(rise), "fall_capacitance": max(fall)}
         else:
             result[pin] = {"capacitance": sum(rise + fall) / len(rise + fall),
@@ -290,8 +285,8 @@ def characterise(cells: list[Description], driver: Description, corners: list[Co
                     for name in [name for name in cell.clocks if name in found]:
                         clock = found[name]
                         report.append(f"{deck.folder}: {name} delivers {clock['rise_capacitance'] * 1e15:.2f} fF"
-                                      f" of charge over swing at most, {clock['capacitance'] * 1e15:.2f} fF for its"
-                                      f" capacitance, and takes back {clock['fall_capacitance'] * 1e15:.2f} fF")
+                                      f" of charge over swing and takes back {clock['fall_capacitance'] * 1e15:.2f}"
+                                      " fF")
                 report += summary(deck, values)
             if errors:
                 continue
