@@ -81,11 +81,7 @@ def merge(tables: dict, more: dict) -> dict:
     point, the slower holds."""
     merged = dict(tables)
     for key, table in more.items():
-        if key not in merged:
-            merged[key] = table
-            continue
-        both = numpy.fmax(merged[key], table)
-        merged[key] = both
+        merged[key] = numpy.fmax(merged[key], table) if key in merged else table
     return merged
 
 
