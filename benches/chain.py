@@ -63,6 +63,17 @@ def value_at(time, values, moment):
     return values[left] + share * (values[right] - values[left])
 
 
+def read_pair(waves, peak, true, inverse, moment, where):
+    """1 or 0 for a complementary pair of source waves at `moment`, or an error naming `where`."""
+    time = waves["time"]
+    levels = value_at(time, waves[true], moment) / peak, value_at(time, waves[inverse], moment) / peak
+    if levels[0] >= HIGH and levels[1] <= LOW:
+        return 1
+    if levels[1] >= HIGH and levels[0] <= LOW:
+        return 0
+    raise ChainError(f"{true} and {inverse} are not a complementary pair at the end of {where}")
+
+
 def crossings(time, values, level):
     """Rising and falling times at which the waveform passes the level."""
     rising, falling = [], []

@@ -3,7 +3,7 @@
 import sys
 from itertools import product
 
-from chain import CLOCKS, ChainError, HIGH, LOW, hold_ends, post, read_waves, value_at
+from chain import CLOCKS, ChainError, hold_ends, post, read_pair, read_waves, value_at
 
 # ideal stage on VCLK1, buffers on VCLK2, the gate on VCLK3
 SOURCES = [("v(a0)", "v(a0_n)"), ("v(b0)", "v(b0_n)")]
@@ -17,20 +17,8 @@ JUDGED_FROM = 1
 
 def driven_pairs(waves, peak, ends, periods):
     """The pair (A, B) that the sources drive in each period, read at the end of VCLK1's hold."""
-    time, pairs = waves["time"], []
-    for period in range(periods):
-        pair = []
-        for true, inverse in SOURCES:
-            moment = ends[DRIVER][period]
-            levels = value_at(time, waves[true], moment) / peak, value_at(time, waves[inverse], moment) / peak
-            if levels[0] >= HIGH and levels[1] <= LOW:
-                pair.append(1)
-            elif levels[1] >= HIGH and levels[0] <= LOW:
-                pair.append(0)
-            else:
-                raise ChainError(f"{true} and {inverse} are not a complementary pair at the end of hold {period}")
-        pairs.append(tuple(pair))
-    return pairs
+    return [tuple(read_pair(waves, peak, true, inverse, ends[DRIVER][period], f"hold {period}")
+                  for true, inverse in SOURCES) for period in range(periods)]
 
 
 def check_order(pairs):

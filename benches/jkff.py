@@ -2,7 +2,7 @@
 
 import sys
 
-from chain import CLOCKS, ChainError, HIGH, LOW, hold_ends, post, read_waves, value_at
+from chain import CLOCKS, ChainError, hold_ends, post, read_pair, read_waves, value_at
 
 # ideal stage on VCLK3 and buffers on VCLK4 in the period before, then the flip-flop's stages on VCLK1 to VCLK4
 SOURCES = [("v(j0)", "v(j0_n)"), ("v(k0)", "v(k0_n)")]
@@ -17,20 +17,9 @@ JUDGED_FROM = 1
 def driven_inputs(waves, peak, ends, periods):
     """The pair (J, K) that the sources drive for each period of the flip-flop, read at the end of
     VCLK3's hold in the period before. Period 0 has none."""
-    time, inputs = waves["time"], [None]
-    for period in range(1, periods):
-        moment = ends[DRIVER][period - 1]
-        pair = []
-        for true, inverse in SOURCES:
-            levels = value_at(time, waves[true], moment) / peak, value_at(time, waves[inverse], moment) / peak
-            if levels[0] >= HIGH and levels[1] <= LOW:
-                pair.append(1)
-            elif levels[1] >= HIGH and levels[0] <= LOW:
-                pair.append(0)
-            else:
-                raise ChainError(f"{true} and {inverse} are not a complementary pair at the end of VCLK3's hold {period - 1}")
-        inputs.append(tuple(pair))
-    return inputs
+    return [None] + [tuple(read_pair(waves, peak, true, inverse, ends[DRIVER][period - 1],
+                                     f"VCLK3's hold {period - 1}") for true, inverse in SOURCES)
+                     for period in range(1, periods)]
 
 
 def next_value(pair, value):

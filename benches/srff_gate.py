@@ -2,7 +2,7 @@
 
 import sys
 
-from chain import CLOCKS, ChainError, HIGH, LOW, hold_ends, post, read_waves, value_at
+from chain import CLOCKS, ChainError, hold_ends, post, read_pair, read_waves, value_at
 
 # ideal stage on VCLK1, buffers on VCLK2, the flip-flop on VCLK3
 SOURCES = [("v(s0)", "v(s0_n)"), ("v(r0)", "v(r0_n)")]
@@ -16,21 +16,13 @@ JUDGED_FROM = 1
 
 def driven_inputs(waves, peak, ends, periods):
     """The pair (S, R) that the sources drive in each period, read at the end of VCLK1's hold."""
-    time, inputs = waves["time"], []
+    inputs = []
     for period in range(periods):
-        pair = []
-        for true, inverse in SOURCES:
-            moment = ends[DRIVER][period]
-            levels = value_at(time, waves[true], moment) / peak, value_at(time, waves[inverse], moment) / peak
-            if levels[0] >= HIGH and levels[1] <= LOW:
-                pair.append(1)
-            elif levels[1] >= HIGH and levels[0] <= LOW:
-                pair.append(0)
-            else:
-                raise ChainError(f"{true} and {inverse} are not a complementary pair at the end of hold {period}")
-        if pair == [1, 1]:
+        pair = tuple(read_pair(waves, peak, true, inverse, ends[DRIVER][period], f"hold {period}")
+                     for true, inverse in SOURCES)
+        if pair == (1, 1):
             raise ChainError(f"S and R are both 1 in period {period}, which ecrl_srff_1 does not allow")
-        inputs.append(tuple(pair))
+        inputs.append(pair)
     return inputs
 
 

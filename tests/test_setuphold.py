@@ -332,7 +332,7 @@ def test_transient_that_gives_up_runs_once_more_with_a_shorter_step(failures, ru
     family.settled, family.unmoved = {}, {}
     (case,) = setuphold.cases(description(), "A", "setup_rising")
     assert family.run(case, SEGMENT, LOADS[0], 0.0).works
-    assert family.session.steps == [setuphold.STEP_SHARE * SEGMENT, setuphold.STEP_SHARE / 4 * SEGMENT][:runs]
+    assert family.sessions[False].steps == [setuphold.STEP_SHARE * SEGMENT, setuphold.STEP_SHARE / 4 * SEGMENT][:runs]
 
 
 def test_second_give_up_is_an_error():

@@ -83,32 +83,36 @@ def header(corner: Corner, settings: Settings, source: str) -> list[str]:
     return lines
 
 
+def next_state(stage, values: dict) -> str:
+    """A stage's next state while its clock is high: set, reset, held when neither tree conducts,
+    unknown when both do."""
+    return {(True, False): "H", (False, True): "L", (False, False): "N", (True, True): "X"}[
+        evaluate(stage.set, values), evaluate(stage.reset, values)]
+
+
 def stage_rows(description: Description, index: int) -> list[tuple[dict, str]]:
     """(levels of the table's nodes, next state) of one stage of a cell of several stages: held
     while its clock is low, and while it is high set or reset by its trees, which read the inputs
     and the other stages' outputs, each its state gated by its clock."""
     stage = description.stages[index]
-    by_output = {}
-    for other in description.stages:
-        by_output[other.true] = (other, True)
-        by_output[other.false] = (other, False)
+    by_output = {output: other for other in description.stages for output in other.outputs}
     names = set(re.findall(r"\w+", f"{stage.set} {stage.reset}"))
     pins = [name for name in description.inputs if name in names]
     sources = []
     for name in sorted(names - set(pins)):
         if name not in by_output:
             raise CharError(f"{description.name}: stage {stage.state} reads {name}, neither an input nor an output")
-        if by_output[name][0] not in sources:
-            sources.append(by_output[name][0])
+        if by_output[name] not in sources:
+            sources.append(by_output[name])
     rows = [({stage.clock: "L"}, "N")]
     for levels in itertools.product((1, 0), repeat=len(pins)):
         base = dict(zip(pins, levels))
+        driven = {pin: "H" if level else "L" for pin, level in base.items()} | {stage.clock: "H"}
         found = []
         # a source whose clock is low gives 0 on both outputs, whatever it holds
         for gates in itertools.product(*[[("L", None), ("H", 1), ("H", 0)] for _ in sources]):
             values = dict(base)
-            condition = {pin: "H" if level else "L" for pin, level in base.items()}
-            condition[stage.clock] = "H"
+            condition = dict(driven)
             for source, (clock, held) in zip(sources, gates):
                 condition[source.clock] = clock
                 if held is not None:
@@ -116,15 +120,12 @@ def stage_rows(description: Description, index: int) -> list[tuple[dict, str]]:
                 on = clock == "H"
                 values[source.true] = int(on and held == 1)
                 values[source.false] = int(on and held == 0)
-            state = {(True, False): "H", (False, True): "L", (False, False): "N", (True, True): "X"}[
-                evaluate(stage.set, values), evaluate(stage.reset, values)]
+            state = next_state(stage, values)
             found.append((condition, state))
         # Where the inputs decide alone, one row leaves the other stages out, so that a model that
         # does not know their states yet still sets or resets this one.
         if len({state for _, state in found}) == 1 and found[0][1] != "N":
-            condition = {pin: "H" if level else "L" for pin, level in base.items()}
-            condition[stage.clock] = "H"
-            rows.append((condition, found[0][1]))
+            rows.append((driven, found[0][1]))
         else:
             rows += found
     return rows
@@ -168,8 +169,7 @@ def statetable(description: Description) -> list[str]:
     rows = []
     for levels in itertools.product((1, 0), repeat=len(inputs)):
         values = dict(zip(inputs, levels))
-        state = {(True, False): "H", (False, True): "L", (False, False): "N", (True, True): "X"}[
-            evaluate(stage.set, values), evaluate(stage.reset, values)]
+        state = next_state(stage, values)
         rows.append(" ".join("H" if level else "L" for level in levels) + f" H : - : {state}")
     rows.append(" ".join("-" for _ in inputs) + " L : - : N")
     state = stage.state

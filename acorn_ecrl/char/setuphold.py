@@ -200,10 +200,6 @@ class Family:
         self.unmoved: dict = {}
 
     @property
-    def session(self) -> Session:
-        return self.sessions[False]
-
-    @property
     def seconds(self) -> float:
         return sum(session.seconds for session in self.sessions.values())
 
