@@ -45,7 +45,8 @@ Review of the plan
      - high
      - One state per stage, read by OpenSTA and Yosys. The generator already writes one
        state per ``[[stage]]`` of a cell.
-     - step 5, ``plan:cell:ecrl_jkff_1``
+     - the four-state statetable of ecrl_jkff_1, ``test_every_state_matches_exactly_one_row``;
+       signoff liberty
    * - R4
      - Tables indexed by the whole ramp, while the thresholds make index_1 a 20-80% slew, so
        signoff rebuilds a different edge and every arc misses 5%.
@@ -175,7 +176,7 @@ too.
        About 14 crossings in all, far inside LU.a.
      - medium
      - The tap's half becomes a parameter of the stage, and alternate stages are turned.
-     - ecrl_jkff_1, step 5, ``plan:cell:ecrl_jkff_1``
+     - tests/test_jkff_layout.py; signoff drc and lvs of ecrl_jkff_1
 
 Second review of the plan
 -------------------------
@@ -480,8 +481,8 @@ Third review
 After the landings of the characteriser and ecrl_and2_1, the project was re-measured on
 independent decks, routed among kit cells and read, and one reader worked cases through the
 plan for ecrl_srff_1 and ecrl_jkff_1. E1 to E4, E7 and E8 were repaired in the characteriser,
-its constraint searches and benches. E3 also binds the sizing of ecrl_srff_1, and E5 and E6 are
-for ecrl_jkff_1, which is not built yet (plan:cell:ecrl_jkff_1).
+its constraint searches and benches. E3 also binds the sizing of ecrl_srff_1, and E5 and E6 were
+for ecrl_jkff_1, then not built, and were taken up when it was.
 
 .. list-table::
    :header-rows: 1
@@ -543,7 +544,7 @@ for ecrl_jkff_1, which is not built yet (plan:cell:ecrl_jkff_1).
      - high
      - For ecrl_jkff_1: each stage's state follows its own trees and holds when neither
        conducts.
-     - not built yet; plan:cell:ecrl_jkff_1
+     - ``test_counter_counts_16_states_in_order`` in tests/test_jkff_verilog.py
    * - E6
      - With four phases one clock falls in every quarter, and signoff's ``?`` covers a whole
        step, so a logic vector that spans a quarter leaves some stage in its residue and cannot
@@ -551,7 +552,7 @@ for ecrl_jkff_1, which is not built yet (plan:cell:ecrl_jkff_1).
      - medium
      - For ecrl_jkff_1: each quarter split into a rise step and a fall step, the fall steps
        marked ``?``, and the periods that keep the state left to the toggle bench.
-     - not built yet; plan:cell:ecrl_jkff_1
+     - signoff logic of ecrl_jkff_1 on its vectors; the jkff rows
    * - E7
      - The constraint bench checked one column (2.5 ns) of each five-column table, and the chain
        sweep accepted a folder that stopped at 250 MHz as meeting the 250 MHz stretch row.
@@ -776,3 +777,66 @@ bench, the fast corner or the energy study.
      - The row names the clock-pin test as well.
      - ``test_clock_pins_of_the_flip_flop``; signoff/pending
 
+
+Review of the timing model of ecrl_jkff_1
+-----------------------------------------
+
+One reader with the requirements of the JK flip-flop and the plan tried to break its data arcs and
+its setup and hold, working through every case of the searches and running single searches on the
+extracted cell at typ and slow at the 2.5 ns segment, among them J setup_rising in three side
+states and J and K hold_falling with unequal loads. It did not run the whole characterisation,
+the constraint bench or signoff.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - I1
+     - In six families (J hold_falling, J_N setup_rising and hold_rising, K hold_falling, K_N
+       setup_rising and hold_rising) the first case holds the other pair, and the pipeline session
+       started after it emptied the folder that the held session was running in, so the first
+       transient stopped with no waveform.
+     - high
+     - The pipeline session always starts first.
+     - ``test_pipeline_session_starts_before_the_held_one_in_its_folder``; the characterisation in
+       ``make lib``
+   * - I2
+     - The searches alone break the first-release budget: a family takes 180 transients and about
+       133 CPU seconds a corner, so the 24 take about 53 core-min against 40 for every first-release
+       cell. About half of each transient is the two lead periods, which every bisection step runs
+       again.
+     - medium
+     - None yet. A run that saves the state after period 0 and starts each bisection step from it
+       would halve the searches. With I5 the searches are 16 (2880 transients, 1871 CPU seconds at
+       typ and slow together), and the overrun stands on signoff/pending.
+     - the characteriser's report (``make lib``); signoff/pending
+   * - I3
+     - One load drove all eight outputs, so Q3 and Q3_N always carried the load of Q and Q_N. With
+       1 fF on Q and 40 fF on Q3 the hold_falling entry at slow came three bisection steps later than
+       the table (J -2.082 against -1.906 ns, K -1.496 against -1.320 ns), and the bench used the
+       same equal loads.
+     - medium
+     - The outputs fed back take the other end of the load pair in the searches and in the bench.
+       The committed tables are J -1.906 and K -1.320 ns there.
+     - ``test_outputs_fed_back_take_the_other_end_of_the_loads``; the constraint bench
+   * - I4
+     - ``when : "VCLK1 & VCLK4"`` of the data arcs leaves out the stored value, so a J arc also
+       stands after a stored 1, where J does nothing.
+     - low
+     - None. ``when`` reads input pins, and the arc is then present but never taken, which is safe
+       in time. doc/timing_model.rst says so.
+     - doc/timing_model.rst
+   * - I5
+     - Found by the constraint bench of this landing, not by the reader: J_N and K_N worked over
+       the whole search of setup_rising and hold_rising in every side state, so their entries sat
+       at the search's end and the bench counted 16 misses at each corner. A late or early J_N
+       leaves the pair at 0/0, and after a stored 0 the basic cell then holds the 0 that J_N sets.
+     - medium
+     - A side state in which the pair at 0/0 gives the value that the pin sets is no case, and a
+       pin with no case has no such constraint. J_N and K_N keep their hold_falling.
+     - ``test_a_pair_at_0_0_that_holds_the_value_set_has_no_constraint``; the constraint bench

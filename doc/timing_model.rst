@@ -485,9 +485,11 @@ there). A works at 0.138 ns and fails at 0.128 ns there, and the Liberty's 0.174
 safe side within a bisection step. ``test_setup_of_a_moved_by_a_factor_of_two_is_caught`` halves
 and doubles the same entry, and the bench's check finds both.
 
-In the run of ``make views`` for this landing the searches covered 36 tables (18 at each corner)
-in 60 ngspice sessions, since ecrl_and2_1 has a second session for its held side input, with
-3240 transients and 521 CPU seconds of the 952 that the whole characterisation took.
+With ecrl_jkff_1 the searches cover 64 tables (32 at each corner), ecrl_jkff_1's 16 of them with
+2880 transients and 1871 CPU seconds of the 2361 that its characterisation took (``make views
+ONLY=ecrl_jkff_1``). The bench then checked 160 entries of 32 tables at each corner with no
+miss, 1700 transients and 623 CPU seconds at typ and 1667 and 615 at slow (``signoff run
+signoff/ecrl.toml --only spec,liberty``).
 
 ecrl_srff_1
 -----------
@@ -583,6 +585,37 @@ cells. A rise that keeps the state takes about half as much (0.47 to 0.61 of it 
 so a clock net that mostly holds draws less. ``test_clock_pins_of_the_flip_flop`` compares each
 pin with the charge of a toggling period on a deck of its own.
 
+The data arcs run from J, J_N, K and K_N to Q and Q_N while VCLK1 is high. J reaches the basic
+cell only through J·Q3_N and J_N, and K only through K_N·Q3 and K, so the J pair decides after a
+stored 0 and the K pair after a stored 1. The deck for each stored value runs two periods of four
+phases at the 2.5 ns segment that leave every stage at that value (a reset, then a state that
+gives it), and then keeps VCLK1 and VCLK4 at the peak while VCLK2 and VCLK3 stay low, so Q3 holds
+the value. Each pair then swaps over one segment from the reset state to the set state and back,
+with the other pair at each of its values, and both outputs are timed on both edges and carry
+the load. The high one of Q3 and Q3_N is read at the end of every run and must still be at 0.9
+of the peak. The Liberty writes these arcs with ``when : "VCLK1 & VCLK4"``. It leaves out the
+stored value, since ``when`` reads input pins, so the J arcs also stand after a stored 1, where J
+does nothing. ``test_data_arc_j_of_the_flip_flop`` compares J to Q and Q_N with a deck written by
+hand (tests/cases/char/jkff_data.sp), where all eight entries agree within 0.01%.
+
+Setup and hold of J, J_N, K and K_N are to VCLK1, by the definition above, with the search
+deck of the other cells run after two lead periods. The basic cell reads Q3 from the period
+before the judged one (period 0), and period 0 reads it from the period before that, so the first
+lead period is the sequence's first state, a reset that decides the basic cell whatever Q3 and
+Q3_N hold at power-up, and the second is any state. Every stage runs on its own phase from time
+0, and the inputs of the stages before take their lead values in the wait before their pulses.
+The other pair is held, a static source from the wait of period 0, at each of its values. Where
+no static value reaches the stored value that the pin needs, it comes from a stage and takes
+another value in period 0 (for J hold_falling with K = 0, J = K = 1 in period 0 toggles the 1
+of the lead to the 0 that J needs). Each pin then has one case for each value of the other pair. J_N and K_N
+have no setup_rising and no hold_rising. A late or early J_N leaves J and J_N both at 0 while
+the basic cell evaluates after a stored 0, and the cell then holds the 0 that J_N sets, so no
+time of that edge can fail; in the first search every side state worked over the whole search,
+and the bench counted those entries as misses. K_N is the same after a stored 1. Q3 and Q3_N
+carry the other end of the load pair from Q and Q_N: with 1 fF on Q and 40 fF on Q3, Q3_N falls
+later in VCLK1's hold and keeps the tree of an early J open, which moved hold_falling of J at
+slow from -2.082 to -1.906 ns (design review I3).
+
 .. list-table::
    :header-rows: 1
 
@@ -592,9 +625,9 @@ pin with the charge of a toggling period on a deck of its own.
      - characterised; the arcs compared once by ``test_second_stage_of_the_flip_flop`` and the
        clock pins by ``test_clock_pins_of_the_flip_flop``
    * - data arcs from J, J_N, K and K_N to Q and Q_N
-     - not characterised (signoff/pending)
+     - characterised; compared once by ``test_data_arc_j_of_the_flip_flop``
    * - setup and hold of J, J_N, K and K_N to VCLK1
-     - not searched (signoff/pending)
+     - searched; checked at every column by the constraint bench
 
 signoff's vectors (``python tools/vectors.py ecrl_jkff_1``) run the sequence with every quarter
 split into the rise of one clock and the fall of another, and J and K drop to 0/0 in VCLK1's hold

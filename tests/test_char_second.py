@@ -288,3 +288,67 @@ def test_clock_pins_of_the_flip_flop(tmp_path, phase):
     print(f"VCLK{phase}: {found:.3f} fF by charge over swing while toggling, Liberty {entry:.3f} fF")
     assert found == pytest.approx(entry, rel=0.1)
 
+
+
+# J to Q and Q_N of ecrl_jkff_1 with VCLK1 and VCLK4 held after a stored 0, 2.5 ns segment, 12 fF
+
+@pytest.fixture(scope="module")
+def jkff_data(tmp_path_factory):
+    corner = CORNERS["typ"]
+    text = string.Template((CASES / "jkff_data.sp").read_text()).substitute(
+        models=MODELS, netlist=JKFF_NETLIST, process=corner.process, temp=f"{corner.temp:g}", vdd=f"{corner.vdd:g}",
+        load="12f")
+    folder = tmp_path_factory.mktemp("jkff_data")
+    ngspice.run_deck(text, folder, [])
+    lines = (folder / "wave.txt").read_text().splitlines()
+    wave = dict(zip(lines[0].split(), numpy.loadtxt(lines[1:], ndmin=2).T))
+    time, j = wave["time"], wave["v(j)"]
+    peak = corner.vdd
+    found = {}
+    # J rises at 20 ns with K = 0 and at 45 ns with K = 1, and falls 10 ns later each time
+    for rise in (20e-9, 45e-9):
+        fall = rise + 10e-9
+        for output, rising, falling in (("Q", rise, fall), ("Q_N", fall, rise)):
+            wave_out = wave[f"v({output.lower()})"]
+            # the input's own threshold: 50% as it rises, 80% as it falls
+            trigger = {rise: crossing(time, j, 0.5 * peak, "rise", rise),
+                       fall: crossing(time, j, 0.8 * peak, "fall", fall)}
+            entries = {
+                "cell_rise": crossing(time, wave_out, 0.5 * peak, "rise", rising) - trigger[rising],
+                "rise_transition": (crossing(time, wave_out, 0.8 * peak, "rise", rising)
+                                    - crossing(time, wave_out, 0.2 * peak, "rise", rising)),
+                "cell_fall": crossing(time, wave_out, 0.8 * peak, "fall", falling) - trigger[falling],
+                "fall_transition": (crossing(time, wave_out, 0.7 * peak, "fall", falling)
+                                    - crossing(time, wave_out, 0.9 * peak, "fall", falling)),
+            }
+            for name, value in entries.items():
+                found.setdefault((output, name), []).append(value)
+    found["J rising"] = crossing(time, j, 0.8 * peak, "rise", 20e-9) - crossing(time, j, 0.2 * peak, "rise", 20e-9)
+    found["stored"] = float(numpy.interp(35e-9, time, wave["v(q3_n)"])) / peak
+    # the Liberty holds the slower of the two side states
+    return {key: max(value) if isinstance(value, list) else value for key, value in found.items()}
+
+
+def jkff_data_entry(output, name, row, column):
+    (cell,) = liberty.parse(TYPICAL.read_text()).find("cell", "ecrl_jkff_1")
+    (pin,) = cell.find("pin", output)
+    (timing,) = [timing for timing in pin.find("timing") if timing.attributes["related_pin"] == "J"]
+    assert timing.attributes["when"] == "VCLK1 & VCLK4"
+    (group,) = timing.find(name)
+    index_1, index_2, values = liberty.read_table(group)
+    return index_1[row], index_2[column], values[row][column]
+
+
+def test_jkff_data_deck_holds_its_state(jkff_data):
+    index, _, _ = jkff_data_entry("Q", "cell_rise", 1, 2)
+    assert jkff_data["J rising"] * 1e9 == pytest.approx(index, rel=1e-3)
+    assert jkff_data["stored"] > 0.9
+
+
+@pytest.mark.parametrize("output", ["Q", "Q_N"])
+@pytest.mark.parametrize("table", ["cell_rise", "rise_transition", "cell_fall", "fall_transition"])
+def test_data_arc_j_of_the_flip_flop(jkff_data, output, table):
+    index, load, entry = jkff_data_entry(output, table, 1, 2)
+    found = jkff_data[output, table] * 1e9
+    print(f"J to {output} {table} at {index:g} ns, {load * 1e3:g} fF: {found:.5f} ns, Liberty {entry:.5f} ns")
+    assert found == pytest.approx(entry, rel=0.05)

@@ -10,7 +10,7 @@ import numpy
 import pytest
 
 from acorn_ecrl.char import CharError, characterise, decks, liberty, ngspice, setuphold
-from acorn_ecrl.char.constraints import works
+from acorn_ecrl.char.constraints import disturbed, works
 from acorn_ecrl.char.results import KINDS
 from acorn_ecrl.char.settings import load_corners, load_settings
 from acorn_ecrl.description import load_description
@@ -178,7 +178,7 @@ def test_typical_liberty_has_every_entry_of_the_buffer():
 
 
 def test_liberty_without_constraints_is_refused(tmp_path):
-    text = re.sub(r"      timing \(\) \{\n        related_pin : \"VCLK\";\n        timing_type : (setup|hold)_\w+;"
+    text = re.sub(r"      timing \(\) \{\n        related_pin : \"VCLK\d*\";\n        timing_type : (setup|hold)_\w+;"
                   r".*?\n      \}\n", "", TYPICAL.read_text(), flags=re.DOTALL)
     assert "timing_type : setup" not in text and "cell_rise" in text
     library = typical_library(text)
@@ -327,6 +327,7 @@ class GivesUp:
 def test_transient_that_gives_up_runs_once_more_with_a_shorter_step(failures, runs):
     family = setuphold.Family.__new__(setuphold.Family)
     family.kind, family.pin, family.vdd = KINDS["setup_rising"], "A", TYP.vdd
+    family.lead = 0
     family.thresholds = liberty.read_thresholds(typical_library())
     family.sessions = {False: GivesUp(failures)}
     family.settled, family.unmoved = {}, {}
@@ -338,6 +339,7 @@ def test_transient_that_gives_up_runs_once_more_with_a_shorter_step(failures, ru
 def test_second_give_up_is_an_error():
     family = setuphold.Family.__new__(setuphold.Family)
     family.kind, family.pin, family.vdd = KINDS["setup_rising"], "A", TYP.vdd
+    family.lead = 0
     family.thresholds = liberty.read_thresholds(typical_library())
     family.sessions = {False: GivesUp(2)}
     family.settled, family.unmoved = {}, {}
@@ -370,6 +372,7 @@ class Flat:
 def flat_family(high):
     family = setuphold.Family.__new__(setuphold.Family)
     family.kind, family.pin, family.vdd = KINDS["setup_rising"], "A", TYP.vdd
+    family.lead = 0
     family.thresholds = liberty.read_thresholds(typical_library())
     family.sessions = {False: Flat(high)}
     family.settled, family.unmoved = {}, {}
@@ -443,3 +446,40 @@ def test_other_single_rail_input_keeps_its_own_clock_in_a_hold_search():
     # S's stage takes its next value at its moved fall, R's at the middle of its own wait
     assert "{7*seg-move+1e-10} {v2_s*vdd}" in text
     assert "{7.5*seg+1e-10} {v2_r*vdd}" in text
+
+
+@pytest.mark.ngspice
+def test_setup_of_j_against_a_hand_built_sweep(tmp_path):
+    """The setup of J of ecrl_jkff_1 at typ, 2.5 ns, 40 fF on Q and 1 fF on Q3, K held at 1, on a deck
+    written apart from the search, with its own history of two resets. By the definition the
+    cell works at the typical entry and later, and fails once J moves the disturbance later."""
+    library = typical_library()
+    entry = nominal(bench.entries(library, "ecrl_jkff_1", liberty.read_thresholds(library))["J", "setup_rising"])
+    step = 2.5 * SEGMENT / 2 ** SETTINGS.bisection_steps
+    lags = [1.35e-9 + 25e-12 * index for index in range(21)]
+    jkff, buffer = ROOT / "build" / "extracted" / "ecrl_jkff_1.spice", NETLIST
+    text = string.Template((CASES / "setup_j.sp").read_text()).substitute(
+        models=ngspice.kit_ngspice() / "models", netlist=f"{jkff}\n.include {buffer}", process=TYP.process,
+        temp=f"{TYP.temp:g}", vdd=f"{TYP.vdd:g}", half=f"{TYP.vdd / 2:g}", high=f"{0.9 * TYP.vdd:g}",
+        low=f"{0.1 * TYP.vdd:g}", resolution=f"{setuphold.PLACED * SEGMENT:g}", step="10p", load="40f", fed="1f",
+        lags=" ".join(f"{lag:g}" for lag in lags))
+    ngspice.run_deck(text, tmp_path, [])
+    printed = (tmp_path / "deck.out").read_text()
+    assert re.search(r"(?m)^reference q_from = \S+ q_n_from = \S+", printed), printed[-2000:]
+    runs, current = [], {}
+    for name, value in re.findall(r"(?m)^(q_least|q_n_most|j_half|lag)\s*=\s*(\S+)", printed):
+        current[name] = float(value)
+        if name == "lag":
+            runs.append(current)
+            current = {}
+    assert len(runs) == len(lags)
+    # VCLK1 crosses half the peak at 23.75 ns in the judged period
+    setup = [23.75e-9 - run["j_half"] for run in runs]
+    working = [run["q_least"] >= 0.9 * TYP.vdd and run["q_n_most"] <= 0.1 * TYP.vdd for run in runs]
+    print("setup of J at typ, 2.5 ns, 40 fF: " + " ".join(f"{value * 1e9:.3f}{'+' if good else '-'}"
+                                                           for value, good in zip(setup, working))
+          + f"; Liberty {entry * 1e9:.3f} ns")
+    first_failing = working.index(False)
+    assert all(working[:first_failing]) and not any(working[first_failing:])
+    assert setup[first_failing] < entry
+    assert setup[-1] <= disturbed(entry, step) < setup[first_failing]

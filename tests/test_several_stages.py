@@ -4,7 +4,7 @@ import re
 
 import pytest
 
-from acorn_ecrl.char import CharError, decks, liberty
+from acorn_ecrl.char import CharError, characterise, decks, liberty, setuphold
 from acorn_ecrl.char.settings import load_corners, load_settings
 from acorn_ecrl.description import DescriptionError, load_description, parse_description
 from conftest import ROOT
@@ -110,3 +110,187 @@ def test_a_reset_needs_no_other_stage():
     reset = [row for row in rows if row[0].split()[:5] == ["L", "H", "H", "L", "H"] and row[2].split()[0] == "L"]
     assert reset and all(row[1].split()[3] == "-" for row in reset)
     assert nodes[4] == "VCLK1"
+
+
+# the data decks of the first stage
+
+def last_level(deck, clock):
+    (line,) = [line for line in deck.text.splitlines() if line.startswith(f"v{clock.lower()} ")]
+    return line.rstrip(")").split()[-1]
+
+
+@pytest.mark.parametrize("stored", [0, 1])
+def test_storing_leaves_the_value_in_every_stage(stored):
+    opening, state = decks.storing(JKFF, stored)
+    assert opening == JKFF.levels(JKFF.sequence[0])
+    assert decks.sequence_values(JKFF, [opening, state])[-1] == [stored] * 4
+
+
+def test_an_opening_that_needs_the_fed_back_outputs_is_refused():
+    # J = 1, K = 0 sets IQ only through Q3 or Q3_N, which float at power-up
+    opening = {"J": 1, "J_N": 0, "K": 0, "K_N": 1}
+    broken = dataclasses.replace(JKFF, sequence=(opening,) + JKFF.sequence[1:])
+    with pytest.raises(CharError, match="does not decide"):
+        decks.storing(broken, 1)
+
+
+@pytest.mark.parametrize("stored, pair", [(0, {"J", "J_N"}), (1, {"K", "K_N"})])
+def test_each_stored_value_has_the_pair_that_decides(stored, pair):
+    events = decks.data_events(JKFF, stored)
+    assert len(events) == 2
+    for reset, state in events:
+        assert {pin for pin in JKFF.inputs if reset[pin] != state[pin]} == pair
+        assert reset["IQ"] == state["IQ"] == stored
+
+
+@pytest.mark.parametrize("stored", [0, 1])
+def test_data_deck_holds_the_first_and_the_fed_back_clocks(stored):
+    deck = decks.stage_data_deck(JKFF, stored, TYP, SETTINGS, ROOT / "none.spice")
+    assert [last_level(deck, clock) for clock in JKFF.clocks] == ["{vdd}", "0", "0", "{vdd}"]
+    related = {(measure.output, measure.related) for measure in deck.measures if measure.kind == "delay"}
+    pair = ("J", "J_N") if stored == 0 else ("K", "K_N")
+    assert related == {(output, pin) for output in ("Q", "Q_N") for pin in pair}
+    # the fed-back output that is high is read at the end of every run
+    kept = {measure.output for measure in deck.measures if measure.name.startswith("kept_")}
+    assert kept == {"Q3" if stored else "Q3_N"}
+
+
+def test_senses_of_the_flip_flop():
+    found = characterise.senses(JKFF)
+    assert [found["Q", pin] for pin in JKFF.inputs] == ["positive_unate", "negative_unate", "negative_unate",
+                                                        "positive_unate"]
+    assert [found["Q_N", pin] for pin in JKFF.inputs] == ["negative_unate", "positive_unate", "positive_unate",
+                                                          "negative_unate"]
+
+
+# setup and hold of the first stage
+
+KINDS = ("setup_rising", "hold_rising", "hold_falling")
+
+
+@pytest.mark.parametrize("pin, kind", characterise.constraint_families(JKFF))
+def test_every_case_reaches_its_stored_value_and_the_pin_decides(pin, kind):
+    found = setuphold.cases(JKFF, pin, kind)
+    for case in found:
+        values, lead = dict(case.values), dict(case.lead)
+        names = list(values)
+
+        def state(period_values):
+            result = {}
+            for name, value in zip(names, period_values):
+                result.update({name: value, f"{name}_N": 1 - value})
+            return result
+
+        history = [state([lead[name][number] for name in names]) for number in range(setuphold.LEAD_PERIODS)]
+        first = state([values[name][0] for name in names])
+        assert decks.sequence_values(JKFF, history + [first])[-1][3] == case.stored
+        # the judged period gives the expected value, and the pin's other value the old output
+        judged = state([values[name][1] for name in names])
+        feedback = {"Q3": case.stored, "Q3_N": 1 - case.stored}
+        assert JKFF.first.decides(judged | feedback) == dict(case.expected)["Q"]
+        tested = names[0]
+        other = JKFF.first.decides(state([1 - values[tested][1]] + [values[name][1] for name in names[1:]]) | feedback)
+        assert case.old == ("Q" if other else "Q_N") and other != dict(case.expected)["Q"]
+        # a held side keeps its value from period 0 on, another comes from a stage
+        side = values[names[1]]
+        assert case.held == (len(set(side)) == 1)
+    # both values of the other pair in the judged period, once each
+    assert sorted(dict(case.values)[list(dict(case.values))[1]][1] for case in found) == [0, 1]
+
+
+@pytest.mark.parametrize("pin", ["J_N", "K_N"])
+@pytest.mark.parametrize("kind", ["setup_rising", "hold_rising"])
+def test_a_pair_at_0_0_that_holds_the_value_set_has_no_constraint(pin, kind):
+    # J_N rises late after a stored 0, and the basic cell holds the 0 that J_N sets
+    assert setuphold.cases(JKFF, pin, kind) == []
+    assert (pin, kind) not in characterise.constraint_families(JKFF)
+
+
+def test_every_pin_keeps_its_hold_falling():
+    assert {pin for pin, kind in characterise.constraint_families(JKFF) if kind == "hold_falling"} == set(JKFF.inputs)
+
+
+def test_j_decides_after_0_and_k_after_1():
+    assert {case.stored for case in setuphold.cases(JKFF, "J", "setup_rising")} == {0}
+    assert {case.stored for case in setuphold.cases(JKFF, "K_N", "hold_falling")} == {1}
+
+
+def pwl_times(line, segment=1.0):
+    """Times of a pwl source in segments."""
+    return [eval(time, {"seg": segment, "move": 0.0, "max": max})
+            for time in re.findall(r"\{([^{}]*)\} (?:\{[^{}]*\}|\S+)", line.split("pwl(")[1])]
+
+
+@pytest.mark.parametrize("kind", KINDS)
+def test_search_deck_runs_every_stage_through_the_lead(kind):
+    driver = load_description(ROOT, "ecrl_buf_1")
+    case = setuphold.cases(JKFF, "J", kind)[0]
+    lines = setuphold.body(JKFF, driver, "J", kind, case)
+    lead = setuphold.lead_segments(JKFF)
+    assert lead == 8
+    sources = {line.split()[0]: line for line in lines if "pwl(" in line}
+    # VCLK1 rises at 1 and 5 in the lead, at 9 in period 0 and at 13 in the judged period
+    times = pwl_times(sources["vvclk1"])
+    rises = [time for time, after in zip(times, times[1:]) if after - time == 1 and times.index(time) % 4 == 1]
+    assert rises == [1, 5, 9, 13]
+    for stage in JKFF.stages[1:]:
+        times = pwl_times(sources[f"v{stage.clock.lower()}"])
+        assert {stage.phase % 4 + 4 * number for number in range(5)} <= set(times)
+        assert max(times) >= lead + 8
+    # the inputs of the stages before take the lead values first
+    assert "{l0_j*vdd}" in sources["vin_j"] and "{l1_j*vdd}" in sources["vin_j"]
+    # the tested stage's clock moves only after the lead
+    assert all("move" not in point for point in sources["vclk_tested"].split("pwl(")[1].split()[:16])
+
+
+def test_held_side_is_static_from_the_wait_of_period_0():
+    driver = load_description(ROOT, "ecrl_buf_1")
+    (case,) = [case for case in setuphold.cases(JKFF, "J", "setup_rising") if dict(case.values)["K"] == (1, 1, 1)]
+    assert case.held
+    lines = setuphold.body(JKFF, driver, "J", "setup_rising", case)
+    (held,) = [line for line in lines if line.startswith("vheld_k ")]
+    assert pwl_times(held)[-1] == pytest.approx(8.5, abs=1e-6)
+    assert held.rstrip(")").endswith("{v1_k*vdd}")
+    assert not any(line.startswith("xdrive_k ") for line in lines)
+
+
+def test_pipeline_session_starts_before_the_held_one_in_its_folder(monkeypatch, tmp_path):
+    started = []
+
+    class Recorder:
+        def __init__(self, text, folder):
+            started.append(folder)
+
+    monkeypatch.setattr(setuphold, "Session", Recorder)
+    driver = load_description(ROOT, "ecrl_buf_1")
+    found = setuphold.cases(JKFF, "J", "hold_falling")
+    # a held case comes first in this family
+    assert found[0].held and not found[-1].held
+    setuphold.Family(JKFF, driver, "J", "hold_falling", [], tmp_path, TYP.vdd, SETTINGS.thresholds)
+    assert started == [tmp_path, tmp_path / "held"]
+
+
+def test_outputs_fed_back_take_the_other_end_of_the_loads(monkeypatch, tmp_path):
+    driver = load_description(ROOT, "ecrl_buf_1")
+    case = setuphold.cases(JKFF, "J", "setup_rising")[0]
+    lines = setuphold.body(JKFF, driver, "J", "setup_rising", case)
+    loads = {line.split()[1]: line.split()[3] for line in lines if line.startswith("cload_")}
+    assert loads["q3"] == loads["q3_n"] == "{fed}"
+    assert {loads[name] for name in ("q", "q_n", "q1", "q1_n", "q2", "q2_n")} == {"{load}"}
+
+    seen = []
+
+    class Recorder:
+        def __init__(self, text, folder):
+            pass
+
+        def transient(self, parameters, stop, step, measures, vectors=()):
+            seen.append((parameters["load"], parameters["fed"]))
+            raise CharError("stop")
+
+    monkeypatch.setattr(setuphold, "Session", Recorder)
+    family = setuphold.Family(JKFF, driver, "J", "setup_rising", [], tmp_path, TYP.vdd, SETTINGS.thresholds)
+    for load in (1e-15, 40e-15):
+        with pytest.raises(CharError):
+            family.check(0.0, 2.5e-9, [1e-15, 40e-15], 7) if load == 1e-15 else family.search(2.5e-9, [40e-15, 1e-15], 7)
+    assert seen == [(1e-15, 40e-15), (40e-15, 1e-15)]

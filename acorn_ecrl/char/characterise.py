@@ -10,11 +10,12 @@ import numpy
 
 from ..description import Description
 from . import CharError
-from .decks import FREQUENCY, Deck, clock_deck, data_deck, header, pin_deck, sequence_deck, single_deck
+from .decks import (FREQUENCY, Deck, clock_deck, data_deck, data_events, header, pin_deck, sequence_deck, single_deck,
+                    stage_data_deck)
 from .ngspice import readable_values, run_deck
 from .results import KINDS, TABLES, Arc, CellResult, Found
 from .settings import Corner, Settings
-from .setuphold import Family, groups
+from .setuphold import Family, cases, groups
 
 
 @dataclass(frozen=True)
@@ -41,6 +42,8 @@ def decks(description: Description, corner: Corner, settings: Settings, netlist:
         made += [sequence_deck(description, corner, settings, netlist, row) for row in range(len(settings.segments))]
         nominal = settings.segments.index(settings.nominal_segment)
         made.append(sequence_deck(description, corner, settings, netlist, nominal, loads=(0.0,), charges=True))
+        # the first stage's data arcs after each value that the later stages feed back
+        made += [stage_data_deck(description, stored, corner, settings, netlist) for stored in (0, 1)]
         made.append(pin_deck(description, corner, settings, netlist, clocks=False))
         return made
     for output in description.first.outputs:
@@ -161,8 +164,13 @@ def senses(description: Description) -> dict:
     """Unateness of every arc of the stage: the clock raises both outputs, a set input the true one."""
     result = {(output, stage.clock): "positive_unate" for stage in description.stages for output in stage.outputs}
     stage = description.first
-    for reset, state in [(reset, state) for reset in description.driven(description.reset_states)
-                         for state in description.driven(description.set_states)]:
+    if len(description.stages) > 1:
+        # a data arc of a cell of several stages runs between states after the same stored value
+        pairs = data_events(description, 0) + data_events(description, 1)
+    else:
+        pairs = [(reset, state) for reset in description.driven(description.reset_states)
+                 for state in description.driven(description.set_states)]
+    for reset, state in pairs:
         for pin in description.inputs:
             if state[pin] != reset[pin]:
                 rising = "positive_unate" if state[pin] else "negative_unate"
@@ -176,11 +184,12 @@ PEAKS = {"setup_rising": "old output peak", "hold_falling": "low output peak in 
 
 
 def constraint_families(description: Description) -> list[tuple[str, str]]:
-    """(pin, kind) of every setup and hold that the cell's inputs carry. A cell of several stages
-    has none searched yet (plan:char:several_stages_constraints)."""
+    """(pin, kind) of every setup and hold that the cell's inputs carry, to the first stage's clock.
+    In a cell of several stages a pin whose edge time cannot fail in any side state carries none."""
+    families = [(pin, kind) for group in groups(description) for pin in group for kind in KINDS]
     if len(description.stages) > 1:
-        return []
-    return [(pin, kind) for group in groups(description) for pin in group for kind in KINDS]
+        families = [(pin, kind) for pin, kind in families if cases(description, pin, kind)]
+    return families
 
 
 def search_constraints(description: Description, driver: Description, corner: Corner, settings: Settings,

@@ -1,5 +1,7 @@
 """ngspice decks of one arc family of one cell at one corner, and the measures each prints."""
 
+import itertools
+import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -193,12 +195,18 @@ def clock_deck(description: Description, output: str, corner: Corner, settings: 
     return Deck(cell, family, corner, text, measures)
 
 
-def data_events(description: Description) -> list[tuple[dict, dict]]:
-    """Pairs of a driven reset and set state that differ in exactly one dual-rail input pair."""
+def data_events(description: Description, stored: int | None = None) -> list[tuple[dict, dict]]:
+    """Pairs of a reset and a set state that differ in exactly one dual-rail input pair: the driven
+    states of one stage, or for a cell of several stages the states after the value `stored`."""
     pairs = {frozenset(pair) for pair in description.pairs}
+    if len(description.stages) > 1:
+        resets, sets = ([state for state in states if description.stored(state) == stored]
+                        for states in (description.reset_states, description.set_states))
+    else:
+        resets, sets = description.driven(description.reset_states), description.driven(description.set_states)
     events = []
-    for reset in description.driven(description.reset_states):
-        for state in description.driven(description.set_states):
+    for reset in resets:
+        for state in sets:
             changed = frozenset(pin for pin in description.inputs if state[pin] != reset[pin])
             if changed in pairs:
                 events.append((reset, state))
@@ -367,6 +375,145 @@ def data_deck(description: Description, output: str, corner: Corner, settings: S
     return Deck(cell, f"data_{output}", corner, text, measures)
 
 
+def fed_back(description: Description) -> list[int]:
+    """Indexes of the later stages whose outputs the first stage's trees read."""
+    first = description.first
+    names = set(re.findall(r"\w+", f"{first.set} {first.reset}"))
+    return [index for index, stage in enumerate(description.stages) if index and names & set(stage.outputs)]
+
+
+def storing(description: Description, stored: int) -> list[dict]:
+    """Two periods of input states after which every stage that feeds back holds `stored`: the
+    sequence's first state, which must decide the first stage whatever the fed-back outputs
+    are, since they float at power-up, then the first state of [char] that gives the value."""
+    opening = description.levels(description.sequence[0])
+    first, sources = description.first, fed_back(description)
+    for levels in itertools.product((0, 1), repeat=2 * len(sources)):
+        floating = dict(opening)
+        for number, index in enumerate(sources):
+            stage = description.stages[index]
+            floating.update({stage.true: levels[2 * number], stage.false: levels[2 * number + 1]})
+        if first.decides(floating) is None:
+            raise CharError(f"{description.name}: the sequence's first state does not decide"
+                            f" {first.state} while the outputs fed back float")
+    for state in description.set_states + description.reset_states:
+        values = sequence_values(description, [opening, description.levels(state)])
+        if all(values[-1][index] == stored for index in sources):
+            return [opening, description.levels(state)]
+    raise CharError(f"{description.name}: no [char] state stores {stored}")
+
+
+def stage_data_deck(description: Description, stored: int, corner: Corner, settings: Settings,
+                    netlist: Path) -> Deck:
+    """Input pairs to both outputs of the first stage of a cell of several stages, after `stored`.
+
+    Two periods of four phases at the nominal segment store the value, and then the clocks of
+    the first stage and of the stages that feed back stay at the peak while the others stay
+    low, so the fed-back outputs keep the value. Each event swaps one pair from the reset state
+    to the set state, which raises the true output and drops the false one, and back, which
+    does the opposite; both pins of the pair move on the same segment, as a legal pair
+    switches. Both outputs carry the load. The high fed-back outputs are read at the end,
+    since they must keep their level over the events."""
+    cell, stage = description.name, description.first
+    events = data_events(description, stored)
+    if not events:
+        raise CharError(f"{cell}: no set and reset states after {stored} that differ in one input pair")
+    vdd = corner.vdd
+    thresholds = settings.thresholds
+    inputs = description.inputs
+    sources = fed_back(description)
+    held = {stage.clock} | {description.stages[index].clock for index in sources}
+    opening = storing(description, stored)
+    nominal = settings.nominal_segment
+    period = 4 * nominal
+    # the first stage's clock reaches the peak in the third period, and the events start a settle later
+    park = 2 * period + 2 * nominal
+    begin = park + SETTLE
+
+    lines = header(cell, f"data arcs after {stored}", corner, netlist,
+                   {"seg": settings.segments[0], "load": settings.loads[0]})
+    lines += [instance(cell, description.port_names),
+              "vvdd vdd 0 {vdd}",
+              "vvss vss 0 0"]
+    lines += [f"cload_{output.lower()} {output.lower()} 0 {{load}}" for output in stage.outputs]
+    for other in description.stages:
+        points = [("0", "0")]
+        starts = [number * period + other.phase * nominal for number in range(3)]
+        # a held clock stays at the peak from its last rise before the events
+        last = max(start for start in starts if start + nominal <= park) if other.clock in held else None
+        for start in starts[:2] if last is None else [start for start in starts if start <= last]:
+            points += [(f"{start:.6g}", "0"), (f"{start + nominal:.6g}", "{vdd}")]
+            if start != last:
+                points += [(f"{start + 2 * nominal:.6g}", "{vdd}"), (f"{start + 3 * nominal:.6g}", "0")]
+        lines.append(f"v{other.clock.lower()} {other.clock.lower()} 0 {pwl(points)}")
+    # one event slot: wait, the pair toward the set state, settle, back, settle
+    slot = f"(2*seg+{2.5 * SETTLE:g})"
+    for pin in inputs:
+        points = [("0", level(opening[0], pin)), (f"{period + nominal / 2:.6g}", level(opening[0], pin)),
+                  (f"{period + nominal / 2 + DATA_EDGE:.6g}", level(opening[1], pin)),
+                  (f"{park:.6g}", level(opening[1], pin))]
+        for index, (reset, state) in enumerate(events):
+            start = f"{begin:.6g}+{index}*{slot}"
+            points += [(f"{{{start}-{DATA_EDGE:g}}}", level(reset, pin)),
+                       (f"{{{start}+{SETTLE / 2:g}}}", level(reset, pin)),
+                       (f"{{{start}+{SETTLE / 2:g}+seg}}", level(state, pin)),
+                       (f"{{{start}+{1.5 * SETTLE:g}+seg}}", level(state, pin)),
+                       (f"{{{start}+{1.5 * SETTLE:g}+2*seg}}", level(reset, pin))]
+        lines.append(f"v{pin.lower()} {pin.lower()} 0 {pwl(points)}")
+
+    measures = []
+    control = [".control"]
+    for row, segment in enumerate(settings.segments):
+        for column, load in enumerate(settings.loads):
+            length = 2 * segment + 2.5 * SETTLE
+            end = begin + len(events) * length
+            # the step grows with the segment, as in the sequence decks
+            control += [f"alterparam seg={segment:.6g}", f"alterparam load={load:.6g}", "reset",
+                        f"tran 1p {end:.6g} 0 {max(MAX_STEP, segment / 500):.6g}"]
+            point = (row, column)
+            for index, (reset, state) in enumerate(events):
+                start = begin + index * length
+                back = start + 1.5 * SETTLE + segment
+                # the output that rises toward the set state, and the one that rises on the way back
+                edges = ((stage.true, start, back, back), (stage.false, back, start, start + length - DATA_EDGE))
+                changed = [pin for pin in inputs if reset[pin] != state[pin]]
+                for output, rising, falling, settled in edges:
+                    node = output.lower()
+                    for pin in changed:
+                        toward = "rise" if state[pin] else "fall"
+                        away = "fall" if state[pin] else "rise"
+                        edge_of = {start: toward, back: away}
+                        tag = f"{node}_{pin.lower()}_{row}_{column}_{index}"
+                        control += [
+                            delay_measure(f"rd_{tag}", pin.lower(), edge_of[rising], node, "rise", rising,
+                                          thresholds, vdd),
+                            delay_measure(f"fd_{tag}", pin.lower(), edge_of[falling], node, "fall", falling,
+                                          thresholds, vdd),
+                        ]
+                        measures += [Measure(f"rd_{tag}", "delay", output, pin, "rise", point, index),
+                                     Measure(f"fd_{tag}", "delay", output, pin, "fall", point, index)]
+                    tag = f"{node}_{row}_{column}_{index}"
+                    control += [
+                        slew_measure(f"rs_{tag}", node, "rise", rising, thresholds, vdd),
+                        slew_measure(f"fs_{tag}", node, "fall", falling, thresholds, vdd),
+                        f"meas tran level_{tag} find v({node}) at={settled:.6g}",
+                    ]
+                    # one output edge serves the arcs of both pins of the pair
+                    for pin in changed:
+                        measures += [Measure(f"rs_{tag}", "slew", output, pin, "rise", point, index),
+                                     Measure(f"fs_{tag}", "slew", output, pin, "fall", point, index)]
+                    measures.append(Measure(f"level_{tag}", "level", output, "", "rise", point, index))
+            for index in sources:
+                source = description.stages[index]
+                high = source.true if stored else source.false
+                tag = f"{high.lower()}_{row}_{column}"
+                control.append(f"meas tran kept_{tag} find v({high.lower()}) at={end - DATA_EDGE:.6g}")
+                measures.append(Measure(f"kept_{tag}", "level", high, source.clock, "rise", point))
+    control += [".endc"]
+    text = "\n".join(lines + control + [".end", ""])
+    return Deck(cell, f"data_{stored}", corner, text, measures)
+
+
 def pin_deck(description: Description, corner: Corner, settings: Settings, netlist: Path, clocks: bool = True) -> Deck:
     """Pin capacitance. An input is charge over swing with the clock and the other inputs
     low. The clock is the charge it delivers as it rises in each static state, after a period
@@ -431,13 +578,13 @@ def pin_deck(description: Description, corner: Corner, settings: Settings, netli
     return Deck(cell, "pins", corner, text, measures)
 
 
-def sequence_values(description: Description) -> list[list[int]]:
-    """The value of every stage in every period of the [char] sequence. A stage reads the stages
-    before it in the same period and the later ones, which feed back, as the period before left
-    them; before the first period every output is at 0 V, and a stage that neither tree decides
-    keeps its value, which P1 makes 0 at power-up."""
+def sequence_values(description: Description, sequence: tuple | list | None = None) -> list[list[int]]:
+    """The value of every stage in every period of a sequence of input states, by default the
+    [char] sequence. A stage reads the stages before it in the same period and the later ones,
+    which feed back, as the period before left them; before the first period every output is at
+    0 V, and a stage that neither tree decides keeps its value, which P1 makes 0 at power-up."""
     values: list[list[int]] = []
-    for period, state in enumerate(description.sequence):
+    for period, state in enumerate(description.sequence if sequence is None else sequence):
         current: list[int] = []
         for index, stage in enumerate(description.stages):
             levels = dict(description.levels(state))

@@ -6,6 +6,7 @@ from dataclasses import dataclass, field
 
 from ..description import Description, evaluate
 from . import CharError
+from .decks import fed_back
 from .results import CONSTRAINT_TYPES, KINDS, CellResult
 from .settings import Corner, Settings, Thresholds
 
@@ -225,10 +226,12 @@ def cell_lines(result: CellResult, settings: Settings) -> list[str]:
                       f'        related_pin : "{arc.related}";',
                       f"        timing_sense : {arc.sense};",
                       "        timing_type : combinational;"]
-            if arc.related != stage.clock:
-                # a data arc exists only while the stage is open
-                lines += [f'        when : "{stage.clock}";',
-                          f'        sdf_cond : "{stage.clock} == 1\'b1";']
+            if arc.related not in data.clocks:
+                # a data arc exists only while the stage is open, and the stages it reads hold
+                clocks = [stage.clock] + [data.stages[index].clock for index in fed_back(data)]
+                conditions = " && ".join(f"{clock} == 1'b1" for clock in clocks)
+                lines += [f'        when : "{" & ".join(clocks)}";',
+                          f'        sdf_cond : "{conditions}";']
             # an arc from a single-rail input has the tables of its one output edge
             for name in [name for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
                          if name in arc.tables]:

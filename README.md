@@ -13,7 +13,7 @@ kit's KLayout deck. No kit cell is copied.
 | ecrl_buf_1 | Y = A, Y_N = !A on VCLK | 1.92 x 7.56 um (14.52 um2) | passes drc, abutment, lvs, pex, lef, original, logic, liberty and arcs at typ and slow, and the chain and constraint rows |
 | ecrl_and2_1 | Y = A & B, Y_N = !(A & B) on VCLK | 1.92 x 7.56 um (14.52 um2) | passes drc, abutment, lvs, pex, lef, original, logic, liberty and arcs at typ and slow, and the gate and constraint rows |
 | ecrl_srff_1 | SR flip-flop: set by S and reset by R while VCLK is high, Q and Q_N on VCLK | 2.88 x 7.56 um (21.77 um2) | passes drc, abutment, lvs, pex, lef, original, logic, liberty and arcs at typ and slow, and the retention, flip-flop and constraint rows |
-| ecrl_jkff_1 | JK flip-flop: a basic cell on VCLK1 and buffers on VCLK2 to VCLK4, Q to Q3 | 7.20 x 7.56 um (54.43 um2) | passes drc, abutment, lvs, pex, lef, original and logic at typ and slow, and the toggle rows; its data arcs and setup and hold are not characterised yet, and signoff cannot time its clock arcs (signoff/pending) |
+| ecrl_jkff_1 | JK flip-flop: a basic cell on VCLK1 and buffers on VCLK2 to VCLK4, Q to Q3 | 7.20 x 7.56 um (54.43 um2) | passes drc, abutment, lvs, pex, lef, original and logic at typ and slow, and the toggle and constraint rows; signoff's liberty check asks for arcs between its stages and its arcs check cannot time a four-phase cell, two tool rows on signoff/pending |
 
 The figures come from `signoff run signoff/ecrl.toml`. What is not built or not met yet is
 listed in signoff/pending.
@@ -48,7 +48,9 @@ the slow corner (doc/cells.rst).
 | delay, typ, 12 fF | VCLK1 to Q rise 0.780 ns and to Q_N 0.717 ns, VCLK3 to Q2 rise 0.762 ns and to Q2_N 0.687 ns (50% to 50%); falling event 0.106 ns on Q and 0.104 ns on Q2 (80% to 80%), 2.5 ns clock segment | not comparable: a flip-flop on a static clock |
 
 The delays of ecrl_jkff_1 are the committed typical Liberty at its 12 fF column and the 2.5 ns
-segment.
+segment. With VCLK1 and VCLK4 at the peak after a stored 0, J to Q takes 1.295 ns rising and
+1.215 ns falling there, and the setup of a rising J to VCLK1 is 0.433 ns (typ) and 0.669 ns
+(slow), since J must be in before VCLK4 falls in VCLK1's hold and takes Q3_N down.
 
 Energy against the kit is the energy study's (step 7 of the plan), not measured yet.
 
