@@ -275,11 +275,17 @@ def sweep(folder, lags, load):
         vdd=f"{TYP.vdd:g}", half=f"{TYP.vdd / 2:g}", high=f"{0.9 * TYP.vdd:g}", low=f"{0.1 * TYP.vdd:g}",
         resolution=f"{setuphold.PLACED * SEGMENT:g}", step="10p", load=f"{load:g}",
         lags=" ".join(f"{lag:g}" for lag in lags))
+    return swept(text, folder, "y", "a", lags)
+
+
+def swept(text, folder, output, data, lags):
+    """The runs of a hand-built sweep deck: the least true output, the most false one and the data
+    edge's half-way time for each lag, after the reference line."""
     ngspice.run_deck(text, folder, [])
     printed = (folder / "deck.out").read_text()
-    assert re.search(r"(?m)^reference y_from = \S+ y_n_from = \S+", printed), printed[-2000:]
+    assert re.search(rf"(?m)^reference {output}_from = \S+ {output}_n_from = \S+", printed), printed[-2000:]
     runs, current = [], {}
-    for name, value in re.findall(r"(?m)^(y_least|y_n_most|a_half|lag)\s*=\s*(\S+)", printed):
+    for name, value in re.findall(rf"(?m)^({output}_least|{output}_n_most|{data}_half|lag)\s*=\s*(\S+)", printed):
         current[name] = float(value)
         if name == "lag":
             runs.append(current)
@@ -463,16 +469,7 @@ def test_setup_of_j_against_a_hand_built_sweep(tmp_path):
         temp=f"{TYP.temp:g}", vdd=f"{TYP.vdd:g}", half=f"{TYP.vdd / 2:g}", high=f"{0.9 * TYP.vdd:g}",
         low=f"{0.1 * TYP.vdd:g}", resolution=f"{setuphold.PLACED * SEGMENT:g}", step="10p", load="40f", fed="1f",
         lags=" ".join(f"{lag:g}" for lag in lags))
-    ngspice.run_deck(text, tmp_path, [])
-    printed = (tmp_path / "deck.out").read_text()
-    assert re.search(r"(?m)^reference q_from = \S+ q_n_from = \S+", printed), printed[-2000:]
-    runs, current = [], {}
-    for name, value in re.findall(r"(?m)^(q_least|q_n_most|j_half|lag)\s*=\s*(\S+)", printed):
-        current[name] = float(value)
-        if name == "lag":
-            runs.append(current)
-            current = {}
-    assert len(runs) == len(lags)
+    runs = swept(text, tmp_path, "q", "j", lags)
     # VCLK1 crosses half the peak at 23.75 ns in the judged period
     setup = [23.75e-9 - run["j_half"] for run in runs]
     working = [run["q_least"] >= 0.9 * TYP.vdd and run["q_n_most"] <= 0.1 * TYP.vdd for run in runs]

@@ -296,6 +296,32 @@ def single_deck(description: Description, output: str, corner: Corner, settings:
     return Deck(cell, f"single_{output}", corner, text, measures)
 
 
+def swap(start: str, before: dict, after: dict, pin: str) -> list[tuple[str, str]]:
+    """Points of one data event from `start`: a wait, the swap toward `after` over one segment, a
+    settle, and the swap back."""
+    return [(f"{{{start}+{SETTLE / 2:g}}}", level(before, pin)),
+            (f"{{{start}+{SETTLE / 2:g}+seg}}", level(after, pin)),
+            (f"{{{start}+{1.5 * SETTLE:g}+seg}}", level(after, pin)),
+            (f"{{{start}+{1.5 * SETTLE:g}+2*seg}}", level(before, pin))]
+
+
+def edge_measures(tag: str, output: str, pins: list[str], times: tuple[float, float, float],
+                  point: tuple[int, int], index: int, thresholds, vdd: float) -> tuple[list[str], list[Measure]]:
+    """The slews of one output's rise and fall from their times, and its level at the third; one
+    output edge serves the arcs of both pins of a pair."""
+    node = output.lower()
+    rising, falling, settled = times
+    control = [slew_measure(f"rs_{tag}", node, "rise", rising, thresholds, vdd),
+               slew_measure(f"fs_{tag}", node, "fall", falling, thresholds, vdd),
+               f"meas tran level_{tag} find v({node}) at={settled:.6g}"]
+    measures = []
+    for pin in pins:
+        measures += [Measure(f"rs_{tag}", "slew", output, pin, "rise", point, index),
+                     Measure(f"fs_{tag}", "slew", output, pin, "fall", point, index)]
+    measures.append(Measure(f"level_{tag}", "level", output, "", "rise", point, index))
+    return control, measures
+
+
 def data_deck(description: Description, output: str, corner: Corner, settings: Settings, netlist: Path) -> Deck:
     """Input pairs to `output` with the clock held at the peak, where the stage is open.
 
@@ -326,11 +352,7 @@ def data_deck(description: Description, output: str, corner: Corner, settings: S
         for index, (reset, state) in enumerate(events):
             before, after = (reset, state) if rising_true else (state, reset)
             start = f"{index}*{slot}"
-            points += [(f"{{{start}}}", level(before, pin)),
-                       (f"{{{start}+{SETTLE / 2:g}}}", level(before, pin)),
-                       (f"{{{start}+{SETTLE / 2:g}+seg}}", level(after, pin)),
-                       (f"{{{start}+{1.5 * SETTLE:g}+seg}}", level(after, pin)),
-                       (f"{{{start}+{1.5 * SETTLE:g}+2*seg}}", level(before, pin))]
+            points += [(f"{{{start}}}", level(before, pin))] + swap(start, before, after, pin)
         lines.append(f"v{pin.lower()} {pin.lower()} 0 {pwl(points)}")
 
     measures = []
@@ -358,18 +380,11 @@ def data_deck(description: Description, output: str, corner: Corner, settings: S
                     ]
                     measures += [Measure(f"rd_{tag}", "delay", output, pin, "rise", point, index),
                                  Measure(f"fd_{tag}", "delay", output, pin, "fall", point, index)]
-                tag = f"{row}_{column}_{index}"
-                control += [
-                    slew_measure(f"rs_{tag}", node, "rise", start, thresholds, vdd),
-                    slew_measure(f"fs_{tag}", node, "fall", back, thresholds, vdd),
-                    f"meas tran level_{tag} find v({node}) at={back:.6g}",
-                ]
-                # one output edge serves the arcs of both pins of the pair
-                for pin in inputs:
-                    if before[pin] != after[pin]:
-                        measures += [Measure(f"rs_{tag}", "slew", output, pin, "rise", point, index),
-                                     Measure(f"fs_{tag}", "slew", output, pin, "fall", point, index)]
-                measures.append(Measure(f"level_{tag}", "level", output, "", "rise", point, index))
+                changed = [pin for pin in inputs if before[pin] != after[pin]]
+                more, found = edge_measures(f"{row}_{column}_{index}", output, changed, (start, back, back), point,
+                                            index, thresholds, vdd)
+                control += more
+                measures += found
     control += [".endc"]
     text = "\n".join(lines + control + [".end", ""])
     return Deck(cell, f"data_{output}", corner, text, measures)
@@ -454,11 +469,7 @@ def stage_data_deck(description: Description, stored: int, corner: Corner, setti
                   (f"{park:.6g}", level(opening[1], pin))]
         for index, (reset, state) in enumerate(events):
             start = f"{begin:.6g}+{index}*{slot}"
-            points += [(f"{{{start}-{DATA_EDGE:g}}}", level(reset, pin)),
-                       (f"{{{start}+{SETTLE / 2:g}}}", level(reset, pin)),
-                       (f"{{{start}+{SETTLE / 2:g}+seg}}", level(state, pin)),
-                       (f"{{{start}+{1.5 * SETTLE:g}+seg}}", level(state, pin)),
-                       (f"{{{start}+{1.5 * SETTLE:g}+2*seg}}", level(reset, pin))]
+            points += [(f"{{{start}-{DATA_EDGE:g}}}", level(reset, pin))] + swap(start, reset, state, pin)
         lines.append(f"v{pin.lower()} {pin.lower()} 0 {pwl(points)}")
 
     measures = []
@@ -492,17 +503,10 @@ def stage_data_deck(description: Description, stored: int, corner: Corner, setti
                         ]
                         measures += [Measure(f"rd_{tag}", "delay", output, pin, "rise", point, index),
                                      Measure(f"fd_{tag}", "delay", output, pin, "fall", point, index)]
-                    tag = f"{node}_{row}_{column}_{index}"
-                    control += [
-                        slew_measure(f"rs_{tag}", node, "rise", rising, thresholds, vdd),
-                        slew_measure(f"fs_{tag}", node, "fall", falling, thresholds, vdd),
-                        f"meas tran level_{tag} find v({node}) at={settled:.6g}",
-                    ]
-                    # one output edge serves the arcs of both pins of the pair
-                    for pin in changed:
-                        measures += [Measure(f"rs_{tag}", "slew", output, pin, "rise", point, index),
-                                     Measure(f"fs_{tag}", "slew", output, pin, "fall", point, index)]
-                    measures.append(Measure(f"level_{tag}", "level", output, "", "rise", point, index))
+                    more, found = edge_measures(f"{node}_{row}_{column}_{index}", output, changed,
+                                                (rising, falling, settled), point, index, thresholds, vdd)
+                    control += more
+                    measures += found
             for index in sources:
                 source = description.stages[index]
                 high = source.true if stored else source.false
