@@ -105,7 +105,7 @@ Review of the rail-band redraw
 
 The redrawn ecrl_buf_1 passes VCLK under the VDD rail in P+ Activ, where the plan names
 GatPoly. One reader with the plan and the requirements tried to break it. The reader worked
-cases by hand and ran ngspice on the extracted cell at typ (a crossed ring of four at 100 MHz,
+cases through and ran ngspice on the extracted cell at typ (a crossed ring of four at 100 MHz,
 0 and 40 fF, and slow at 40 fF), plus the kit's main and maximal DRC decks with kit cells beside
 it. OpenROAD and the slow corner of the junction runs were not run. Cases that held are listed
 too.
@@ -328,7 +328,7 @@ not run. Cases that held are listed too.
        the cell from a real stage.
      - ``test_pipeline_drive_moves_the_recovery_delay``; the constraint searches and bench drive
        every pair from an extracted ecrl_buf_1 one phase ahead, except the early rising input of
-       ``hold_falling`` (Timing model, Constraints); ``test_setup_of_a_against_a_hand_built_sweep``
+       ``hold_falling`` (Timing model, Constraints); ``test_setup_of_a_against_a_separate_sweep``
    * - T5
      - Clock arcs against the ring at 100 and 166 MHz, typ and slow, 1.5 to 40 fF: rise delay
        -2.5 to +1.3% of the table, fall delay -5 to +1%, fall slew within 2%, residue equal,

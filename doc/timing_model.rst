@@ -477,8 +477,8 @@ that the drive cannot place is a miss. A Liberty with no setup or hold, a cell o
 stop the bench with no figure. It also prints the two levels above as ``old_peak`` and
 ``recovery_low_peak``, and a line with its entries, tables, transients and CPU seconds.
 
-``test_setup_of_a_against_a_hand_built_sweep`` compares the setup of A with a deck written by
-hand (tests/cases/constraints/setup_a.sp), which lags the stage before in 10 ps steps at typ,
+``test_setup_of_a_against_a_separate_sweep`` compares the setup of A with a deck written apart
+from the search (tests/cases/constraints/setup_a.sp), which lags the stage before in 10 ps steps at typ,
 2.5 ns and 40 fF and judges each run over the hold with ngspice's own measures (the last
 crossing of each band edge in the unmoved run, then the least high and most low output from
 there). A works at 0.138 ns and fails at 0.128 ns there, and the Liberty's 0.174 ns lies on the
@@ -595,8 +595,8 @@ with the other pair at each of its values, and both outputs are timed on both ed
 the load. The high one of Q3 and Q3_N is read at the end of every run and must still be at 0.9
 of the peak. The Liberty writes these arcs with ``when : "VCLK1 & VCLK4"``. It leaves out the
 stored value, since ``when`` reads input pins, so the J arcs also stand after a stored 1, where J
-does nothing. ``test_data_arc_j_of_the_flip_flop`` compares J to Q and Q_N with a deck written by
-hand (tests/cases/char/jkff_data.sp), where all eight entries agree within 0.01%.
+does nothing. ``test_data_arc_j_of_the_flip_flop`` compares J to Q and Q_N with a deck written apart
+from the characteriser (tests/cases/char/jkff_data.sp), where all eight entries agree within 0.01%.
 
 Setup and hold of J, J_N, K and K_N are to VCLK1, by the definition above, with the search
 deck of the other cells run after two lead periods. The basic cell reads Q3 from the period

@@ -279,7 +279,7 @@ def sweep(folder, lags, load):
 
 
 def swept(text, folder, output, data, lags):
-    """The runs of a hand-built sweep deck: the least true output, the most false one and the data
+    """The runs of a separate sweep deck: the least true output, the most false one and the data
     edge's half-way time for each lag, after the reference line."""
     ngspice.run_deck(text, folder, [])
     printed = (folder / "deck.out").read_text()
@@ -295,7 +295,7 @@ def swept(text, folder, output, data, lags):
 
 
 @pytest.mark.ngspice
-def test_setup_of_a_against_a_hand_built_sweep(tmp_path):
+def test_setup_of_a_against_a_separate_sweep(tmp_path):
     """The stage before lags in 10 ps steps on a deck written apart from the characteriser's,
     which judges each run over the hold with ngspice's own measures, and the typical entry must
     lie between the last lag that works and the first that fails."""
@@ -455,7 +455,7 @@ def test_other_single_rail_input_keeps_its_own_clock_in_a_hold_search():
 
 
 @pytest.mark.ngspice
-def test_setup_of_j_against_a_hand_built_sweep(tmp_path):
+def test_setup_of_j_against_a_separate_sweep(tmp_path):
     """The setup of J of ecrl_jkff_1 at typ, 2.5 ns, 40 fF on Q and 1 fF on Q3, K held at 1, on a deck
     written apart from the search, with its own history of two resets. By the definition the
     cell works at the typical entry and later, and fails once J moves the disturbance later."""

@@ -1,5 +1,5 @@
-* ecrl_jkff_1: J to Q and Q_N with VCLK1 and VCLK4 held at the peak after a stored 0, written by
-* hand as a second simulation of the characteriser's data decks. One period of four trapezoid
+* ecrl_jkff_1: J to Q and Q_N with VCLK1 and VCLK4 held at the peak after a stored 0, a second
+* simulation written apart from the characteriser's data decks. One period of four trapezoid
 * phases of a 2.5 ns segment resets the cell, then VCLK2 and VCLK3 stay low. J and J_N swap over
 * one segment, first with K = 0 and then with K = 1, and Q follows J since Q3 holds 0.
 .lib $models/cornerMOSlv.lib mos_$process
