@@ -812,8 +812,7 @@ the constraint bench or signoff.
        again.
      - medium
      - None yet. A run that saves the state after period 0 and starts each bisection step from it
-       would halve the searches. With I5 the searches are 16 (2880 transients, 1871 CPU seconds at
-       typ and slow together), and the overrun stands on signoff/pending.
+       would halve the searches. The overrun stands on signoff/pending.
      - the characteriser's report (``make lib``); signoff/pending
    * - I3
      - One load drove all eight outputs, so Q3 and Q3_N always carried the load of Q and Q_N. With
@@ -833,10 +832,59 @@ the constraint bench or signoff.
      - doc/timing_model.rst
    * - I5
      - Found by the constraint bench of this landing, not by the reader: J_N and K_N worked over
-       the whole search of setup_rising and hold_rising in every side state, so their entries sat
-       at the search's end and the bench counted 16 misses at each corner. A late or early J_N
-       leaves the pair at 0/0, and after a stored 0 the basic cell then holds the 0 that J_N sets.
+       the whole search of setup_rising and hold_rising at most columns, so their entries sat at
+       the search's end, and the bench counted 16 misses at each corner.
      - medium
-     - A side state in which the pair at 0/0 gives the value that the pin sets is no case, and a
-       pin with no case has no such constraint. J_N and K_N keep their hold_falling.
-     - ``test_a_pair_at_0_0_that_holds_the_value_set_has_no_constraint``; the constraint bench
+     - None that holds. A rule that dropped these constraints, since the pair at 0/0 holds the
+       value that the pin sets, was tried and withdrawn after K1. The entries stay at the
+       search's end, and ``constraint_misses`` stands on signoff/pending.
+     - the constraint bench; signoff/pending
+
+Review of the J_N and K_N constraints
+-------------------------------------
+
+One reader with the requirements and the plan tried to break the rule of I5 with the project's
+search on a copy without it, at typ and slow and at the 1.5 to 4 ns segments, and with 480
+separate runs of the flip-flop fed by real stages (three histories, four load pairs, typ and
+slow, 1.5, 2.5 and 10 ns). The stored value held in every run. It did not run the whole
+characterisation or the bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - K1
+     - Without the rule, the search finds binding entries where the Liberty had none: K_N
+       setup_rising at slow, 1.5 ns, -0.006 ns (40 fF, J = 1 held after a toggle to 1), K_N
+       hold_rising -1.263 ns there, and J_N hold_rising -1.603 ns (typ) and -1.779 ns (slow) at
+       1.5 ns.
+     - high
+     - The rule is withdrawn, and every pin carries all three constraints.
+     - ``test_every_pin_has_every_constraint``; the characteriser's report
+   * - K2
+     - The rule took holding the value for staying in the band. Without the late pin's tree
+       clamping the low output, the high one at 40 fF stood 0.10 to 0.16 of the peak below its rail
+       at the reference's settling time in 38 of 192 paired runs, and reached 90% up to 188 ps later.
+     - medium
+     - doc/timing_model.rst describes the mechanism instead of the rule.
+     - the reader's paired runs
+   * - K3
+     - After a toggle to 1, with J = 1 from a real stage in both periods and K_N late, Q_N is
+       coupled up to 0.10 to 0.11 of the peak at the start of the hold at 1 fF, at every segment
+       and both corners. The searches drive a side pair that keeps its value only as a static
+       source, so they never run this history.
+     - medium
+     - None yet. A stage-driven side case beside the held one would add a third of the
+       searches again, with the budget already overrun; it stands on signoff/pending.
+     - the reader's run at typ, 2.5 ns, 1 fF; signoff/pending
+   * - K4
+     - The searches load Q and Q_N equally. 40 fF on Q with 1 fF on Q_N gave the largest
+       deviations in K2 (up to 0.164 of the peak against 0.111 with equal loads), for J and K too.
+     - medium
+     - None yet, for the same cost; it stands on signoff/pending.
+     - the reader's runs with unequal loads; signoff/pending

@@ -485,11 +485,12 @@ there). A works at 0.138 ns and fails at 0.128 ns there, and the Liberty's 0.174
 safe side within a bisection step. ``test_setup_of_a_moved_by_a_factor_of_two_is_caught`` halves
 and doubles the same entry, and the bench's check finds both.
 
-With ecrl_jkff_1 the searches cover 64 tables (32 at each corner), ecrl_jkff_1's 16 of them with
-2880 transients and 1871 CPU seconds of the 2361 that its characterisation took (``make views
-ONLY=ecrl_jkff_1``). The bench then checked 160 entries of 32 tables at each corner with no
-miss, 1700 transients and 623 CPU seconds at typ and 1667 and 615 at slow (``signoff run
-signoff/ecrl.toml --only spec,liberty``).
+With ecrl_jkff_1 the searches cover 80 tables (40 at each corner), ecrl_jkff_1's 24 of them with
+3340 transients and 2796 CPU seconds of the 3377 that its characterisation took (``make views
+ONLY=ecrl_jkff_1``). The bench then checked 180 entries of 36 tables at each corner, 1930
+transients and 928 CPU seconds at typ and 1894 and 905 at slow (``signoff run
+signoff/ecrl.toml --only spec``). It counted 16 misses at each corner, all of them setup_rising
+and hold_rising of J_N and K_N at the end of the drive's reach (ecrl_jkff_1 below).
 
 ecrl_srff_1
 -----------
@@ -607,14 +608,18 @@ Q3_N hold at power-up, and the second is any state. Every stage runs on its own 
 The other pair is held, a static source from the wait of period 0, at each of its values. Where
 no static value reaches the stored value that the pin needs, it comes from a stage and takes
 another value in period 0 (for J hold_falling with K = 0, J = K = 1 in period 0 toggles the 1
-of the lead to the 0 that J needs). Each pin then has one case for each value of the other pair. J_N and K_N
-have no setup_rising and no hold_rising. A late or early J_N leaves J and J_N both at 0 while
-the basic cell evaluates after a stored 0, and the cell then holds the 0 that J_N sets, so no
-time of that edge can fail; in the first search every side state worked over the whole search,
-and the bench counted those entries as misses. K_N is the same after a stored 1. Q3 and Q3_N
-carry the other end of the load pair from Q and Q_N: with 1 fF on Q and 40 fF on Q3, Q3_N falls
+of the lead to the 0 that J needs). Each pin then has one case for each value of the other pair.
+Q3 and Q3_N carry the other end of the load pair from Q and Q_N: with 1 fF on Q and 40 fF on Q3, Q3_N falls
 later in VCLK1's hold and keeps the tree of an early J open, which moved hold_falling of J at
 slow from -2.082 to -1.906 ns (design review I3).
+
+A late or early J_N leaves J and J_N both at 0 while the basic cell evaluates after a stored 0,
+and the cell then holds the 0 that J_N sets, as K_N does after a stored 1. The value stands, but
+without J_N's tree on Q the high output Q_N rises later, and at slow with a 1.5 ns segment that
+leaves the band (design review K1 and K2). So setup_rising and hold_rising of J_N and K_N bind
+at a few columns and work over the whole reach of the drive at the others, where the entry is
+the search's end. The bench cannot move such an entry to a failing side, and it counts these
+columns as misses, so ``constraint_misses`` stands on signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -627,7 +632,8 @@ slow from -2.082 to -1.906 ns (design review I3).
    * - data arcs from J, J_N, K and K_N to Q and Q_N
      - characterised; compared once by ``test_data_arc_j_of_the_flip_flop``
    * - setup and hold of J, J_N, K and K_N to VCLK1
-     - searched; checked at every column by the constraint bench
+     - searched; checked at every column by the constraint bench, which counts the entries of
+       J_N and K_N at the drive's reach as misses (signoff/pending)
 
 signoff's vectors (``python tools/vectors.py ecrl_jkff_1``) run the sequence with every quarter
 split into the rise of one clock and the fall of another, and J and K drop to 0/0 in VCLK1's hold

@@ -198,16 +198,11 @@ def test_every_case_reaches_its_stored_value_and_the_pin_decides(pin, kind):
     assert sorted(dict(case.values)[list(dict(case.values))[1]][1] for case in found) == [0, 1]
 
 
-@pytest.mark.parametrize("pin", ["J_N", "K_N"])
-@pytest.mark.parametrize("kind", ["setup_rising", "hold_rising"])
-def test_a_pair_at_0_0_that_holds_the_value_set_has_no_constraint(pin, kind):
-    # J_N rises late after a stored 0, and the basic cell holds the 0 that J_N sets
-    assert setuphold.cases(JKFF, pin, kind) == []
-    assert (pin, kind) not in characterise.constraint_families(JKFF)
-
-
-def test_every_pin_keeps_its_hold_falling():
-    assert {pin for pin, kind in characterise.constraint_families(JKFF) if kind == "hold_falling"} == set(JKFF.inputs)
+def test_every_pin_has_every_constraint():
+    # a late J_N leaves the pair at 0/0 and the cell holds the 0 that J_N sets, but the high output
+    # then rises late without J_N's tree on its partner, and binds at slow with a 1.5 ns segment
+    assert characterise.constraint_families(JKFF) == [(pin, kind) for pin in JKFF.inputs for kind in KINDS]
+    assert setuphold.cases(JKFF, "K_N", "setup_rising")
 
 
 def test_j_decides_after_0_and_k_after_1():

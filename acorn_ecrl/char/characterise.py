@@ -15,7 +15,7 @@ from .decks import (FREQUENCY, Deck, clock_deck, data_deck, data_events, header,
 from .ngspice import readable_values, run_deck
 from .results import KINDS, TABLES, Arc, CellResult, Found
 from .settings import Corner, Settings
-from .setuphold import Family, cases, groups
+from .setuphold import Family, groups
 
 
 @dataclass(frozen=True)
@@ -184,12 +184,8 @@ PEAKS = {"setup_rising": "old output peak", "hold_falling": "low output peak in 
 
 
 def constraint_families(description: Description) -> list[tuple[str, str]]:
-    """(pin, kind) of every setup and hold that the cell's inputs carry, to the first stage's clock.
-    In a cell of several stages a pin whose edge time cannot fail in any side state carries none."""
-    families = [(pin, kind) for group in groups(description) for pin in group for kind in KINDS]
-    if len(description.stages) > 1:
-        families = [(pin, kind) for pin, kind in families if cases(description, pin, kind)]
-    return families
+    """(pin, kind) of every setup and hold that the cell's inputs carry, to the first stage's clock."""
+    return [(pin, kind) for group in groups(description) for pin in group for kind in KINDS]
 
 
 def search_constraints(description: Description, driver: Description, corner: Corner, settings: Settings,

@@ -86,7 +86,7 @@ def cases(description: Description, pin: str, kind: str) -> list[Case]:
     pairs = [group for group in found if group != tested and len(group) == 2]
     singles = [group[0] for group in found if group != tested and len(group) == 1]
     if len(description.stages) > 1:
-        return several_cases(description, kind, tested, periods, pairs, singles)
+        return several_cases(description, tested, periods, pairs, singles)
 
     def levels(values, period):
         result = {}
@@ -119,7 +119,7 @@ def cases(description: Description, pin: str, kind: str) -> list[Case]:
 LEAD_PERIODS = 2
 
 
-def several_cases(description: Description, kind: str, tested: tuple[str, ...], periods: tuple[int, int, int],
+def several_cases(description: Description, tested: tuple[str, ...], periods: tuple[int, int, int],
                   pairs: list[tuple[str, ...]], singles: list[str]) -> list[Case]:
     """Side states of a cell of several stages, whose first stage also reads the value that the
     later stages feed back from the period before (period 0).
@@ -128,13 +128,7 @@ def several_cases(description: Description, kind: str, tested: tuple[str, ...], 
     while the fed-back outputs float at power-up, then any legal state. Each value of the other
     pairs in periods 1 and 2 and each value fed back in which the pin decides the output is one
     case. It is held, a static source from period 0 on, where a static side reaches that value;
-    otherwise the side comes from a stage and takes another value in period 0.
-
-    A late rising rail (setup_rising) or an early falling one (hold_rising) leaves the tested
-    pair at 0/0 while the stage evaluates. Where the stage then holds the value that the pin
-    sets anyway, no edge time can fail, so that side state is no case, and a pin with none has
-    no such constraint. The empty list then stands for no constraint, where a cell of one stage
-    raises."""
+    otherwise the side comes from a stage and takes another value in period 0."""
     if singles:
         raise CharError(f"{description.name}: single-rail inputs of a cell of several stages are not searched")
     stage = description.first
@@ -174,10 +168,6 @@ def several_cases(description: Description, kind: str, tested: tuple[str, ...], 
                 other = stage.decides(levels(judged | {tested[0]: 1 - periods[1]}) | fed)
                 if decided is None or other is None or decided == other:
                     continue
-                if kind in ("setup_rising", "hold_rising"):
-                    open_pair = levels(judged) | dict.fromkeys(tested, 0) | fed
-                    if (stage.decides(open_pair) if stage.decides(open_pair) is not None else row[0]) == decided:
-                        continue
                 values = ((tested[0], periods),) + tuple(
                     (pair[0], (before, value, value)) for pair, before, value in zip(pairs, side_before, side))
                 leads = tuple((group[0], (opening[group[0]], value)) for group, value in zip(order, lead))
@@ -185,6 +175,8 @@ def several_cases(description: Description, kind: str, tested: tuple[str, ...], 
                                       stage.true if other else stage.false, held=side_before == side and bool(pairs),
                                       lead=leads, stored=stored)
         result += [chosen[stored] for stored in sorted(chosen)]
+    if not result:
+        raise CharError(f"{tested[0]} decides the output in no side state")
     return result
 
 

@@ -13,7 +13,7 @@ kit's KLayout deck. No kit cell is copied.
 | ecrl_buf_1 | Y = A, Y_N = !A on VCLK | 1.92 x 7.56 um (14.52 um2) | passes drc, abutment, lvs, pex, lef, original, logic, liberty and arcs at typ and slow, and the chain and constraint rows |
 | ecrl_and2_1 | Y = A & B, Y_N = !(A & B) on VCLK | 1.92 x 7.56 um (14.52 um2) | passes drc, abutment, lvs, pex, lef, original, logic, liberty and arcs at typ and slow, and the gate and constraint rows |
 | ecrl_srff_1 | SR flip-flop: set by S and reset by R while VCLK is high, Q and Q_N on VCLK | 2.88 x 7.56 um (21.77 um2) | passes drc, abutment, lvs, pex, lef, original, logic, liberty and arcs at typ and slow, and the retention, flip-flop and constraint rows |
-| ecrl_jkff_1 | JK flip-flop: a basic cell on VCLK1 and buffers on VCLK2 to VCLK4, Q to Q3 | 7.20 x 7.56 um (54.43 um2) | passes drc, abutment, lvs, pex, lef, original and logic at typ and slow, and the toggle and constraint rows; signoff's liberty check asks for arcs between its stages and its arcs check cannot time a four-phase cell, two tool rows on signoff/pending |
+| ecrl_jkff_1 | JK flip-flop: a basic cell on VCLK1 and buffers on VCLK2 to VCLK4, Q to Q3 | 7.20 x 7.56 um (54.43 um2) | passes drc, abutment, lvs, pex, lef, original and logic at typ and slow, and the toggle rows; the constraint bench counts 16 entries a corner of J_N and K_N as misses, signoff's liberty check asks for arcs between its stages and its arcs check cannot time a four-phase cell (signoff/pending) |
 
 The figures come from `signoff run signoff/ecrl.toml`. What is not built or not met yet is
 listed in signoff/pending.
