@@ -112,6 +112,21 @@ class Description:
         """The input levels of a state, without its stored value."""
         return {pin: state[pin] for pin in self.inputs}
 
+    def sources(self, index: int) -> list[int]:
+        """Indexes of the other stages whose outputs the trees of stage `index` read, in the order
+        of those outputs' names."""
+        stage = self.stages[index]
+        by_output = {output: number for number, other in enumerate(self.stages) for output in other.outputs}
+        names = set(re.findall(r"\w+", f"{stage.set} {stage.reset}")) - set(self.inputs)
+        found: list[int] = []
+        for name in sorted(names):
+            if name not in by_output:
+                raise DescriptionError(f"{self.name}: stage {stage.state} reads {name}, neither an input nor an"
+                                       " output")
+            if by_output[name] not in found:
+                found.append(by_output[name])
+        return found
+
     def stage_of(self, output: str) -> Stage:
         for stage in self.stages:
             if output in stage.outputs:

@@ -289,3 +289,11 @@ def test_outputs_fed_back_take_the_other_end_of_the_loads(monkeypatch, tmp_path)
         with pytest.raises(CharError):
             family.check(0.0, 2.5e-9, [1e-15, 40e-15], 7) if load == 1e-15 else family.search(2.5e-9, [40e-15, 1e-15], 7)
     assert seen == [(1e-15, 40e-15), (40e-15, 1e-15)]
+
+
+def test_each_stage_reads_the_stage_before_and_the_first_the_last():
+    assert [JKFF.sources(index) for index in range(4)] == [[3], [0], [1], [2]]
+    assert decks.fed_back(JKFF) == [3]
+    broken = dataclasses.replace(JKFF, stages=(dataclasses.replace(JKFF.first, set="J & QX_N"),) + JKFF.stages[1:])
+    with pytest.raises(DescriptionError, match="reads QX_N, neither an input nor an output"):
+        broken.sources(0)

@@ -1,7 +1,6 @@
 """ngspice decks of one arc family of one cell at one corner, and the measures each prints."""
 
 import itertools
-import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -392,9 +391,7 @@ def data_deck(description: Description, output: str, corner: Corner, settings: S
 
 def fed_back(description: Description) -> list[int]:
     """Indexes of the later stages whose outputs the first stage's trees read."""
-    first = description.first
-    names = set(re.findall(r"\w+", f"{first.set} {first.reset}"))
-    return [index for index, stage in enumerate(description.stages) if index and names & set(stage.outputs)]
+    return description.sources(0)
 
 
 def storing(description: Description, stored: int) -> list[dict]:

@@ -96,15 +96,9 @@ def stage_rows(description: Description, index: int) -> list[tuple[dict, str]]:
     while its clock is low, and while it is high set or reset by its trees, which read the inputs
     and the other stages' outputs, each its state gated by its clock."""
     stage = description.stages[index]
-    by_output = {output: other for other in description.stages for output in other.outputs}
     names = set(re.findall(r"\w+", f"{stage.set} {stage.reset}"))
     pins = [name for name in description.inputs if name in names]
-    sources = []
-    for name in sorted(names - set(pins)):
-        if name not in by_output:
-            raise CharError(f"{description.name}: stage {stage.state} reads {name}, neither an input nor an output")
-        if by_output[name] not in sources:
-            sources.append(by_output[name])
+    sources = [description.stages[number] for number in description.sources(index)]
     rows = [({stage.clock: "L"}, "N")]
     for levels in itertools.product((1, 0), repeat=len(pins)):
         base = dict(zip(pins, levels))

@@ -225,19 +225,22 @@ def body(description: Description, driver: Description, pin: str, kind: str, cas
     def shifted(points):
         return [(f"{lead}*seg+{time}", value) for time, value in points] if lead else points
 
-    def lead_pulses(offset: int, levels: list[str] | None = None) -> list[tuple[str, str]]:
-        """Trapezoids of the lead periods, a period apart from `offset` segments, ending before
-        period 0, whose own points follow."""
-        if not lead:
-            return []
+    def trapezoids(offset: int, count: int, levels: list[str] | None = None) -> list[tuple[str, str]]:
+        """`count` trapezoids a period apart from `offset` segments, from 0 V at time 0."""
         points = [("0", "0")]
-        for number in range(LEAD_PERIODS):
+        for number in range(count):
             start = 4 * number + offset
             peak = "{vdd}" if levels is None else levels[number]
             points += [(f"{start}*seg", "0"), (f"{start + 1}*seg", peak), (f"{start + 2}*seg", peak),
                        (f"{start + 3}*seg", "0")]
-        # the first pulse of phase 0 starts at 0, and period 0 starts where the last one of phase 1 ends
-        return [point for point in points[1 if offset == 0 else 0:] if point[0] != f"{lead}*seg"]
+        # a pulse of phase 0 starts at time 0 itself
+        return points[1:] if offset == 0 else points
+
+    def lead_pulses(offset: int, levels: list[str] | None = None) -> list[tuple[str, str]]:
+        """The trapezoids of the lead periods, ending before period 0, whose own points follow."""
+        if not lead:
+            return []
+        return [point for point in trapezoids(offset, LEAD_PERIODS, levels) if point[0] != f"{lead}*seg"]
 
     clock = description.first.clock.lower()
     first_clock = [("0", "0"), ("seg", "0"), ("2*seg", "{vdd}"), ("3*seg", "{vdd}"), ("4*seg", "0"), ("5*seg", "0"),
@@ -246,15 +249,8 @@ def body(description: Description, driver: Description, pin: str, kind: str, cas
         lines.append(f"v{clock} {clock} 0 " + pwl(lead_pulses(1) + shifted(first_clock)))
         # the later stages on their own phases through the lead and the judged periods
         for stage in description.stages[1:]:
-            points = [("0", "0")]
-            for number in range((lead + 12) // 4):
-                start = 4 * number + stage.phase % 4
-                points += [(f"{start}*seg", "0"), (f"{start + 1}*seg", "{vdd}"), (f"{start + 2}*seg", "{vdd}"),
-                           (f"{start + 3}*seg", "0")]
-            if points[1][0] == "0*seg":
-                points = points[1:]
             name = stage.clock.lower()
-            lines.append(f"v{name} {name} 0 " + pwl(points))
+            lines.append(f"v{name} {name} 0 " + pwl(trapezoids(stage.phase % 4, (lead + 12) // 4)))
     else:
         lines.append(f"v{clock} {clock} 0 " + pwl(first_clock))
     first = [("0", "0"), ("seg", "{vdd}"), ("2*seg", "{vdd}"), ("3*seg", "0")]
