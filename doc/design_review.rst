@@ -888,3 +888,24 @@ characterisation or the bench.
      - medium
      - None yet, for the same cost; it stands on signoff/pending.
      - the reader's runs with unequal loads; signoff/pending
+
+Review of the documents' conditions
+-----------------------------------
+
+Probe runs outside the project's benches were read against the documents.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - L1
+     - Unstated conditions: clock-arc input edges, real driving stages, toggle after a hold,
+       ecrl_and2_1 input capacitance with the other input high, storage fast and hot.
+     - medium
+     - Conditions written down; no table changed.
+     - the probe runs; none committed

@@ -196,11 +196,24 @@ Side inputs
 Delay and slew arcs are characterised with the side inputs held static through the measured
 period, at the slowest legal state, because signoff re-simulates an arc that way and takes the
 slowest side state. Before the measured period, each transient runs one period of the other
-value, whose inputs drop to 0/0 in the hold. The output then starts its rise where a pipeline
-leaves it, kicked below ground by its own tree's gate as that input fell. Both outputs carry
-the table load, as in a pipeline where each drives the next stage, and as signoff loads them.
-With the other output unloaded, the data arc from A to Y read 8% short at 4 fF and 49% short
-at 40 fF (design review T2).
+value. Its inputs stay static and drop to 0/0 in a 100 ps edge in the middle of its hold, which
+kicks the output below ground through its own tree's gate, and the measured state's inputs rise
+in a 100 ps edge in the middle of the wait. The tables are reproduced only with these edges:
+with the same inputs falling linearly to 0 V over the whole hold, the rising transition of
+ecrl_and2_1 from VCLK to Y_N (A = 1, B = 0 after a set, slow, 2.5 ns segment, 4 fF) came out
+longer than the table by more than signoff's 5%.
+
+The tables hold for held inputs, as signoff re-simulates them. A real stage before recovers only
+to its residue, so with ecrl_buf_1 stages on the phase before driving the inputs (ideal clocks,
+the table load on both outputs, 2.5 ns segment, typ and slow), the output starts its rise near
+0 V instead of below ground. The rising slews of ecrl_buf_1 and ecrl_and2_1 are then longer than
+the tables by more than 5% at the 4 fF column, the worst case being ecrl_and2_1 VCLK to Y_N with
+A = 1, B = 0 after a set, and those of ecrl_and2_1 at the 12 fF column as well; at 1 and 40 fF
+they are within 5%. The rising delays are then shorter than the tables.
+
+Both outputs carry the table load, as in a pipeline where each drives the next stage, and as
+signoff loads them. With the other output unloaded, the data arc from A to Y read 8% short at
+4 fF and 49% short at 40 fF (design review T2).
 
 The period before is run once for each state of the other value, and the measured rise once
 after a wait of one segment, as in a pipeline, and once after a long wait of 20 ns
@@ -260,6 +273,12 @@ stays on the output. The difference is the cell's energy, which the energy study
 The figure has no output load in it: with 4 fF on both outputs the clock delivers 12.7 fF per
 volt, and with 40 fF 55.7 fF (design review T8). A clock driver must be sized from the energy
 bench, not from this pin capacitance.
+
+A and B of ecrl_and2_1 are taken in the same way, with the clock and the other input low, when
+the inner node of the stack floats. With the other input high, the state in which A or B
+switches the gate, the channel of the stack charges as well: A then takes markedly more, beyond
+signoff's factor of 1.35 at typ and slow, and B a little more. Static timing therefore
+under-reads the load of a net into A or B.
 
 Constraints
 -----------
@@ -575,10 +594,17 @@ cell on four trapezoid phases of one segment, a deck for each segment of the gri
 stored value, a period each, with J and K static through each period and every output loaded.
 In every period after the first it measures each stage's rise where the stage was low the
 period before, and for the high output its level, falling event and residue; each table takes
-the slowest. A high output that was high the period before rises from its residue and is not
-timed, as for the hold states of ecrl_srff_1. The time step grows with the segment (a fifth of
-a percent of it, 5 ps at least), because the sequence at a 10 ns segment runs for 0.46 us; the
-tables moved by 0.05% at most against a fixed 5 ps step.
+the slowest of these. The sequence has no toggle after a hold, and the tables miss that case.
+With the sequence deck as described (ideal clocks, J and K static through each period and
+changing in VCLK1's wait, every output at the table load), J = K = 1 after J = K = 0 with Q = 1
+makes VCLK1 to Q_N rise with a slew longer than the table by more than 5% at typ and slow (at
+the 1.5 ns segment with 1 fF and at the 2.5 ns segment with 4 fF), while a toggle after a toggle
+matches the table. A counter's flip-flops toggle after a hold all the time, so the flip-flop's
+VCLK1 to Q_N rising slew does not meet signoff's 5% there. A high output that was high the
+period before rises from its residue and is not timed, as for the hold states of ecrl_srff_1.
+The time step grows with the segment (a fifth of a percent of it, 5 ps at least), because the
+sequence at a 10 ns segment runs for 0.46 us; the tables moved by 0.05% at most against a fixed
+5 ps step.
 
 Each clock pin's capacitance is the largest charge over swing that the clock delivers as it
 rises through the same sequence with no added load, at the 2.5 ns segment, as for the other
@@ -628,7 +654,9 @@ columns as misses, so ``constraint_misses`` stands on signoff/pending.
      - State
    * - clock arcs of every stage, pin capacitance, statetable, Verilog model
      - characterised; the arcs compared once by ``test_second_stage_of_the_flip_flop`` and the
-       clock pins by ``test_clock_pins_of_the_flip_flop``
+       clock pins by ``test_clock_pins_of_the_flip_flop``; the sequence has no toggle after a
+       hold, where VCLK1 to Q_N rises with a slew longer than the table by more than 5%
+       (signoff/pending)
    * - data arcs from J, J_N, K and K_N to Q and Q_N
      - characterised; compared once by ``test_data_arc_j_of_the_flip_flop``
    * - setup and hold of J, J_N, K and K_N to VCLK1

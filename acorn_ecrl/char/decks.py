@@ -100,14 +100,17 @@ def clock_deck(description: Description, output: str, corner: Corner, settings: 
                drive: str = "held", points: list[tuple[int, int]] | None = None) -> Deck:
     """VCLK to `output`, rising and falling, for every side state that raises the output.
 
-    Each state gets a transient of two periods after each state of the partner. The first period
-    holds the partner's state, whose inputs drop to 0 in its hold as the stage before recovers,
-    so the output starts its rise where a pipeline leaves it, kicked below ground by its own
-    tree's gate. Held drive then keeps the state's inputs static through the second period, as
-    signoff simulates an arc, and runs it after a wait of one segment and after the long wait,
-    because the kick leaks away over a long wait, which changes the shape of the rise.
-    Pipeline drive moves them up in the wait and down to 0 V in the hold. Both outputs carry
-    the table load, as in a pipeline where each drives the next stage."""
+    Each state gets a transient of two periods after each state of the partner. Held drive keeps
+    the partner's inputs static through the first period and drops them to 0 in a DATA_EDGE in the
+    middle of its hold, so the output starts its rise kicked below ground by its own tree's gate.
+    It raises the state's inputs in a DATA_EDGE in the middle of the wait and keeps them static
+    through the second period, as signoff simulates an arc, and runs it after a wait of one
+    segment and after the long wait, because the kick leaks away over a long wait, which changes
+    the shape of the rise. Pipeline drive ramps the inputs over whole segments: down through the
+    first hold, up through the wait and down through the second hold. A real stage before
+    recovers only to its residue and leaves the output near 0 V, which neither drive gives
+    (doc/timing_model.rst, Side inputs). Both outputs carry the table load, as in a pipeline
+    where each drives the next stage."""
     if drive not in ("held", "pipeline"):
         raise ValueError(f"unknown drive {drive}")
     cell, stage = description.name, description.stage_of(output)

@@ -40,7 +40,8 @@ these delays are.
 
 The ECRL delays of ecrl_srff_1 are the committed typical Liberty at its 12 fF column and the
 2.5 ns segment. Its stored value held 12 of 12 periods at 10 MHz, 100 kHz, 10 kHz and 2 kHz at
-the slow corner (doc/cells.rst).
+the slow corner, but on fast transistors at 125 C a stored 1 was lost in its first held period at
+100 kHz and below (doc/cells.rst).
 
 | Against the kit | ecrl_jkff_1 | sg13g2_dfrbp_1 |
 |---|---|---|
