@@ -33,9 +33,9 @@ while its clock is.
      - residue, not driven
 
 In a pipeline the inputs of a stage come from the stage before, one phase earlier. They swap
-only while the stage's clock is low, and in the middle of its hold they fall to 0/0 as the
-stage before recovers. The stage must keep its value through that, which is what the model
-below is built around.
+only while the stage's clock is low, and in its hold they fall as the stage before recovers,
+to that stage's residue, which the model reads as 0/0. The stage must keep its value through
+that, which is what the model below is built around.
 
 State model
 -----------
