@@ -501,8 +501,8 @@ At slow the extracted cell held both values for all 12 periods at 10 MHz, 100 kH
 period=100n,10u,100u,500u``). Slow is not the worst corner for storage. On fast transistors at
 125 C, at 1.08 and at 1.32 V, a stored 1 was lost in its first held period at 100 kHz, 10 kHz
 and 2 kHz, while at 10 MHz it held. Fast silicon, hot, thus loses a stored 1 at 100 kHz and
-below. Neither corner of the specification is fast, and the plan's fast corner (ff, 1.32 V,
--40 C) is cold.
+below (design review L1). Neither corner of the specification is fast, and the plan's fast
+corner (ff, 1.32 V, -40 C) is cold.
 
 The fault that cuts N5's gate from VCLK in the layout (tests/faults/srff_n5_gate_cut.patch) is
 LVS's alone. It leaves the gate on a net of its own, and ``signoff extract`` refuses a layout

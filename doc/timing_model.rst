@@ -201,7 +201,7 @@ kicks the output below ground through its own tree's gate, and the measured stat
 in a 100 ps edge in the middle of the wait. The tables are reproduced only with these edges:
 with the same inputs falling linearly to 0 V over the whole hold, the rising transition of
 ecrl_and2_1 from VCLK to Y_N (A = 1, B = 0 after a set, slow, 2.5 ns segment, 4 fF) came out
-longer than the table by more than signoff's 5%.
+longer than the table by more than signoff's 5% (design review L1).
 
 The tables hold for held inputs, as signoff re-simulates them. A real stage before recovers only
 to its residue, so with ecrl_buf_1 stages on the phase before driving the inputs (ideal clocks,
@@ -209,7 +209,7 @@ the table load on both outputs, 2.5 ns segment, typ and slow), the output starts
 0 V instead of below ground. The rising slews of ecrl_buf_1 and ecrl_and2_1 are then longer than
 the tables by more than 5% at the 4 fF column, the worst case being ecrl_and2_1 VCLK to Y_N with
 A = 1, B = 0 after a set, and those of ecrl_and2_1 at the 12 fF column as well; at 1 and 40 fF
-they are within 5%. The rising delays are then shorter than the tables.
+they are within 5%. The rising delays are then shorter than the tables (design review L1).
 
 Both outputs carry the table load, as in a pipeline where each drives the next stage, and as
 signoff loads them. With the other output unloaded, the data arc from A to Y read 8% short at
@@ -278,7 +278,7 @@ A and B of ecrl_and2_1 are taken in the same way, with the clock and the other i
 the inner node of the stack floats. With the other input high, the state in which A or B
 switches the gate, the channel of the stack charges as well: A then takes markedly more, beyond
 signoff's factor of 1.35 at typ and slow, and B a little more. Static timing therefore
-under-reads the load of a net into A or B.
+under-reads the load of a net into A or B (design review L1).
 
 Constraints
 -----------
@@ -600,11 +600,11 @@ changing in VCLK1's wait, every output at the table load), J = K = 1 after J = K
 makes VCLK1 to Q_N rise with a slew longer than the table by more than 5% at typ and slow (at
 the 1.5 ns segment with 1 fF and at the 2.5 ns segment with 4 fF), while a toggle after a toggle
 matches the table. A counter's flip-flops toggle after a hold all the time, so the flip-flop's
-VCLK1 to Q_N rising slew does not meet signoff's 5% there. A high output that was high the
-period before rises from its residue and is not timed, as for the hold states of ecrl_srff_1.
-The time step grows with the segment (a fifth of a percent of it, 5 ps at least), because the
-sequence at a 10 ns segment runs for 0.46 us; the tables moved by 0.05% at most against a fixed
-5 ps step.
+VCLK1 to Q_N rising slew does not meet signoff's 5% there (design review L1). A high output
+that was high the period before rises from its residue and is not timed, as for the hold states
+of ecrl_srff_1. The time step grows with the segment (a fifth of a percent of it, 5 ps at
+least), because the sequence at a 10 ns segment runs for 0.46 us; the tables moved by 0.05% at
+most against a fixed 5 ps step.
 
 Each clock pin's capacitance is the largest charge over swing that the clock delivers as it
 rises through the same sequence with no added load, at the 2.5 ns segment, as for the other
